@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# conversion.py  whole-channel conversions of 5, 10 and 15 pF
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from jonquil.loop import Capacitors, code_slope, expected_code  # noqa: E402
+from jonquil.measure import (MeasurementError, conversion_errors, mim_between,  # noqa: E402
+                             mismatch_header, offset_term, read_figures, three_sigma,
+                             worst_error)
+
+CYCLES = 64
+CENTRING_CODES = {5e-12: 16, 10e-12: 32, 15e-12: 48}
+REFERENCE = 10e-12
+OFFSET_SAMPLES = 30
+WORKERS = 3
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+def spiceinit(folder: Path) -> None:
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def deck_body(path: Path, root: Path) -> str:
+    """A bench deck without its title line and with project paths made absolute."""
+    lines = path.read_text().splitlines()[1:]
+    text = "\n".join(lines) + "\n"
+    text = text.replace("$ROOT", str(root))
+    return re.sub(r"^\.include\s+(cells/\S+)", lambda m: f".include {root / m.group(1)}", text,
+                  flags=re.MULTILINE)
+
+
+def run_ngspice(folder: Path, deck: str) -> str:
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / "run.sp").write_text(deck)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = (folder / "run.log").read_text()
+    if result.returncode != 0 or re.search(r"^\s*Error\b", text, re.MULTILINE | re.IGNORECASE):
+        raise MeasurementError(f"ngspice failed in {folder}")
+    return text
+
+
+def conversion_deck(template: str, header: Path, netlist: Path, sensor: float, code: int) -> str:
+    body, count = re.subn(r"^\.param csensor=\S+ code=\S+", f".param csensor={sensor:.6e} code={code}",
+                          template, flags=re.MULTILINE)
+    if count != 1:
+        raise MeasurementError("conversion deck has no csensor/code parameter line")
+    return f"jonquil-touch conversion, {sensor * 1e12:.0f} pF\n.include {header}\n.include {netlist}\n{body}"
+
+
+def offset_deck(template: str, header_text: str, netlist: Path, seed: int, folder: Path) -> str:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(mismatch_header(header_text, seed))
+    return f"first OTA offset, sample {seed}\n.include {folder / 'header.spice'}\n.include {netlist}\n{template}"
+
+
+def channel_capacitors(netlist_text: str, corner: str, sensor: float, code: int) -> Capacitors:
+    offset = sum(mim_between(netlist_text, "dac_array", "TOP", f"BOT{bit}", corner)
+                 for bit in range(6) if code >> bit & 1)
+    return Capacitors(
+        sensor=sensor,
+        offset=offset,
+        reference=mim_between(netlist_text, "dac_array", "TOP", "BOTREF", corner),
+        integrating1=mim_between(netlist_text, "integrator1", "SUM", "OUT1P", corner),
+        sampling2=mim_between(netlist_text, "integrator2", "TOPP", "SBOTP", corner),
+        integrating2=mim_between(netlist_text, "integrator2", "INN2", "OUT2P", corner),
+        feedback2=mim_between(netlist_text, "integrator2", "TOPP", "FBOTP", corner),
+    )
+
+
+def main() -> int:
+    root = Path.cwd()
+    work = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    corner = os.environ["SIGNOFF_CAP"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    netlist_text = netlist.read_text()
+
+    conversion_template = deck_body(root / "benches/conversion_run.sp", root)
+    offset_template = deck_body(root / "benches/offset.sp", root)
+    header_text = header.read_text()
+
+    # three conversions side by side, then the offset samples
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for sensor, code in CENTRING_CODES.items():
+            folder = work / f"conversion_{sensor * 1e12:.0f}pf"
+            deck = conversion_deck(conversion_template, header, netlist, sensor, code)
+            jobs[("conversion", sensor)] = pool.submit(run_ngspice, folder, deck)
+        for seed in range(1, OFFSET_SAMPLES + 1):
+            folder = work / f"offset_{seed:02d}"
+            deck = offset_deck(offset_template, header_text, netlist, seed, folder)
+            jobs[("offset", seed)] = pool.submit(run_ngspice, folder, deck)
+        logs = {key: job.result() for key, job in jobs.items()}
+
+    measured = {}
+    vcm_errors = []
+    for sensor in CENTRING_CODES:
+        figures = read_figures(logs[("conversion", sensor)], ["code", "vcm_error_mv"])
+        measured[sensor] = int(round(figures["code"]))
+        vcm_errors.append(figures["vcm_error_mv"])
+
+    offsets_mv = [read_figures(logs[("offset", seed)], ["vos_mv"])["vos_mv"]
+                  for seed in range(1, OFFSET_SAMPLES + 1)]
+    offset_3sigma = three_sigma(offsets_mv) * 1e-3
+
+    caps = {sensor: channel_capacitors(netlist_text, corner, sensor, code)
+            for sensor, code in CENTRING_CODES.items()}
+    expected = {sensor: expected_code(caps[sensor], CYCLES) for sensor in CENTRING_CODES}
+    slope = code_slope(caps[REFERENCE], CYCLES)
+
+    errors = conversion_errors(measured, expected, slope, REFERENCE)
+    summed = {sensor: c.sensor + c.offset + c.reference for sensor, c in caps.items()}
+    offset_errors = offset_term(offset_3sigma, summed, REFERENCE, vdd / 2.0)
+    worst = worst_error(errors, offset_errors)
+
+    print("sensor_pf  code  expected  error_ff  offset_term_ff")
+    for sensor in CENTRING_CODES:
+        error = errors.get(sensor, 0.0) * 1e15
+        term = offset_errors.get(sensor, 0.0) * 1e15
+        print(f"{sensor * 1e12:9.0f}  {measured[sensor]:4d}  {expected[sensor]:8d}  {error:8.2f}  {term:14.2f}")
+    for sensor in CENTRING_CODES:
+        print(f"code_{sensor * 1e12:.0f}pf = {measured[sensor]}")
+    print(f"offset_3sigma_mv = {offset_3sigma * 1e3:.4f}")
+    print(f"vcm_error_mv = {max(vcm_errors, key=abs):.4f}")
+    print(f"error_ff = {worst * 1e15:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasurementError, KeyError, OSError) as error:
+        print(f"conversion bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

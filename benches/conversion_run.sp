@@ -1,0 +1,89 @@
+jonquil-touch channel, one 64-cycle conversion with the controller in the loop
+* ------------------------------------------------------------------ parameters
+.param csensor=10p code=32
+.param period=500n tstart=2.1u
+
+.include cells/channel.spice
+
+* ------------------------------------------------------------------ supplies
+* The transient starts with every inner node at zero (uic), because the phase
+* generator's non-overlap loops have no reliable DC operating point. The
+* 100 nF reservoirs start charged, so VCM does not lag by their 500 ns.
+Vdda   VDDA    0 {vdd}
+Vddl   VDDL    0 {vddl}
+Vcm    vcm_src 0 {vdd/2}
+Rcm    vcm_src VCM 5
+Ccm    VCM 0 100n IC={vdd/2}
+Vshld  vsh_src 0 {vdd/2}
+Rshld  vsh_src VSHIELD 5
+Cshld  VSHIELD 0 100n IC={vdd/2}
+
+* ------------------------------------------------------------------ sensor and guard
+Rtrace SENSE SNS 1k
+Csense SNS 0 {csensor}
+Cguard SHIELD 0 30p
+
+* ------------------------------------------------------------------ clock and pins, 1.2 V through 100 ohm
+Vclk   clk_src 0 PULSE(0 {vddl} 0 1n 1n {period/2-1n} {period})
+Rclk   clk_src CLK 100
+Vrstn  rstn    0 PWL(0 0 0.2u 0 0.201u {vddl})
+Vstart start   0 PWL(0 0 {tstart-0.2u} 0 {tstart-0.199u} {vddl} {tstart+0.2u} {vddl} {tstart+0.201u} 0)
+Vosr   osr     0 0
+Vo0 o0 0 {vddl*(floor(code/1)-2*floor(code/2))}
+Vo1 o1 0 {vddl*(floor(code/2)-2*floor(code/4))}
+Vo2 o2 0 {vddl*(floor(code/4)-2*floor(code/8))}
+Vo3 o3 0 {vddl*(floor(code/8)-2*floor(code/16))}
+Vo4 o4 0 {vddl*(floor(code/16)-2*floor(code/32))}
+Vo5 o5 0 {vddl*(floor(code/32)-2*floor(code/64))}
+
+* ------------------------------------------------------------------ channel
+Xch SENSE SHIELD VSHIELD VCM CLK RESET_LV OFFSET0 OFFSET1 OFFSET2 OFFSET3 OFFSET4 OFFSET5
++ BIT_LV VDDA VDDL 0 channel
+
+* ------------------------------------------------------------------ controller, Icarus through d_cosim
+* The bridges switch at VDDL/2 with no undefined band: an X between two
+* levels would reach the RTL as a second clock edge.
+.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller.vvp"]
+.model to_logic adc_bridge in_low={vddl/2} in_high={vddl/2}
+.model to_pin dac_bridge out_low=0 out_high={vddl} t_rise=0.5n t_fall=0.5n
+
+Ain [BIT_LV o5 o4 o3 o2 o1 o0 osr start rstn CLK]
++   [d_bit d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_osr d_start d_rstn d_clk] to_logic
+Actl [d_bit d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_osr d_start d_rstn d_clk]
++    [d_valid d_c15 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
++     d_k5 d_k4 d_k3 d_k2 d_k1 d_k0 d_reset] ctl
+Aout [d_reset d_k0 d_k1 d_k2 d_k3 d_k4 d_k5] [r_reset r_k0 r_k1 r_k2 r_k3 r_k4 r_k5] to_pin
+Aread [d_valid d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_c8 d_c9 d_c10 d_c11 d_c12 d_c13 d_c14 d_c15]
++     [valid c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15] to_pin
+
+* controller output buffers
+Xbr RESET_LV r_reset VDDL 0 sg13g2_buf_1
+Xb0 OFFSET0  r_k0    VDDL 0 sg13g2_buf_1
+Xb1 OFFSET1  r_k1    VDDL 0 sg13g2_buf_1
+Xb2 OFFSET2  r_k2    VDDL 0 sg13g2_buf_1
+Xb3 OFFSET3  r_k3    VDDL 0 sg13g2_buf_1
+Xb4 OFFSET4  r_k4    VDDL 0 sg13g2_buf_1
+Xb5 OFFSET5  r_k5    VDDL 0 sg13g2_buf_1
+
+.control
+save v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15)
++ v(VCM) v(VDDA) v(xch.sum) v(xch.out1p) v(xch.out1n) v(xch.out2p) v(xch.out2n) v(BIT_LV) i(Vdda)
+tran 1n 36u 0 10n uic
+
+meas tran tvalid WHEN v(valid)=0.6 RISE=1
+let tread = tvalid + 100n
+let code = 0
+let weight = 1
+foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran level FIND v(c$n) AT=$&tread
+  let code = code + (level gt 0.6) * weight
+  let weight = weight * 2
+end
+echo "code = $&code"
+
+meas tran vcm_mean AVG v(VCM) FROM=3u TO=34u
+meas tran vdda_mean AVG v(VDDA) FROM=3u TO=34u
+let vcm_error = (vcm_mean - vdda_mean/2) * 1000
+echo "vcm_error_mv = $&vcm_error"
+.endc
+.end

@@ -1,0 +1,45 @@
+* integrator1 input offset in reset
+
+* ==============================================================================
+* offset.sp  ota1 input offset, integrator1 held in reset
+* ==============================================================================
+
+* ------------------------------------------------------------------ supplies
+VDD    vdda   0      {vdd}
+VCMS   vcms   0      {vdd/2}
+RCM    vcms   vcm    5
+CCM    vcm    0      100n
+IB     ibias  0      10u
+
+* ------------------------------------------------------------------ phases
+* RESET high, p1 held, every edge 1 ns from the start.
+VP1    p1     0      pwl(0 0 1n {vdd})
+VP1B   p1b    0      pwl(0 {vdd} 1n 0)
+VP1D   p1d    0      pwl(0 0 1n {vdd})
+VP1DB  p1db   0      pwl(0 {vdd} 1n 0)
+VP2    p2     0      0
+VP2B   p2b    0      {vdd}
+VP2D   p2d    0      0
+VP2DB  p2db   0      {vdd}
+VRS    reset  0      pwl(0 0 1n {vdd})
+VRSB   resetb 0      pwl(0 {vdd} 1n 0)
+
+* ------------------------------------------------------------------ device and loads
+XDUT   sense sum vcm out1p out1n ibias p1 p1b p1d p1db p2 p2b p2d p2db reset resetb vdda 0 integrator1
+RSN    sense  sx     1k
+CSN    sx     0      10p
+CSUM   sum    0      1.5p
+CS2P   out1p  vcm    1.25p
+CS2N   out1n  vcm    1.25p
+CWP    out1p  0      1p
+CWN    out1n  0      1p
+
+.control
+tran 1n 2u
+let vdiff = v(sum) - v(vcm)
+meas tran vos_v avg vdiff from=1.8u to=2u
+let vos_mv = vos_v*1000
+echo "vos_mv = $&vos_mv"
+.endc
+
+.end

@@ -1,0 +1,204 @@
+* ==============================================================================
+* dac_array.spice  offset DAC and reference capacitor, four-switch cells
+* ==============================================================================
+
+.subckt dac_array SUM VCM OFFSET0 OFFSET1 OFFSET2 OFFSET3 OFFSET4 OFFSET5 BIT
++ P1 P1B P1D P1DB P2 P2B P2D P2DB VDDA VDDL VSS
+
+* offset code to VDDA
+Xshift0 OFFSET0 ON0 OFF0 VDDA VDDL VSS level_shifter
+Xshift1 OFFSET1 ON1 OFF1 VDDA VDDL VSS level_shifter
+Xshift2 OFFSET2 ON2 OFF2 VDDA VDDL VSS level_shifter
+Xshift3 OFFSET3 ON3 OFF3 VDDA VDDL VSS level_shifter
+Xshift4 OFFSET4 ON4 OFF4 VDDA VDDL VSS level_shifter
+Xshift5 OFFSET5 ON5 OFF5 VDDA VDDL VSS level_shifter
+
+* shared top plate
+* Every top plate sits at VCM in p1 and at SUM in p2, so it never swings and
+* its junctions carry no charge. One switch pair serves all seven capacitors.
+XMtv  TOP P1  VCM VSS  sg13_hv_nmos w=10u l=0.45u ng=2        ; only restores small residues
+XMtvp TOP P1B VCM VDDA sg13_hv_pmos w=20u l=0.4u  ng=4
+XMts  TOP P2  SUM VSS  sg13_hv_nmos w=40u l=0.45u ng=8        ; about 150 ohm with the pmos, 2 mA peak at code 63
+XMtsp TOP P2B SUM VDDA sg13_hv_pmos w=80u l=0.4u  ng=16
+Cwtop TOP VSS 0.5p                                             ; estimated array top-plate wiring
+Cwsum SUM VSS 0.3p                                             ; estimated wire to the summing node
+
+* bit 0, 1 unit
+XC0_00 TOP BOT0 cap_cmim w=14.33u l=14.33u                  ; 0.310 pF unit, about 0.31 pF asked
+
+* bit 1, 2 units
+XC1_00 TOP BOT1 cap_cmim w=14.33u l=14.33u
+XC1_01 TOP BOT1 cap_cmim w=14.33u l=14.33u
+
+* bit 2, 4 units
+XC2_00 TOP BOT2 cap_cmim w=14.33u l=14.33u
+XC2_01 TOP BOT2 cap_cmim w=14.33u l=14.33u
+XC2_02 TOP BOT2 cap_cmim w=14.33u l=14.33u
+XC2_03 TOP BOT2 cap_cmim w=14.33u l=14.33u
+
+* bit 3, 8 units
+XC3_00 TOP BOT3 cap_cmim w=14.33u l=14.33u
+XC3_01 TOP BOT3 cap_cmim w=14.33u l=14.33u
+XC3_02 TOP BOT3 cap_cmim w=14.33u l=14.33u
+XC3_03 TOP BOT3 cap_cmim w=14.33u l=14.33u
+XC3_04 TOP BOT3 cap_cmim w=14.33u l=14.33u
+XC3_05 TOP BOT3 cap_cmim w=14.33u l=14.33u
+XC3_06 TOP BOT3 cap_cmim w=14.33u l=14.33u
+XC3_07 TOP BOT3 cap_cmim w=14.33u l=14.33u
+
+* bit 4, 16 units
+XC4_00 TOP BOT4 cap_cmim w=14.33u l=14.33u
+XC4_01 TOP BOT4 cap_cmim w=14.33u l=14.33u
+XC4_02 TOP BOT4 cap_cmim w=14.33u l=14.33u
+XC4_03 TOP BOT4 cap_cmim w=14.33u l=14.33u
+XC4_04 TOP BOT4 cap_cmim w=14.33u l=14.33u
+XC4_05 TOP BOT4 cap_cmim w=14.33u l=14.33u
+XC4_06 TOP BOT4 cap_cmim w=14.33u l=14.33u
+XC4_07 TOP BOT4 cap_cmim w=14.33u l=14.33u
+XC4_08 TOP BOT4 cap_cmim w=14.33u l=14.33u
+XC4_09 TOP BOT4 cap_cmim w=14.33u l=14.33u
+XC4_10 TOP BOT4 cap_cmim w=14.33u l=14.33u
+XC4_11 TOP BOT4 cap_cmim w=14.33u l=14.33u
+XC4_12 TOP BOT4 cap_cmim w=14.33u l=14.33u
+XC4_13 TOP BOT4 cap_cmim w=14.33u l=14.33u
+XC4_14 TOP BOT4 cap_cmim w=14.33u l=14.33u
+XC4_15 TOP BOT4 cap_cmim w=14.33u l=14.33u
+
+* bit 5, 32 units
+XC5_00 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_01 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_02 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_03 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_04 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_05 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_06 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_07 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_08 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_09 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_10 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_11 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_12 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_13 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_14 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_15 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_16 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_17 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_18 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_19 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_20 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_21 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_22 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_23 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_24 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_25 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_26 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_27 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_28 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_29 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_30 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_31 TOP BOT5 cap_cmim w=14.33u l=14.33u
+* reference, 26 units (8.07 pF)
+XCREF_00 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_01 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_02 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_03 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_04 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_05 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_06 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_07 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_08 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_09 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_10 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_11 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_12 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_13 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_14 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_15 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_16 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_17 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_18 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_19 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_20 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_21 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_22 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_23 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_24 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_25 TOP BOTREF cap_cmim w=14.33u l=14.33u
+
+* bottom-plate parasitics, estimated at 1% of each capacitor
+Cbp0   BOT0   VSS 3.1f
+Cbp1   BOT1   VSS 6.2f
+Cbp2   BOT2   VSS 12.4f
+Cbp3   BOT3   VSS 24.8f
+Cbp4   BOT4   VSS 49.6f
+Cbp5   BOT5   VSS 99.3f
+Cbpref BOTREF VSS 80.7f
+
+* series resistors
+* Each bottom plate moves through about 20 ns of RC, the sensor's own time
+* constant, so the on-chip charge does not reach SUM ahead of the sensor's.
+XR0   BOT0   SW0   VSS rppd w=0.5u l=122u                       ; 63.6k with 0.31 pF
+XR1   BOT1   SW1   VSS rppd w=0.5u l=61u                        ; 31.9k with 0.62 pF
+XR2   BOT2   SW2   VSS rppd w=0.5u l=30u                        ; 15.7k with 1.24 pF
+XR3   BOT3   SW3   VSS rppd w=1u   l=30u                        ; 7.87k with 2.48 pF
+XR4   BOT4   SW4   VSS rppd w=1u   l=15u                        ; 3.97k with 4.97 pF
+XR5   BOT5   SW5   VSS rppd w=2u   l=15u                        ; 1.99k with 9.93 pF
+XRref BOTREF SWREF VSS rppd w=2u   l=18.5u                      ; 2.44k with 8.07 pF
+
+* bottom-plate switches, offset bits
+* An unused bit keeps its bottom plate at VCM in both phases. Switch widths
+* follow the bit weight, so each switch stays near 10% of its resistor.
+XMv0  SW0 P1D  VCM VSS  sg13_hv_nmos w=1u  l=0.45u
+XMvp0 SW0 P1DB VCM VDDA sg13_hv_pmos w=2u  l=0.4u
+XMi0  SW0 OFF0 VCM VSS  sg13_hv_nmos w=1u  l=0.45u
+XMip0 SW0 ON0  VCM VDDA sg13_hv_pmos w=2u  l=0.4u
+XMg0  SW0 P2D  G0  VSS  sg13_hv_nmos w=1u  l=0.45u
+XMe0  G0  ON0  VSS VSS  sg13_hv_nmos w=1u  l=0.45u
+
+XMv1  SW1 P1D  VCM VSS  sg13_hv_nmos w=1u  l=0.45u
+XMvp1 SW1 P1DB VCM VDDA sg13_hv_pmos w=2u  l=0.4u
+XMi1  SW1 OFF1 VCM VSS  sg13_hv_nmos w=1u  l=0.45u
+XMip1 SW1 ON1  VCM VDDA sg13_hv_pmos w=2u  l=0.4u
+XMg1  SW1 P2D  G1  VSS  sg13_hv_nmos w=2u  l=0.45u
+XMe1  G1  ON1  VSS VSS  sg13_hv_nmos w=2u  l=0.45u
+
+XMv2  SW2 P1D  VCM VSS  sg13_hv_nmos w=2u  l=0.45u
+XMvp2 SW2 P1DB VCM VDDA sg13_hv_pmos w=4u  l=0.4u
+XMi2  SW2 OFF2 VCM VSS  sg13_hv_nmos w=1u  l=0.45u
+XMip2 SW2 ON2  VCM VDDA sg13_hv_pmos w=2u  l=0.4u
+XMg2  SW2 P2D  G2  VSS  sg13_hv_nmos w=4u  l=0.45u
+XMe2  G2  ON2  VSS VSS  sg13_hv_nmos w=4u  l=0.45u
+
+XMv3  SW3 P1D  VCM VSS  sg13_hv_nmos w=4u  l=0.45u
+XMvp3 SW3 P1DB VCM VDDA sg13_hv_pmos w=8u  l=0.4u  ng=2
+XMi3  SW3 OFF3 VCM VSS  sg13_hv_nmos w=1u  l=0.45u
+XMip3 SW3 ON3  VCM VDDA sg13_hv_pmos w=2u  l=0.4u
+XMg3  SW3 P2D  G3  VSS  sg13_hv_nmos w=8u  l=0.45u ng=2
+XMe3  G3  ON3  VSS VSS  sg13_hv_nmos w=8u  l=0.45u ng=2
+
+XMv4  SW4 P1D  VCM VSS  sg13_hv_nmos w=8u  l=0.45u ng=2
+XMvp4 SW4 P1DB VCM VDDA sg13_hv_pmos w=16u l=0.4u  ng=4
+XMi4  SW4 OFF4 VCM VSS  sg13_hv_nmos w=1u  l=0.45u
+XMip4 SW4 ON4  VCM VDDA sg13_hv_pmos w=2u  l=0.4u
+XMg4  SW4 P2D  G4  VSS  sg13_hv_nmos w=15u l=0.45u ng=3
+XMe4  G4  ON4  VSS VSS  sg13_hv_nmos w=15u l=0.45u ng=3
+
+XMv5  SW5 P1D  VCM VSS  sg13_hv_nmos w=16u l=0.45u ng=4
+XMvp5 SW5 P1DB VCM VDDA sg13_hv_pmos w=32u l=0.4u  ng=8
+XMi5  SW5 OFF5 VCM VSS  sg13_hv_nmos w=1u  l=0.45u
+XMip5 SW5 ON5  VCM VDDA sg13_hv_pmos w=2u  l=0.4u
+XMg5  SW5 P2D  G5  VSS  sg13_hv_nmos w=30u l=0.45u ng=6       ; two in series, 200 ohm against 1.99k
+XMe5  G5  ON5  VSS VSS  sg13_hv_nmos w=30u l=0.45u ng=6
+
+* bottom-plate switches, reference
+* BIT = 1 takes the bottom plate to VSS, BIT = 0 to VDDA, both in p2 only.
+XMvr  SWREF P1D  VCM   VSS  sg13_hv_nmos w=16u l=0.45u ng=4
+XMvpr SWREF P1DB VCM   VDDA sg13_hv_pmos w=32u l=0.4u  ng=8
+XMgr  SWREF P2D  GREF  VSS  sg13_hv_nmos w=30u l=0.45u ng=6
+XMer  GREF  BIT  VSS   VSS  sg13_hv_nmos w=30u l=0.45u ng=6
+XMgpr SWREF P2DB HREF  VDDA sg13_hv_pmos w=60u l=0.4u  ng=12   ; pmos pair matched to the nmos pair's 200 ohm
+XMepr HREF  BIT  VDDA  VDDA sg13_hv_pmos w=60u l=0.4u  ng=12
+
+Cwsw  SWREF VSS 50f                                            ; estimated switch-node wiring
+
+.ends dac_array

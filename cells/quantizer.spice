@@ -1,0 +1,78 @@
+* ==============================================================================
+* quantizer.spice  StrongARM comparator with SR latch and bit down-shift
+* ==============================================================================
+
+.subckt quantizer OUT2P OUT2N LATCH RESET BIT BITB BIT_LV VDDA VDDL VSS
+
+* ------------------------------------------------------------------------------
+* StrongARM latch, evaluates while LATCH is high
+* ------------------------------------------------------------------------------
+XMtail  tail  LATCH VSS  VSS  sg13_hv_nmos w=4u l=0.45u ng=2   ; fast discharge of the tail at LATCH rise
+XMinp   xp    OUT2P tail VSS  sg13_hv_nmos w=4u l=0.5u  ng=2   ; offset near 5 mV sigma, small kickback
+XMinn   xn    OUT2N tail VSS  sg13_hv_nmos w=4u l=0.5u  ng=2
+XMlnp   setn  rstn  xp   VSS  sg13_hv_nmos w=2u l=0.45u
+XMlnn   rstn  setn  xn   VSS  sg13_hv_nmos w=2u l=0.45u
+XMlpp   setn  rstn  VDDA VDDA sg13_hv_pmos w=2u l=0.4u
+XMlpn   rstn  setn  VDDA VDDA sg13_hv_pmos w=2u l=0.4u
+
+* precharge
+XMpcs   setn  LATCH VDDA VDDA sg13_hv_pmos w=1u l=0.4u
+XMpcr   rstn  LATCH VDDA VDDA sg13_hv_pmos w=1u l=0.4u
+XMpcp   xp    LATCH VDDA VDDA sg13_hv_pmos w=1u l=0.4u
+XMpcn   xn    LATCH VDDA VDDA sg13_hv_pmos w=1u l=0.4u
+
+* ------------------------------------------------------------------------------
+* Set and reset pulses
+* ------------------------------------------------------------------------------
+* Both StrongARM outputs see one NOR input of the same size, so the loads stay
+* matched. The reset side has its second input tied to VSS.
+XMsp1   sa    setn  VDDA VDDA sg13_hv_pmos w=2u   l=0.4u
+XMsp2   set   RESET sa   VDDA sg13_hv_pmos w=2u   l=0.4u
+XMsn1   set   setn  VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
+XMsn2   set   RESET VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
+XMrp1   ra    rstn  VDDA VDDA sg13_hv_pmos w=2u   l=0.4u
+XMrp2   clr   VSS   ra   VDDA sg13_hv_pmos w=2u   l=0.4u
+XMrn1   clr   rstn  VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
+XMrn2   clr   VSS   VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
+
+* ------------------------------------------------------------------------------
+* SR latch of NOR gates, cleared while RESET is high
+* ------------------------------------------------------------------------------
+* q = NOR(clr, RESET, qb)
+XMqp1   qa    RESET VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u
+XMqp2   qc    clr   qa   VDDA sg13_hv_pmos w=1.5u l=0.4u
+XMqp3   q     qb    qc   VDDA sg13_hv_pmos w=1.5u l=0.4u
+XMqn1   q     RESET VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
+XMqn2   q     clr   VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
+XMqn3   q     qb    VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
+
+* qb = NOR(set, q)
+XMbp1   ba    set   VDDA VDDA sg13_hv_pmos w=1u   l=0.4u
+XMbp2   qb    q     ba   VDDA sg13_hv_pmos w=1u   l=0.4u
+XMbn1   qb    set   VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
+XMbn2   qb    q     VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
+
+* ------------------------------------------------------------------------------
+* Output drivers, 0.5 pF each
+* ------------------------------------------------------------------------------
+XMdp1   bitn  q     VDDA VDDA sg13_hv_pmos w=2u   l=0.4u
+XMdn1   bitn  q     VSS  VSS  sg13_hv_nmos w=0.8u l=0.45u
+XMdp2   BIT   bitn  VDDA VDDA sg13_hv_pmos w=6u   l=0.4u       ; 0.5 pF in about 1 ns
+XMdn2   BIT   bitn  VSS  VSS  sg13_hv_nmos w=2.4u l=0.45u
+XMep1   bitp  qb    VDDA VDDA sg13_hv_pmos w=2u   l=0.4u
+XMen1   bitp  qb    VSS  VSS  sg13_hv_nmos w=0.8u l=0.45u
+XMep2   BITB  bitp  VDDA VDDA sg13_hv_pmos w=6u   l=0.4u
+XMen2   BITB  bitp  VSS  VSS  sg13_hv_nmos w=2.4u l=0.45u
+
+* ------------------------------------------------------------------------------
+* Down-shift to VDDL
+* ------------------------------------------------------------------------------
+* Both hv inverters run from VDDL. The first takes the fast 3.3 V edge and its
+* Miller kick, so the thin-oxide buffer sees only a 1.2 V swing at its input.
+XMsp    bit_shift BIT       VDDL VDDL sg13_hv_pmos w=1u   l=1u     ; slow edge, less kick into bit_low
+XMsn    bit_shift BIT       VSS  VSS  sg13_hv_nmos w=0.5u l=1u
+XMrp    bit_low   bit_shift VDDL VDDL sg13_hv_pmos w=1u   l=0.4u
+XMrn    bit_low   bit_shift VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u
+Xbuffer BIT_LV    bit_low   VDDL VSS  sg13g2_buf_1
+
+.ends quantizer

@@ -1,0 +1,138 @@
+==============================
+jonquil-touch design review
+==============================
+
+1. Scope
+========
+
+The channel plan was reviewed by reading, before any circuit existed. Each
+fault below was shown with a concrete failing case, worked by hand or with
+small difference-equation calculations, and the plan was changed before
+sizing started. A run that exists today is named by its bench in
+``signoff/channel.toml``. A run marked *later* belongs to work that has not
+been built yet and stands in ``signoff/pending``.
+
+2. Findings
+===========
+
+The findings, their fixes and the runs that cover them are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - Summing node on the inverting input with CI1 returned from OUT1N is
+       positive feedback, so the integrator and its reset latch to a rail.
+     - SUM is the inverting input of OTA1 and CI1 returns from OUT1P. Charge
+       into SUM lowers OUT1P, BIT = 1 follows net positive charge and steers
+       Cref to VSS, so the count of ones rises with Cs.
+     - integrator1_loop margins; conversion codes at 5, 10 and 15 pF, which
+       must rise with Cs (now)
+   * - R2
+     - serious
+     - The 30 pF guard returns 49.5 pC a cycle into VCM. Through 50 Ohm VCM
+       rises 5 mV, which costs 30 fF at 5 and 15 pF after the removal at
+       10 pF.
+     - The guard's p2 level has its own pin, VSHIELD. VCM carries no DC load
+       and every bench drives it through at most 5 Ohm with 100 nF.
+     - shield and conversion benches, which print VCM minus VDDA/2 (now)
+   * - R3
+     - serious
+     - In hold the feedback factor is about 0.95 and in reset 1, with only
+       about 6 pF on OUT1, so a loop with 50 degrees in p2 has 36 to 45
+       degrees when CS2 samples OUT1.
+     - The loop bench reports the lowest margin of p2 (0 and 20 pF), hold
+       with CS2 connected, and reset.
+     - integrator1_loop, rows phase_margin and cm_phase_margin (now)
+   * - R4
+     - serious
+     - At the slow corner with 20 pF on code 63 the sensor RC and the loop
+       form coupled poles, and 4 mS of single-ended transconductance needs
+       about 200 ns to settle linearly.
+     - 7 mS single-ended at the slow corner from a weak-inversion pair and a
+       mirror gain near 3. CI1 has dummies at VCM and no load on OUT1N, and
+       CMFB1 is at least as fast as the differential loop.
+     - settling at every corner (now); slow-hot crossing (later)
+   * - R5
+     - serious
+     - At 3.0 V, 15 pF on code 32 with Cref to VSS, about 27 pC of on-chip
+       charge reaches SUM at once and OUT1P is driven to about -0.7 V.
+     - Coff and Cref are four-switch cells whose bottom plates move through
+       series rppd at about the sensor's 20 ns.
+     - settling prints the lowest SUM, OUT1P and OUT1N over p2 at every
+       corner (now)
+   * - R6
+     - serious
+     - With switches on in p2, SUM and the CMFB sense nodes carry only
+       capacitors, the DC matrix is singular and the simulator's fallback
+       gives a false point. CMFB sense capacitors starting at 0 V take about
+       30 cycles to settle.
+     - Offset is taken in reset. AC benches take their DC point from the
+       reset state through bench-only inductors. CMFB sense capacitors are
+       precharged in reset, and ota1 starts from zero in the start-up bench.
+     - rows offset, phase_margin and startup (now; start-up with ota1 later)
+   * - R7
+     - serious
+     - The 60 fF budget does not close at 3.0 V. Offset costs 6.7 fF per mV
+       and two-switch Coff cells drag switch-node junction charge through
+       SUM.
+     - Four-switch cells with top plates held at VCM and SUM. Budget at
+       3.0 V with ota1 designed for 3 mV at 3 sigma.
+     - row conversion at the slow corner (now)
+   * - R8
+     - serious
+     - A model that omits the constant charges of the transistors (SENSE
+       junctions, Coff switch nodes, the systematic offset) misses the codes
+       by about 100 fF.
+     - The model takes the charge per cycle of SENSE, of each Coff bit and of
+       Cref in both states, and the systematic offset, from a short
+       transient at each corner.
+     - row model_agreement (later)
+   * - R9
+     - serious
+     - The binding rows hold with the core extracted, but every row was
+       judged on schematics.
+     - Once drawn, integrator1's layout goes into ``signoff/channel.toml`` so
+       every row simulates the extracted core, and a configuration of kind
+       analog holds its DRC, LVS and one row.
+     - sign-off report naming integrator1 as extracted (later)
+   * - R10
+     - serious
+     - With a1 = 0.25, c1 = 0.5 and a2 = 0.25 the first integrator peaks at
+       about 1.1 V from VCM at 3.0 V, past the range where 70 dB of gain
+       holds.
+     - a1 = 0.2 (CI1 = 40 pF), c1 = 0.625, a2 = 0.25, peak about 0.87 V.
+       The model clips at the measured swing.
+     - settling prints the OUT1 peak (now); row inl (later)
+   * - R11
+     - minor
+     - With two delaying integrators the plain cascade of accumulators
+       weights the bits unevenly, which moves codes by up to 19 fF between
+       the points.
+     - The code is the second accumulator plus the first, which weights bit
+       k by N - k + 2. Expected codes use the same formula.
+     - loop tests in ``tests/test_loop.py`` and the conversion bench (now);
+       logic bench known-answer cases (later)
+   * - R12
+     - minor
+     - The summing node was internal to integrator1 although dac_array
+       connects to it, the quantizer had no reset, and a 1.2 V register in
+       the bit path would add a cycle of loop delay.
+     - SUM is a port of integrator1, the quantizer has RESET, and BIT and
+       BITB go at 3.3 V straight to dac_array and integrator2.
+     - conversion bench (now); LVS of the drawn core with SUM labelled
+       (later)
+   * - R13
+     - minor
+     - A 64-cycle transient of the whole channel takes 4 to 8 minutes, and
+       three in series per corner reach the run limit.
+     - The conversion bench runs its three transients side by side.
+     - CI time recorded in the README (now)

@@ -1,0 +1,1 @@
+"""jonquil-touch measurement and loop code."""
