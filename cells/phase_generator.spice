@@ -17,40 +17,24 @@ XMP4 OUTB c  VDDA VDDA sg13_hv_pmos w=20u l=0.4u  ng=4
 .ends phase_driver
 
 * ------------------------------------------------------------------------------
-* Clock delay line of sg13g2_dlygate4sd3_1, about 0.4 ns a stage at typical
+* Clock delays, one rppd-MIM section a tap
 * ------------------------------------------------------------------------------
 * TAP9 sets how long the delayed phases outlast the early ones, TAP13 the
-* latch edge and OUT the start of each phase. OUT minus TAP9 is the gap.
+* latch edge and OUT the start of each phase. OUT minus TAP9 is the gap. Each
+* tap switches once an edge, so the transient takes few steps here.
 .subckt clock_delay IN TAP9 TAP13 OUT VDDL VSS
-Xstage1  n1    IN    VDDL VSS sg13g2_dlygate4sd3_1
-Xstage2  n2    n1    VDDL VSS sg13g2_dlygate4sd3_1
-Xstage3  n3    n2    VDDL VSS sg13g2_dlygate4sd3_1
-Xstage4  n4    n3    VDDL VSS sg13g2_dlygate4sd3_1
-Xstage5  n5    n4    VDDL VSS sg13g2_dlygate4sd3_1
-Xstage6  n6    n5    VDDL VSS sg13g2_dlygate4sd3_1
-Xstage7  n7    n6    VDDL VSS sg13g2_dlygate4sd3_1
-Xstage8  n8    n7    VDDL VSS sg13g2_dlygate4sd3_1
-Xstage9  TAP9  n8    VDDL VSS sg13g2_dlygate4sd3_1
-Xstage10 n10   TAP9  VDDL VSS sg13g2_dlygate4sd3_1
-Xstage11 n11   n10   VDDL VSS sg13g2_dlygate4sd3_1
-Xstage12 n12   n11   VDDL VSS sg13g2_dlygate4sd3_1
-Xstage13 TAP13 n12   VDDL VSS sg13g2_dlygate4sd3_1
-Xstage14 n14   TAP13 VDDL VSS sg13g2_dlygate4sd3_1
-Xstage15 n15   n14   VDDL VSS sg13g2_dlygate4sd3_1
-Xstage16 n16   n15   VDDL VSS sg13g2_dlygate4sd3_1
-Xstage17 n17   n16   VDDL VSS sg13g2_dlygate4sd3_1
-Xstage18 n18   n17   VDDL VSS sg13g2_dlygate4sd3_1
-Xstage19 n19   n18   VDDL VSS sg13g2_dlygate4sd3_1
-Xstage20 n20   n19   VDDL VSS sg13g2_dlygate4sd3_1
-Xstage21 n21   n20   VDDL VSS sg13g2_dlygate4sd3_1
-Xstage22 n22   n21   VDDL VSS sg13g2_dlygate4sd3_1
-Xstage23 n23   n22   VDDL VSS sg13g2_dlygate4sd3_1
-Xstage24 n24   n23   VDDL VSS sg13g2_dlygate4sd3_1
-Xstage25 n25   n24   VDDL VSS sg13g2_dlygate4sd3_1
-Xstage26 n26   n25   VDDL VSS sg13g2_dlygate4sd3_1
-Xstage27 n27   n26   VDDL VSS sg13g2_dlygate4sd3_1
-Xstage28 n28   n27   VDDL VSS sg13g2_dlygate4sd3_1
-Xstage29 OUT   n28   VDDL VSS sg13g2_dlygate4sd3_1
+XRh    IN  rc_hold  VSS rppd w=0.5u l=77u                        ; 40k, shared value for all three taps
+XRl    IN  rc_latch VSS rppd w=0.5u l=77u
+XRo    IN  rc_late  VSS rppd w=0.5u l=77u
+XCh    rc_hold  VSS cap_cmim w=9.3u  l=9.3u                      ; 0.13 pF, 3.6 ns to the inverter threshold
+XCl    rc_latch VSS cap_cmim w=11.2u l=11.2u                     ; 0.19 pF, 5.2 ns
+XCo    rc_late  VSS cap_cmim w=17.5u l=17.5u                     ; 0.46 pF, 12.8 ns, gap of about 9 ns
+Xih    hold_b   rc_hold  VDDL VSS sg13g2_inv_1
+Xil    latch_b  rc_latch VDDL VSS sg13g2_inv_1
+Xio    late_b   rc_late  VDDL VSS sg13g2_inv_1
+Xoh    TAP9     hold_b   VDDL VSS sg13g2_inv_1
+Xol    TAP13    latch_b  VDDL VSS sg13g2_inv_1
+Xoo    OUT      late_b   VDDL VSS sg13g2_inv_1
 .ends clock_delay
 
 * ------------------------------------------------------------------------------

@@ -15,3 +15,29 @@ integrator reset lasted half a nanosecond instead of one cycle.
 
 Fix: the bridges into the controller switch at VDDL/2 with no undefined
 band (``benches/conversion_run.sp``).
+
+2. Channel benches had no operating point
+=========================================
+
+Cause: the non-overlap decode of the phase generator and the capacitor-only
+nodes of the switched-capacitor blocks gave ngspice no operating point once
+the blocks were joined. Every method, the transient one too, ended with NaN
+on every node. The phase generator alone also failed at ss and -40 C.
+
+Fix: the channel-level benches start the transient from every inner node at
+zero (``uic``) with the VCM and VSHIELD reservoirs charged, and a 1 TOhm
+shunt from every node keeps the capacitor-only nodes defined
+(``rshunt=1e12`` in the sign-off options).
+
+3. Phase generator delay line made the conversion too slow
+===========================================================
+
+Cause: the first phase generator took its gap and hold delays from a chain of
+29 ``sg13g2_dlygate4sd3_1`` cells. Every clock edge rippled through about 230
+thin-oxide devices over 12 ns, and the transient needed about 750 steps an
+edge, so a 36 us conversion took more than 25 minutes.
+
+Fix: one rppd and cap_cmim section a tap with a pair of inverters
+(``clock_delay`` in ``cells/phase_generator.spice``). The gap is 8.2, 9.8
+and 12.3 ns at the fast, typical and slow corners (phase_generator bench,
+schematic).
