@@ -41,11 +41,6 @@ Xch SENSE SHIELD VSHIELD VCM CLK RESET_LV OFFSET0 OFFSET1 OFFSET2 OFFSET3 OFFSET
 + BIT_LV VDDA VDDL 0 channel
 
 * ------------------------------------------------------------------ controller, Icarus through d_cosim
-* Any event-driven instance makes ngspice's truncation control take about
-* five times more steps at each clock edge. The charge tolerance is raised to
-* 100 fC to win that back. Every phase still ends settled, and charge is
-* conserved whatever the step, so the code does not depend on it.
-.option chgtol=1e-13
 * The bridges switch at VDDL/2 with no undefined band: an X between two
 * levels would reach the RTL as a second clock edge.
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller.vvp"]

@@ -45,13 +45,14 @@ Cbit BIT_LV 0 10f
 save v(SHIELD) v(SNS)
 let tstop = 8.2 * per
 tran 0.2n $&tstop 0 2n uic
+let difference = v(SHIELD) - v(SNS)
 let worst = 0
 let cycle = 4
 while cycle le 7
   let tp1 = (cycle + 0.5) * per - 1n
   let tp2 = (cycle + 1) * per - 1n
-  meas tran d1 FIND v(SHIELD,SNS) AT=$&tp1
-  meas tran d2 FIND v(SHIELD,SNS) AT=$&tp2
+  meas tran d1 FIND difference AT=$&tp1
+  meas tran d2 FIND difference AT=$&tp2
   let worst = max(worst, max(abs(d1), abs(d2)))
   let cycle = cycle + 1
 end

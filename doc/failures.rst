@@ -41,3 +41,23 @@ Fix: one rppd and cap_cmim section a tap with a pair of inverters
 (``clock_delay`` in ``cells/phase_generator.spice``). The gap is 8.2, 9.8
 and 12.3 ns at the fast, typical and slow corners (phase_generator bench,
 schematic).
+
+4. Conversion transient stopped with a time step too small
+===========================================================
+
+Cause: any XSPICE instance in a deck, here the bridges and the d_cosim of the
+controller, makes ngspice cut its truncation tolerance (trtol) from 7 to 1,
+so the channel took about five times more steps at each clock edge. Raising
+the charge tolerance to win them back let the steps grow past what the
+SG13G2 MOS models converge on, and the transient stopped at a clock edge
+with a time step of 1.25e-20 s.
+
+Fix: the charge tolerance stays at its default, and the phase generator
+takes far fewer steps an edge (failure 3). A 64-cycle conversion of the
+whole channel takes about 8 minutes of one core at the typical corner.
+
+The same stop hit the channel decks without XSPICE (shield, supply) about
+14 ns after a clock edge, where P1 closes the switches to VCM, with
+ngspice's default truncation tolerance. Every simulation of the project now
+runs with ``trtol=1``, the value that ngspice forces in the conversion deck,
+and none has stopped since.
