@@ -68,7 +68,7 @@ Xb5 OFFSET5  r_k5    VDDL 0 sg13g2_buf_1
 .control
 save v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15)
 + v(VCM) v(VDDA) v(xch.sum) v(xch.out1p) v(xch.out1n) v(xch.out2p) v(xch.out2n) v(BIT_LV) i(Vdda)
-tran 1n 36u 0 10n uic
+tran 1n 36u 0 1n uic
 
 meas tran tvalid WHEN v(valid)=0.6 RISE=1
 let tread = tvalid + 100n

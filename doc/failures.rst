@@ -3,7 +3,7 @@ jonquil-touch failures
 =======================
 
 Each design failure met while building the channel is kept here with its
-cause and its fix, newest last.
+cause and its fix.
 
 1. Controller saw two clock edges per cycle
 ===========================================
@@ -30,7 +30,7 @@ shunt from every node keeps the capacitor-only nodes defined
 (``rshunt=1e12`` in the sign-off options).
 
 3. Phase generator delay line made the conversion too slow
-===========================================================
+==========================================================
 
 Cause: the first phase generator took its gap and hold delays from a chain of
 29 ``sg13g2_dlygate4sd3_1`` cells. Every clock edge rippled through about 230
@@ -43,7 +43,7 @@ and 12.3 ns at the fast, typical and slow corners (phase_generator bench,
 schematic).
 
 4. Conversion transient stopped with a time step too small
-===========================================================
+==========================================================
 
 Cause: any XSPICE instance in a deck, here the bridges and the d_cosim of the
 controller, makes ngspice cut its truncation tolerance (trtol) from 7 to 1,
@@ -61,3 +61,82 @@ The same stop hit the channel decks without XSPICE (shield, supply) about
 ngspice's default truncation tolerance. Every simulation of the project now
 runs with ``trtol=1``, the value that ngspice forces in the conversion deck,
 and none has stopped since.
+
+5. Reset latch output shorted to its input
+==========================================
+
+Cause: a local net of the phase generator named ``reset_lv`` merged with the
+port RESET_LV, because SPICE names are not case sensitive, so RESET simply
+followed RESET_LV.
+
+Fix: the retimed net is ``reset_held``.
+
+6. Thin-oxide input kicked by the 3.3 V bit edge
+================================================
+
+Cause: a single hv inverter from VDDL, driven by the fast BITB edge, kicked
+its output to 1.30 V at typical through its gate-drain capacitance.
+
+Fix: two hv inverters from VDDL, the first with L = 1 um, ahead of
+``sg13g2_buf_1``. The peak on thin oxide is 1.27 V at typical and 1.36 V at
+the fast corner (quantizer bench, schematic).
+
+7. First-integrator hold margin of 34 degrees
+=============================================
+
+Cause: the load mirror pole of ota1 (about 70 MHz) sat at the crossover of
+the hold and reset states (65 MHz), where the feedback factor is near 1 and
+OUT1P carries only about 6 pF.
+
+Fix: a smaller input-pair drain relative to the loads and 15 pF on OUT1P,
+for a 31 MHz crossover and 57 degrees (integrator1_loop, schematic).
+
+8. OUT1N ran to a rail in the loop bench
+========================================
+
+Cause: with the CMFB1 sense node tied straight to its reference at DC, the
+common-mode loop was open, and any imbalance drove OUT1N to 2.67 V.
+
+Fix: the bench ties the sense node at DC to the level that the precharged
+sense capacitors hold, so the common-mode loop stays closed at DC.
+
+9. OUT1N fell near VSS without a capacitor of its own
+=====================================================
+
+Cause: with no capacitor on OUT1N the fast CMFB moved OUT1N's current into
+OUT1P, the hold margin fell from 62 to 46 degrees, and OUT1N dipped to
+0.12 V in p2.
+
+Fix: 7.4 pF on OUT1N. 12 pF there made settling worse.
+
+10. First-integrator offset too large
+=====================================
+
+Cause: nmos loads of 5u/1u gave a sigma of 1.9 mV over 30 mismatch samples,
+past the row's 4 mV at 3 sigma.
+
+Fix: loads of 15u/1.5u and the source-path nmos at 7.5u/1.5u, for a sigma
+of 1.12 mV (offset bench, 30 samples, typical).
+
+11. Bias stayed off without its start-up device
+===============================================
+
+Cause: the constant-gm reference has a stable zero-current state. A check
+run without the injector rested at 33 pA from all nodes at zero.
+
+Fix: a weak pull-up and an injector on the pmos gate, switched off by the
+nmos bias once the core runs. The startup bench settles within the supply
+ramp at the three corners (schematic).
+
+12. Conversion stopped at clock edges at the slow and fast corners
+==================================================================
+
+Cause: with a maximum step of 10 ns, the quiet second half of each phase was
+crossed in long steps, and the first step into the next clock edge sometimes
+failed to converge at any size, with or without the controller's XSPICE
+instances. The transient stopped with a time step of 1.25e-20 s at 15 to
+26 us into the conversion.
+
+Fix: every channel-level transient limits its step to 1 ns, which costs
+about a quarter more steps. The settling bench uses the same limit in its
+long-phase reference run, so both runs carry the same numerical error.
