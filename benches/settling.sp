@@ -55,7 +55,7 @@ let tread = 4.25 * per
 let tbefore = 3.25 * per
 let tfrom = 3.5 * per
 let tto = 4 * per
-tran 0.2n $&tstop 0 1n uic
+tran 1n $&tstop 0 1n uic
 meas tran normal FIND v(OUT1P) AT=$&tread
 meas tran sum_min_v   MIN v(SUM)   FROM=$&tfrom TO=$&tto
 meas tran sum_max_v   MAX v(SUM)   FROM=$&tfrom TO=$&tto

@@ -44,7 +44,7 @@ Cbit BIT_LV 0 10f
 .control
 save v(SHIELD) v(SNS)
 let tstop = 8.2 * per
-tran 0.2n $&tstop 0 1n uic
+tran 1n $&tstop 0 1n uic
 let difference = v(SHIELD) - v(SNS)
 let worst = 0
 let cycle = 4

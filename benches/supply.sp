@@ -44,7 +44,7 @@ Cbit BIT_LV 0 10f
 .control
 save i(Vdda)
 let tstop = 12.1 * per
-tran 0.2n $&tstop 0 1n uic
+tran 1n $&tstop 0 1n uic
 let tfrom = 4 * per
 let tto = 12 * per
 meas tran idda AVG i(Vdda) FROM=$&tfrom TO=$&tto

@@ -32,7 +32,19 @@ they close.
 
 ## 2. Results
 
-RESULTS_TABLE
+Each figure below is a schematic simulation with estimated wire loads and
+cap_cmim bottom-plate parasitics, from the sign-off run of
+``signoff/channel.toml`` recorded in section 5. No figure comes from the model
+or from an extracted layout yet. The corners are typical (tt, 3.3 V, 27 C),
+slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs).
+
+| Row | Limit | Typical | Slow | Fast | Bench | Status |
+|---|---|---|---|---|---|---|
+ROWS
+
+The rows noise, INL, model agreement, the controller's bench and reset test,
+and its flow have no bench yet and stand in ``signoff/pending`` with the
+settling row.
 
 ## 3. Tools
 
