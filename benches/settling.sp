@@ -1,31 +1,34 @@
 first integrator settling, full-scale charge step on a 20 pF sensor at code 63
 * ------------------------------------------------------------------ parameters
 .param csensor=20p fsample=2e6
-.param period={1/fsample} code=63
+.param period={1/fsample}
+
+.include cells/channel.spice
 
 * ------------------------------------------------------------------ supplies
-* The transient starts with every inner node at zero (uic), because the phase
-* generator's non-overlap loops have no reliable DC operating point. The
-* 100 nF reservoirs start charged, so VCM does not lag by their 500 ns.
-Vdda   VDDA    0 {vdd}
-Vddl   VDDL    0 {vddl}
-Vcm    vcm_src 0 {vdd/2}
-Rcm    vcm_src VCM 5
-Ccm    VCM 0 100n IC={vdd/2}
+* The channel has no reliable DC operating point, so the transient starts
+* with every node at zero (uic) and every source ramps up together over
+* 20 ns. VCM and VSHIELD sit behind 1 ohm, so their 100 nF reservoirs
+* follow within 100 ns.
+Vdda   VDDA    0 PWL(0 0 20n {vdd})
+Vddl   VDDL    0 PWL(0 0 20n {vddl})
+Vcm    vcm_src 0 PWL(0 0 20n {vdd/2})
+Rcm    vcm_src VCM 1
+Ccm    VCM 0 100n
+Vshld  vsh_src 0 PWL(0 0 20n {vdd/2})
+Rshld  vsh_src VSHIELD 1
+Cshld  VSHIELD 0 100n
 
-* ------------------------------------------------------------------ sensor, 1 kohm trace
+* ------------------------------------------------------------------ sensor and guard
 Rtrace SENSE SNS 1k
 Csense SNS 0 {csensor}
+Cguard SHIELD 0 30p
 
-* ------------------------------------------------------------------ clock and reset, 1.2 V through 100 ohm
+* ------------------------------------------------------------------ clock, reset and code 63, 1.2 V through 100 ohm
 Vclk   clk_src 0 PULSE(0 {vddl} 0 1n 1n {period/2-1n} {period})
 Rclk   clk_src CLK 100
 Vrst   rst_src 0 PWL(0 0 {2*period+20n} 0 {2*period+21n} {vddl} {3*period+20n} {vddl} {3*period+21n} 0)
 Rrst   rst_src RESET_LV 100
-
-* offset code 63 and BIT = 1: Cref to VSS on top of the sensor's charge
-Vbit   BIT  0 {vdd}
-Vbitb  BITB 0 0
 Vo0 OFFSET0 0 {vddl}
 Vo1 OFFSET1 0 {vddl}
 Vo2 OFFSET2 0 {vddl}
@@ -33,53 +36,104 @@ Vo3 OFFSET3 0 {vddl}
 Vo4 OFFSET4 0 {vddl}
 Vo5 OFFSET5 0 {vddl}
 
-* ------------------------------------------------------------------ blocks
-Xphase CLK RESET_LV P1 P1B P1D P1DB P2 P2B P2D P2DB LATCH RESET RESETB VDDA VDDL 0 phase_generator
-Xbias  IBIAS1 IBIAS2 VDDA 0 bias
-Xint1  SENSE SUM VCM OUT1P OUT1N IBIAS1 P1 P1B P1D P1DB P2 P2B P2D P2DB RESET RESETB VDDA 0 integrator1
-Xdac   SUM VCM OFFSET0 OFFSET1 OFFSET2 OFFSET3 OFFSET4 OFFSET5 BIT
-+      P1 P1B P1D P1DB P2 P2B P2D P2DB VDDA VDDL 0 dac_array
-Xint2  OUT1P OUT1N OUT2P OUT2N BIT BITB VCM IBIAS2 P1 P1B P1D P1DB P2 P2B P2D P2DB
-+      RESET RESETB VDDA 0 integrator2
+Xch SENSE SHIELD VSHIELD VCM CLK RESET_LV OFFSET0 OFFSET1 OFFSET2 OFFSET3 OFFSET4 OFFSET5
++ BIT_LV VDDA VDDL 0 channel
+Cbit BIT_LV 0 10f
 
 .csparam per={period}
 
-* The integrating p2 is the one after the reset window, from 3.5 to 4 periods.
-* Its result is read in the following hold phase, once at the sample rate and
-* once with every phase ten times longer, which stands for the settled value.
-* Both are read the same time after the phase ends, so drift in hold cancels.
+* The first four integrating phases follow the reset window, from 3.5 to 4
+* periods on. The quantizer holds BIT at 0 through the window, so Cref adds
+* VDDA/2 of charge on top of the sensor's in the first, and the loop's own
+* bits then step OUT1 both ways from several starting levels. Each result is
+* read in the following hold phase, once at the sample rate and once with
+* every phase ten times longer, which stands for the settled value. Both runs
+* read the same time after the phase ends, so drift in hold cancels, and the
+* worst of the four steps is the figure.
 .control
-save v(OUT1P) v(OUT1N) v(SUM) v(VCM)
-let tstop = 4.5 * per
-let tread = 4.25 * per
-let tbefore = 3.25 * per
+save v(xch.out1p) v(xch.out1n) v(xch.sum) v(VCM)
+let tstop = 7.3 * per
 let tfrom = 3.5 * per
-let tto = 4 * per
+let tto = 7 * per
 tran 1n $&tstop 0 1n uic
-meas tran normal FIND v(OUT1P) AT=$&tread
-meas tran sum_min_v   MIN v(SUM)   FROM=$&tfrom TO=$&tto
-meas tran sum_max_v   MAX v(SUM)   FROM=$&tfrom TO=$&tto
-meas tran out1p_min_v MIN v(OUT1P) FROM=$&tfrom TO=$&tto
-meas tran out1n_min_v MIN v(OUT1N) FROM=$&tfrom TO=$&tto
-meas tran out1p_max_v MAX v(OUT1P) FROM=$&tfrom TO=$&tto
-meas tran out1n_max_v MAX v(OUT1N) FROM=$&tfrom TO=$&tto
-meas tran vcm_v       AVG v(VCM)   FROM=$&tfrom TO=$&tto
+let t0 = 3.25 * per
+let t1 = 4.25 * per
+let t2 = 5.25 * per
+let t3 = 6.25 * per
+let t4 = 7.25 * per
+meas tran n0 FIND v(xch.out1p) AT=$&t0
+meas tran n1 FIND v(xch.out1p) AT=$&t1
+meas tran n2 FIND v(xch.out1p) AT=$&t2
+meas tran n3 FIND v(xch.out1p) AT=$&t3
+meas tran n4 FIND v(xch.out1p) AT=$&t4
+meas tran sum_min_v   MIN v(xch.sum)   FROM=$&tfrom TO=$&tto
+meas tran sum_max_v   MAX v(xch.sum)   FROM=$&tfrom TO=$&tto
+meas tran out1p_min_v MIN v(xch.out1p) FROM=$&tfrom TO=$&tto
+meas tran out1n_min_v MIN v(xch.out1n) FROM=$&tfrom TO=$&tto
+meas tran out1p_max_v MAX v(xch.out1p) FROM=$&tfrom TO=$&tto
+meas tran out1n_max_v MAX v(xch.out1n) FROM=$&tfrom TO=$&tto
+meas tran vcm_v       AVG v(VCM)       FROM=$&tfrom TO=$&tto
 let peak = max(abs(out1p_max_v - vcm_v), abs(out1p_min_v - vcm_v))
 echo "out1_peak_v = $&peak"
-set normal_value = "$&normal"
+set n0 = "$&n0"
+set n1 = "$&n1"
+set n2 = "$&n2"
+set n3 = "$&n3"
+set n4 = "$&n4"
 let read_delay = 0.25 * per
 set delay_value = "$&read_delay"
 
 let slow = 0.1 / per
 alterparam fsample = $&slow
 reset
-let tstop = 4 * per + $delay_value + 10n
-let tread = 4 * per + $delay_value
-let tbefore = 3.5 * per - 10n
-tran 1n $&tstop 0 1n uic
-meas tran held FIND v(OUT1P) AT=$&tread
-meas tran before FIND v(OUT1P) AT=$&tbefore
-let error = 100 * abs($normal_value - held) / abs(held - before)
-echo "error_pct = $&error"
+let long_stop = 7 * per + $delay_value + 10n
+set stop_value = "$&long_stop"
+let k = 0
+while k le 4
+  let long_read = (3 + k) * per + $delay_value
+  if k eq 0
+    let long_read = 3.5 * per - 10n
+  end
+  set read_$&k = "$&long_read"
+  let k = k + 1
+end
+tran 1n $stop_value 0 5n uic
+meas tran h0 FIND v(xch.out1p) AT=$read_0
+meas tran h1 FIND v(xch.out1p) AT=$read_1
+meas tran h2 FIND v(xch.out1p) AT=$read_2
+meas tran h3 FIND v(xch.out1p) AT=$read_3
+meas tran h4 FIND v(xch.out1p) AT=$read_4
+let held = vector(5)
+let held[0] = h0
+let held[1] = h1
+let held[2] = h2
+let held[3] = h3
+let held[4] = h4
+let fast_run = vector(5)
+let fast_run[0] = $n0
+let fast_run[1] = $n1
+let fast_run[2] = $n2
+let fast_run[3] = $n3
+let fast_run[4] = $n4
+
+* A step whose sign or size differs between the runs means the loop took
+* another bit in the long run, and the comparison would be void.
+let error = 0
+let mismatch = 0
+let k = 1
+while k le 4
+  let step_long = held[k] - held[k-1]
+  let step_fast = fast_run[k] - fast_run[k-1]
+  let error = max(error, 100 * abs(step_fast - step_long) / abs(step_long))
+  if abs(step_fast - step_long) gt 0.1 * abs(step_long)
+    let mismatch = 1
+  end
+  let k = k + 1
+end
+if mismatch eq 0
+  echo "error_pct = $&error"
+else
+  echo "settling bench: the runs took different bits, no figure"
+end
 .endc
 .end

@@ -6,17 +6,18 @@ analog supply current, 10 pF sensor and 30 pF guard
 .include cells/channel.spice
 
 * ------------------------------------------------------------------ supplies
-* The transient starts with every inner node at zero (uic), because the phase
-* generator's non-overlap loops have no reliable DC operating point. The
-* 100 nF reservoirs start charged, so VCM does not lag by their 500 ns.
-Vdda   VDDA    0 {vdd}
-Vddl   VDDL    0 {vddl}
-Vcm    vcm_src 0 {vdd/2}
-Rcm    vcm_src VCM 5
-Ccm    VCM 0 100n IC={vdd/2}
-Vshld  vsh_src 0 {vdd/2}
-Rshld  vsh_src VSHIELD 5
-Cshld  VSHIELD 0 100n IC={vdd/2}
+* The channel has no reliable DC operating point, so the transient starts
+* with every node at zero (uic) and every source ramps up together over
+* 20 ns. VCM and VSHIELD sit behind 1 ohm, so their 100 nF reservoirs
+* follow within 100 ns.
+Vdda   VDDA    0 PWL(0 0 20n {vdd})
+Vddl   VDDL    0 PWL(0 0 20n {vddl})
+Vcm    vcm_src 0 PWL(0 0 20n {vdd/2})
+Rcm    vcm_src VCM 1
+Ccm    VCM 0 100n
+Vshld  vsh_src 0 PWL(0 0 20n {vdd/2})
+Rshld  vsh_src VSHIELD 1
+Cshld  VSHIELD 0 100n
 
 * ------------------------------------------------------------------ sensor and guard
 Rtrace SENSE SNS 1k

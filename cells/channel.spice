@@ -23,4 +23,25 @@ Xquant OUT2P OUT2N LATCH RESET BIT BITB BIT_LV VDDA VDDL VSS quantizer
 
 Xshield SHIELD VSHIELD P1 P1B P2 P2B VDDA VSS shield
 
+* estimated wiring between the blocks
+Cw_p1    P1     VSS 0.3p
+Cw_p1b   P1B    VSS 0.3p
+Cw_p1d   P1D    VSS 0.3p
+Cw_p1db  P1DB   VSS 0.3p
+Cw_p2    P2     VSS 0.3p
+Cw_p2b   P2B    VSS 0.3p
+Cw_p2d   P2D    VSS 0.3p
+Cw_p2db  P2DB   VSS 0.3p
+Cw_rst   RESET  VSS 0.2p
+Cw_rstb  RESETB VSS 0.2p
+Cw_latch LATCH  VSS 0.05p
+Cw_bit   BIT    VSS 0.2p
+Cw_bitb  BITB   VSS 0.2p
+Cw_out1p OUT1P  VSS 0.2p
+Cw_out1n OUT1N  VSS 0.2p
+Cw_out2p OUT2P  VSS 0.1p
+Cw_out2n OUT2N  VSS 0.1p
+Cw_bias1 IBIAS1 VSS 0.1p
+Cw_bias2 IBIAS2 VSS 0.1p
+
 .ends channel

@@ -140,3 +140,20 @@ instances. The transient stopped with a time step of 1.25e-20 s at 15 to
 Fix: every channel-level transient limits its step to 1 ns, which costs
 about a quarter more steps. The settling bench uses the same limit in its
 long-phase reference run, so both runs carry the same numerical error.
+
+13. Channel decks stopped in their first picosecond
+====================================================
+
+Cause: the channel decks started from every node at zero (uic) with VDDA,
+VCM and VSHIELD already at their full values. The first step then held a
+step in every source, and at some corners and wiring loads it failed to
+converge at any size (shield bench at the fast corner after 8.65 ps,
+settling bench at 1.25 ps once the inter-block wiring was added). Starting
+VDDA from zero instead forward-biased the VSHIELD switch junctions into
+VDDA, and starting it from VDDA/2 failed at the slow corner.
+
+Fix: every source of a channel deck ramps up together from zero over 20 ns,
+so the start is consistent with all nodes at zero. VCM and VSHIELD sit behind
+1 ohm, within the 5 ohm allowed, so their 100 nF reservoirs follow within
+100 ns (VCM is 76 uV low at 1 us at the slow corner, settling bench,
+schematic).
