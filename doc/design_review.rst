@@ -60,7 +60,8 @@ following table.
      - 7 mS single-ended at the slow corner from a weak-inversion pair and a
        mirror gain near 3. CI1 has dummies at VCM and no load on OUT1N, and
        CMFB1 is at least as fast as the differential loop.
-     - settling at every corner (now); slow-hot crossing (later)
+     - row settling at every corner, the worst of four full-scale steps
+       after reset (now; missed at slow, pending); slow-hot crossing (later)
    * - R5
      - serious
      - At 3.0 V, 15 pF on code 32 with Cref to VSS, about 27 pC of on-chip

@@ -2,11 +2,15 @@
 # test_measure.py  log reading, error arithmetic, netlist capacitors
 # ==============================================================================
 
+from pathlib import Path
+
 import pytest
 
 from jonquil.measure import (MeasurementError, cmim_capacitance, conversion_errors,
                              mim_between, mismatch_header, offset_term, read_figures,
                              three_sigma, worst_error)
+
+CASES = Path(__file__).parent / "cases"
 
 
 # ------------------------------------------------------------------ logs
@@ -119,15 +123,7 @@ def test_worst_error_adds_the_offset_at_the_same_point():
 
 # ------------------------------------------------------------------ capacitors
 
-NETLIST = """* test
-.subckt dac_array SUM TOP
-XC0 TOP BOT0 cap_cmim w=14.33u l=14.33u ; unit
-XC1 TOP BOT1 cap_cmim w=14.33u
-+ l=14.33u
-XC2 TOP BOT1 cap_cmim w=14.33u l=14.33u
-R1 BOT0 VSS 1k
-.ends dac_array
-"""
+NETLIST = (CASES / "dac_units.spice").read_text()
 
 
 def test_cmim_known_answer():
@@ -154,15 +150,7 @@ def test_mim_between_fails_without_capacitors():
 
 # ------------------------------------------------------------------ mismatch header
 
-HEADER = """* typical
-.lib /kit/models/cornerMOSlv.lib mos_tt
-.lib /kit/models/cornerMOShv.lib mos_tt
-.lib /kit/models/cornerRES.lib res_typ
-.lib /kit/models/cornerCAP.lib cap_wcs
-.lib /kit/models/cornerHBT.lib hbt_typ
-.lib /kit/models/cornerDIO.lib dio_tt
-.option seed=1 reltol=1e-4
-"""
+HEADER = (CASES / "corner_header.spice").read_text()
 
 
 def test_mismatch_header_swaps_sections_and_seed():

@@ -40,11 +40,40 @@ slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs).
 
 | Row | Limit | Typical | Slow | Fast | Bench | Status |
 |---|---|---|---|---|---|---|
-ROWS
+| settling | at most 0.1 % | 0.091 % | 0.73 % | 0.064 % | settling | missed at slow, pending |
+| settling_4mhz (stretch) | at most 0.1 % | no figure | no figure | no figure | settling | missed, see below |
+| phase_margin | at least 50 deg | 57.4 deg | 57.4 deg | 56.4 deg | integrator1_loop | met |
+| cm_phase_margin | at least 45 deg | 92.5 deg | 91.7 deg | 94.1 deg | integrator1_loop | met |
+| offset (mean and 3 sigma, 30 samples) | +/- 4 mV | 3.66 mV | | | offset | met |
+| phase_margin2 | at least 45 deg | 77.2 deg | 77.2 deg | 77.0 deg | integrator2_loop | met |
+| cm_phase_margin2 | at least 45 deg | 80.2 deg | 80.1 deg | 80.4 deg | integrator2_loop | met |
+| startup | at most 10 us | 0 us | 0.018 us | 0 us | startup | met |
+| function_typical | at most 60 fF | 28.3 fF | | | conversion | met |
+| conversion | at most 60 fF | 28.3 fF | 31.1 fF | 32.7 fF | conversion | met |
+| shield | at most 5 mV | 0.66 mV | 1.65 mV | 0.75 mV | shield | met |
+| supply_current | at most 2.0 mA | 0.97 mA | | | supply | met |
+| model_agreement, noise, noise_stretch, inl | | | | | model | not built |
+| logic_bench, logic_reset | | | | | logic | not built |
+| flow_violations, flow_setup, flow_hold | | | | | flow | not built |
+
+A settling figure is the worst of four full-scale steps after a reset, with
+a 20 pF sensor behind 1 kOhm at offset code 63, against the same steps held
+ten times longer. The stretch case at 4 MHz and 10 pF gives no figure,
+because the two runs take different bits once a step is left several
+percent unsettled. In that case OUT1N also reaches VSS, so the summing-node
+excursion holds only at 2 MHz, where SUM, OUT1P and OUT1N stay between
+0.41 V and VDDA - 1.0 V at every corner.
+
+The conversion codes at 5, 10 and 15 pF with offset codes 16, 32 and 48 are
+1085, 1088 and 1094 at the typical corner, so the code rises with the
+sensor. The conversion error includes 18 to 22 fF from the first OTA's
+3-sigma offset (3.2 to 3.5 mV over 30 fixed-seed samples at each corner).
+VCM stays within 1 uV of VDDA/2 at the switches over a conversion.
 
 The rows noise, INL, model agreement, the controller's bench and reset test,
-and its flow have no bench yet and stand in ``signoff/pending`` with the
-settling row.
+and its flow have no bench yet. They stand in ``signoff/pending`` with the
+settling row, as do the drawn first-integrator core, the planted faults, the
+corner crossings and the datasheet.
 
 ## 3. Tools
 
@@ -67,3 +96,28 @@ prints the code:
 The tests, then `signoff run` on every configuration in `signoff/`:
 
     make check
+
+## 5. Continuous integration
+
+``.ci/run`` installs pytest, checks that ngspice, Icarus Verilog and signoff
+are present, and runs ``make check``. On this machine (8 cores) the whole
+run took 21 minutes 38 seconds of wall-clock time and ended SIGNOFF OPEN,
+with every open item in ``signoff/pending``. Most of it is the conversion
+bench: each 64-cycle transient of the whole channel with the controller
+takes 8 to 12 minutes of one core, and up to 20 minutes at the fast corner
+with a 15 pF sensor, against a budget of 8 minutes. A machine with 2 cores
+needs about three times as long.
+
+## 6. Repository
+
+The next table lists where each part of the design is kept.
+
+| Folder | Contents |
+|---|---|
+| cells | one SPICE subcircuit a block, and ``channel.spice``, which connects them |
+| rtl | the conversion controller in SystemVerilog |
+| benches | ngspice decks of every row, the conversion bench and its co-simulation wrapper |
+| jonquil | the loop's difference equations and the measurement code of the conversion bench |
+| tests | tests of the measurement code, with their inputs in ``tests/cases`` |
+| signoff | the sign-off configuration, the locked limits and the pending list |
+| doc | the design review table and the design failures |
