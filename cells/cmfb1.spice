@@ -14,7 +14,7 @@ XCSN  TOPN  BOTN  cap_cmim w=12.85u l=12.85u
 
 * ------------------------------------------------------------------ connect in p1
 XN1   TOPP  P1  CMS  VSS   sg13_hv_nmos w=1u l=0.45u ng=1    ; minimum, capacitive nodes only
-XP1   TOPP  P1B CMS  VDDA  sg13_hv_pmos w=2u l=0.4u  ng=1
+XP1   TOPP  P1B CMS  VDDA  sg13_hv_pmos w=2u l=0.4u  ng=1        ; transmission gates of near-minimum size, fF of charge only
 XN2   TOPN  P1  CMS  VSS   sg13_hv_nmos w=1u l=0.45u ng=1
 XP2   TOPN  P1B CMS  VDDA  sg13_hv_pmos w=2u l=0.4u  ng=1
 XN3   BOTP  P1  OUTP VSS   sg13_hv_nmos w=1u l=0.45u ng=1

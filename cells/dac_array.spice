@@ -148,39 +148,39 @@ XRref BOTREF SWREF VSS rppd w=2u   l=18.5u                      ; 2.44k with 8.0
 * bottom-plate switches, offset bits
 * An unused bit keeps its bottom plate at VCM in both phases. Switch widths
 * follow the bit weight, so each switch stays near 10% of its resistor.
-XMv0  SW0 P1D  VCM VSS  sg13_hv_nmos w=1u  l=0.45u
+XMv0  SW0 P1D  VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; p1 return to VCM, kept near 10% of the resistor
 XMvp0 SW0 P1DB VCM VDDA sg13_hv_pmos w=2u  l=0.4u
-XMi0  SW0 OFF0 VCM VSS  sg13_hv_nmos w=1u  l=0.45u
+XMi0  SW0 OFF0 VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; idle hold at VCM, carries no charge
 XMip0 SW0 ON0  VCM VDDA sg13_hv_pmos w=2u  l=0.4u
-XMg0  SW0 P2D  G0  VSS  sg13_hv_nmos w=1u  l=0.45u
+XMg0  SW0 P2D  G0  VSS  sg13_hv_nmos w=1u  l=0.45u             ; series pair to VSS, scaled with the bit weight
 XMe0  G0  ON0  VSS VSS  sg13_hv_nmos w=1u  l=0.45u
 
-XMv1  SW1 P1D  VCM VSS  sg13_hv_nmos w=1u  l=0.45u
+XMv1  SW1 P1D  VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; p1 return to VCM, kept near 10% of the resistor
 XMvp1 SW1 P1DB VCM VDDA sg13_hv_pmos w=2u  l=0.4u
-XMi1  SW1 OFF1 VCM VSS  sg13_hv_nmos w=1u  l=0.45u
+XMi1  SW1 OFF1 VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; idle hold at VCM, carries no charge
 XMip1 SW1 ON1  VCM VDDA sg13_hv_pmos w=2u  l=0.4u
-XMg1  SW1 P2D  G1  VSS  sg13_hv_nmos w=2u  l=0.45u
+XMg1  SW1 P2D  G1  VSS  sg13_hv_nmos w=2u  l=0.45u             ; series pair to VSS, scaled with the bit weight
 XMe1  G1  ON1  VSS VSS  sg13_hv_nmos w=2u  l=0.45u
 
-XMv2  SW2 P1D  VCM VSS  sg13_hv_nmos w=2u  l=0.45u
+XMv2  SW2 P1D  VCM VSS  sg13_hv_nmos w=2u  l=0.45u             ; p1 return to VCM, kept near 10% of the resistor
 XMvp2 SW2 P1DB VCM VDDA sg13_hv_pmos w=4u  l=0.4u
-XMi2  SW2 OFF2 VCM VSS  sg13_hv_nmos w=1u  l=0.45u
+XMi2  SW2 OFF2 VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; idle hold at VCM, carries no charge
 XMip2 SW2 ON2  VCM VDDA sg13_hv_pmos w=2u  l=0.4u
-XMg2  SW2 P2D  G2  VSS  sg13_hv_nmos w=4u  l=0.45u
+XMg2  SW2 P2D  G2  VSS  sg13_hv_nmos w=4u  l=0.45u             ; series pair to VSS, scaled with the bit weight
 XMe2  G2  ON2  VSS VSS  sg13_hv_nmos w=4u  l=0.45u
 
-XMv3  SW3 P1D  VCM VSS  sg13_hv_nmos w=4u  l=0.45u
+XMv3  SW3 P1D  VCM VSS  sg13_hv_nmos w=4u  l=0.45u             ; p1 return to VCM, kept near 10% of the resistor
 XMvp3 SW3 P1DB VCM VDDA sg13_hv_pmos w=8u  l=0.4u  ng=2
-XMi3  SW3 OFF3 VCM VSS  sg13_hv_nmos w=1u  l=0.45u
+XMi3  SW3 OFF3 VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; idle hold at VCM, carries no charge
 XMip3 SW3 ON3  VCM VDDA sg13_hv_pmos w=2u  l=0.4u
-XMg3  SW3 P2D  G3  VSS  sg13_hv_nmos w=8u  l=0.45u ng=2
+XMg3  SW3 P2D  G3  VSS  sg13_hv_nmos w=8u  l=0.45u ng=2        ; series pair to VSS, scaled with the bit weight
 XMe3  G3  ON3  VSS VSS  sg13_hv_nmos w=8u  l=0.45u ng=2
 
-XMv4  SW4 P1D  VCM VSS  sg13_hv_nmos w=8u  l=0.45u ng=2
+XMv4  SW4 P1D  VCM VSS  sg13_hv_nmos w=8u  l=0.45u ng=2        ; p1 return to VCM, kept near 10% of the resistor
 XMvp4 SW4 P1DB VCM VDDA sg13_hv_pmos w=16u l=0.4u  ng=4
-XMi4  SW4 OFF4 VCM VSS  sg13_hv_nmos w=1u  l=0.45u
+XMi4  SW4 OFF4 VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; idle hold at VCM, carries no charge
 XMip4 SW4 ON4  VCM VDDA sg13_hv_pmos w=2u  l=0.4u
-XMg4  SW4 P2D  G4  VSS  sg13_hv_nmos w=15u l=0.45u ng=3
+XMg4  SW4 P2D  G4  VSS  sg13_hv_nmos w=15u l=0.45u ng=3        ; series pair to VSS, scaled with the bit weight
 XMe4  G4  ON4  VSS VSS  sg13_hv_nmos w=15u l=0.45u ng=3
 
 XMv5  SW5 P1D  VCM VSS  sg13_hv_nmos w=16u l=0.45u ng=4

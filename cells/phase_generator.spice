@@ -73,7 +73,7 @@ Xdrive2   p2_hv   P2  P2B  VDDA VSS phase_driver
 Xdrive2d  p2d_hv  P2D P2DB VDDA VSS phase_driver
 
 * reset driver
-XMNr1 reset_b reset_hv VSS  VSS  sg13_hv_nmos w=1u  l=0.45u
+XMNr1 reset_b reset_hv VSS  VSS  sg13_hv_nmos w=1u  l=0.45u      ; predriver, about 20 fF on the shifter node
 XMPr1 reset_b reset_hv VDDA VDDA sg13_hv_pmos w=2.5u l=0.4u
 XMNr2 reset_c reset_b  VSS  VSS  sg13_hv_nmos w=1u  l=0.45u
 XMPr2 reset_c reset_b  VDDA VDDA sg13_hv_pmos w=2.5u l=0.4u
@@ -83,7 +83,7 @@ XMNr4 RESETB  reset_c  VSS  VSS  sg13_hv_nmos w=4u  l=0.45u
 XMPr4 RESETB  reset_c  VDDA VDDA sg13_hv_pmos w=10u l=0.4u  ng=2
 
 * latch driver
-XMNl1 latch_b latch_hv VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
+XMNl1 latch_b latch_hv VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u     ; predriver for the 0.2 pF latch clock
 XMPl1 latch_b latch_hv VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u
 XMNl2 LATCH   latch_b  VSS  VSS  sg13_hv_nmos w=1u   l=0.45u       ; 0.2 pF
 XMPl2 LATCH   latch_b  VDDA VDDA sg13_hv_pmos w=2.5u l=0.4u

@@ -10,13 +10,13 @@
 XMtail  tail  LATCH VSS  VSS  sg13_hv_nmos w=4u l=0.45u ng=2   ; fast discharge of the tail at LATCH rise
 XMinp   xp    OUT2P tail VSS  sg13_hv_nmos w=4u l=0.5u  ng=2   ; offset near 5 mV sigma, small kickback
 XMinn   xn    OUT2N tail VSS  sg13_hv_nmos w=4u l=0.5u  ng=2
-XMlnp   setn  rstn  xp   VSS  sg13_hv_nmos w=2u l=0.45u
+XMlnp   setn  rstn  xp   VSS  sg13_hv_nmos w=2u l=0.45u          ; half the input width, regeneration in about 1 ns
 XMlnn   rstn  setn  xn   VSS  sg13_hv_nmos w=2u l=0.45u
-XMlpp   setn  rstn  VDDA VDDA sg13_hv_pmos w=2u l=0.4u
+XMlpp   setn  rstn  VDDA VDDA sg13_hv_pmos w=2u l=0.4u           ; matched to the nmos for a mid-rail trip
 XMlpn   rstn  setn  VDDA VDDA sg13_hv_pmos w=2u l=0.4u
 
 * precharge
-XMpcs   setn  LATCH VDDA VDDA sg13_hv_pmos w=1u l=0.4u
+XMpcs   setn  LATCH VDDA VDDA sg13_hv_pmos w=1u l=0.4u           ; precharge within the 245 ns low phase, minimum load
 XMpcr   rstn  LATCH VDDA VDDA sg13_hv_pmos w=1u l=0.4u
 XMpcp   xp    LATCH VDDA VDDA sg13_hv_pmos w=1u l=0.4u
 XMpcn   xn    LATCH VDDA VDDA sg13_hv_pmos w=1u l=0.4u
@@ -26,9 +26,9 @@ XMpcn   xn    LATCH VDDA VDDA sg13_hv_pmos w=1u l=0.4u
 * ------------------------------------------------------------------------------
 * Both StrongARM outputs see one NOR input of the same size, so the loads stay
 * matched. The reset side has its second input tied to VSS.
-XMsp1   sa    setn  VDDA VDDA sg13_hv_pmos w=2u   l=0.4u
+XMsp1   sa    setn  VDDA VDDA sg13_hv_pmos w=2u   l=0.4u         ; stacked pmos, twice the nmos width
 XMsp2   set   RESET sa   VDDA sg13_hv_pmos w=2u   l=0.4u
-XMsn1   set   setn  VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
+XMsn1   set   setn  VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u        ; near minimum, light load on the latch outputs
 XMsn2   set   RESET VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
 XMrp1   ra    rstn  VDDA VDDA sg13_hv_pmos w=2u   l=0.4u
 XMrp2   clr   VSS   ra   VDDA sg13_hv_pmos w=2u   l=0.4u
@@ -39,15 +39,15 @@ XMrn2   clr   VSS   VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
 * SR latch of NOR gates, cleared while RESET is high
 * ------------------------------------------------------------------------------
 * q = NOR(clr, RESET, qb)
-XMqp1   qa    RESET VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u
+XMqp1   qa    RESET VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u         ; three in series, wider to keep the edge
 XMqp2   qc    clr   qa   VDDA sg13_hv_pmos w=1.5u l=0.4u
 XMqp3   q     qb    qc   VDDA sg13_hv_pmos w=1.5u l=0.4u
-XMqn1   q     RESET VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
+XMqn1   q     RESET VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u        ; near minimum, the latch drives only its drivers
 XMqn2   q     clr   VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
 XMqn3   q     qb    VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
 
 * qb = NOR(set, q)
-XMbp1   ba    set   VDDA VDDA sg13_hv_pmos w=1u   l=0.4u
+XMbp1   ba    set   VDDA VDDA sg13_hv_pmos w=1u   l=0.4u         ; two in series
 XMbp2   qb    q     ba   VDDA sg13_hv_pmos w=1u   l=0.4u
 XMbn1   qb    set   VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
 XMbn2   qb    q     VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
@@ -55,7 +55,7 @@ XMbn2   qb    q     VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
 * ------------------------------------------------------------------------------
 * Output drivers, 0.5 pF each
 * ------------------------------------------------------------------------------
-XMdp1   bitn  q     VDDA VDDA sg13_hv_pmos w=2u   l=0.4u
+XMdp1   bitn  q     VDDA VDDA sg13_hv_pmos w=2u   l=0.4u         ; predriver, taper of 3 to the output stage
 XMdn1   bitn  q     VSS  VSS  sg13_hv_nmos w=0.8u l=0.45u
 XMdp2   BIT   bitn  VDDA VDDA sg13_hv_pmos w=6u   l=0.4u       ; 0.5 pF in about 1 ns
 XMdn2   BIT   bitn  VSS  VSS  sg13_hv_nmos w=2.4u l=0.45u
@@ -70,8 +70,8 @@ XMen2   BITB  bitp  VSS  VSS  sg13_hv_nmos w=2.4u l=0.45u
 * Both hv inverters run from VDDL. The first takes the fast 3.3 V edge and its
 * Miller kick, so the thin-oxide buffer sees only a 1.2 V swing at its input.
 XMsp    bit_shift BIT       VDDL VDDL sg13_hv_pmos w=1u   l=1u     ; slow edge, less kick into bit_low
-XMsn    bit_shift BIT       VSS  VSS  sg13_hv_nmos w=0.5u l=1u
-XMrp    bit_low   bit_shift VDDL VDDL sg13_hv_pmos w=1u   l=0.4u
+XMsn    bit_shift BIT       VSS  VSS  sg13_hv_nmos w=0.5u l=1u   ; long, with the pmos above
+XMrp    bit_low   bit_shift VDDL VDDL sg13_hv_pmos w=1u   l=0.4u ; restores a clean VDDL swing for the buffer
 XMrn    bit_low   bit_shift VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u
 Xbuffer BIT_LV    bit_low   VDDL VSS  sg13g2_buf_1
 
