@@ -38,7 +38,7 @@ def deck_body(path: Path, root: Path) -> str:
     lines = path.read_text().splitlines()[1:]
     text = "\n".join(lines) + "\n"
     text = text.replace("$ROOT", str(root))
-    return re.sub(r"^\.include\s+(cells/\S+)", lambda m: f".include {root / m.group(1)}", text,
+    return re.sub(r"^\.include\s+((?:cells|benches)/\S+)", lambda m: f".include {root / m.group(1)}", text,
                   flags=re.MULTILINE)
 
 

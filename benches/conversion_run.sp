@@ -4,29 +4,9 @@ jonquil-touch channel, one 64-cycle conversion with the controller in the loop
 .param period=500n tstart=2.1u
 
 .include cells/channel.spice
+.include benches/channel_bench.spice
 
-* ------------------------------------------------------------------ supplies
-* The channel has no reliable DC operating point, so the transient starts
-* with every node at zero (uic) and every source ramps up together over
-* 20 ns. VCM and VSHIELD sit behind 1 ohm, so their 100 nF reservoirs
-* follow within 100 ns.
-Vdda   VDDA    0 PWL(0 0 20n {vdd})
-Vddl   VDDL    0 PWL(0 0 20n {vddl})
-Vcm    vcm_src 0 PWL(0 0 20n {vdd/2})
-Rcm    vcm_src VCM 1
-Ccm    VCM 0 100n
-Vshld  vsh_src 0 PWL(0 0 20n {vdd/2})
-Rshld  vsh_src VSHIELD 1
-Cshld  VSHIELD 0 100n
-
-* ------------------------------------------------------------------ sensor and guard
-Rtrace SENSE SNS 1k
-Csense SNS 0 {csensor}
-Cguard SHIELD 0 30p
-
-* ------------------------------------------------------------------ clock and pins, 1.2 V through 100 ohm
-Vclk   clk_src 0 PULSE(0 {vddl} 0 1n 1n {period/2-1n} {period})
-Rclk   clk_src CLK 100
+* ------------------------------------------------------------------ controller pins, 1.2 V
 Vrstn  rstn    0 PWL(0 0 0.2u 0 0.201u {vddl})
 Vstart start   0 PWL(0 0 {tstart-0.2u} 0 {tstart-0.199u} {vddl} {tstart+0.2u} {vddl} {tstart+0.201u} 0)
 Vosr   osr     0 0

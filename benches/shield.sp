@@ -4,37 +4,8 @@ shield against sensor trace, 20 pF sensor behind 1 kohm, 30 pF guard
 .csparam per={period}
 
 .include cells/channel.spice
-
-* ------------------------------------------------------------------ supplies
-* The channel has no reliable DC operating point, so the transient starts
-* with every node at zero (uic) and every source ramps up together over
-* 20 ns. VCM and VSHIELD sit behind 1 ohm, so their 100 nF reservoirs
-* follow within 100 ns.
-Vdda   VDDA    0 PWL(0 0 20n {vdd})
-Vddl   VDDL    0 PWL(0 0 20n {vddl})
-Vcm    vcm_src 0 PWL(0 0 20n {vdd/2})
-Rcm    vcm_src VCM 1
-Ccm    VCM 0 100n
-Vshld  vsh_src 0 PWL(0 0 20n {vdd/2})
-Rshld  vsh_src VSHIELD 1
-Cshld  VSHIELD 0 100n
-
-* ------------------------------------------------------------------ sensor and guard
-Rtrace SENSE SNS 1k
-Csense SNS 0 {csensor}
-Cguard SHIELD 0 30p
-
-* ------------------------------------------------------------------ clock, reset and code, 1.2 V through 100 ohm
-Vclk   clk_src 0 PULSE(0 {vddl} 0 1n 1n {period/2-1n} {period})
-Rclk   clk_src CLK 100
-Vrst   rst_src 0 PWL(0 0 {2*period+20n} 0 {2*period+21n} {vddl} {3*period+20n} {vddl} {3*period+21n} 0)
-Rrst   rst_src RESET_LV 100
-Vo0 OFFSET0 0 {vddl*(floor(code/1)-2*floor(code/2))}
-Vo1 OFFSET1 0 {vddl*(floor(code/2)-2*floor(code/4))}
-Vo2 OFFSET2 0 {vddl*(floor(code/4)-2*floor(code/8))}
-Vo3 OFFSET3 0 {vddl*(floor(code/8)-2*floor(code/16))}
-Vo4 OFFSET4 0 {vddl*(floor(code/16)-2*floor(code/32))}
-Vo5 OFFSET5 0 {vddl*(floor(code/32)-2*floor(code/64))}
+.include benches/channel_bench.spice
+.include benches/channel_pins.spice
 
 Xch SENSE SHIELD VSHIELD VCM CLK RESET_LV OFFSET0 OFFSET1 OFFSET2 OFFSET3 OFFSET4 OFFSET5
 + BIT_LV VDDA VDDL 0 channel

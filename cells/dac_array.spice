@@ -17,9 +17,9 @@ Xshift5 OFFSET5 ON5 OFF5 VDDA VDDL VSS level_shifter
 * Every top plate sits at VCM in p1 and at SUM in p2, so it never swings and
 * its junctions carry no charge. One switch pair serves all seven capacitors.
 XMtv  TOP P1  VCM VSS  sg13_hv_nmos w=10u l=0.45u ng=2        ; only restores small residues
-XMtvp TOP P1B VCM VDDA sg13_hv_pmos w=20u l=0.4u  ng=4
+XMtvp TOP P1B VCM VDDA sg13_hv_pmos w=20u l=0.4u  ng=4           ; pmos half of the gate, twice the nmos width
 XMts  TOP P2  SUM VSS  sg13_hv_nmos w=40u l=0.45u ng=8        ; about 150 ohm with the pmos, 2 mA peak at code 63
-XMtsp TOP P2B SUM VDDA sg13_hv_pmos w=80u l=0.4u  ng=16
+XMtsp TOP P2B SUM VDDA sg13_hv_pmos w=80u l=0.4u  ng=16          ; pmos half of the gate, twice the nmos width
 Cwtop TOP VSS 0.5p                                             ; estimated array top-plate wiring
 Cwsum SUM VSS 0.3p                                             ; estimated wire to the summing node
 
@@ -27,103 +27,103 @@ Cwsum SUM VSS 0.3p                                             ; estimated wire 
 XC0_00 TOP BOT0 cap_cmim w=14.33u l=14.33u                  ; 0.310 pF unit, about 0.31 pF asked
 
 * bit 1, 2 units
-XC1_00 TOP BOT1 cap_cmim w=14.33u l=14.33u
-XC1_01 TOP BOT1 cap_cmim w=14.33u l=14.33u
+XC1_00 TOP BOT1 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC1_01 TOP BOT1 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
 
 * bit 2, 4 units
-XC2_00 TOP BOT2 cap_cmim w=14.33u l=14.33u
-XC2_01 TOP BOT2 cap_cmim w=14.33u l=14.33u
-XC2_02 TOP BOT2 cap_cmim w=14.33u l=14.33u
-XC2_03 TOP BOT2 cap_cmim w=14.33u l=14.33u
+XC2_00 TOP BOT2 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC2_01 TOP BOT2 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC2_02 TOP BOT2 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC2_03 TOP BOT2 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
 
 * bit 3, 8 units
-XC3_00 TOP BOT3 cap_cmim w=14.33u l=14.33u
-XC3_01 TOP BOT3 cap_cmim w=14.33u l=14.33u
-XC3_02 TOP BOT3 cap_cmim w=14.33u l=14.33u
-XC3_03 TOP BOT3 cap_cmim w=14.33u l=14.33u
-XC3_04 TOP BOT3 cap_cmim w=14.33u l=14.33u
-XC3_05 TOP BOT3 cap_cmim w=14.33u l=14.33u
-XC3_06 TOP BOT3 cap_cmim w=14.33u l=14.33u
-XC3_07 TOP BOT3 cap_cmim w=14.33u l=14.33u
+XC3_00 TOP BOT3 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC3_01 TOP BOT3 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC3_02 TOP BOT3 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC3_03 TOP BOT3 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC3_04 TOP BOT3 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC3_05 TOP BOT3 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC3_06 TOP BOT3 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC3_07 TOP BOT3 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
 
 * bit 4, 16 units
-XC4_00 TOP BOT4 cap_cmim w=14.33u l=14.33u
-XC4_01 TOP BOT4 cap_cmim w=14.33u l=14.33u
-XC4_02 TOP BOT4 cap_cmim w=14.33u l=14.33u
-XC4_03 TOP BOT4 cap_cmim w=14.33u l=14.33u
-XC4_04 TOP BOT4 cap_cmim w=14.33u l=14.33u
-XC4_05 TOP BOT4 cap_cmim w=14.33u l=14.33u
-XC4_06 TOP BOT4 cap_cmim w=14.33u l=14.33u
-XC4_07 TOP BOT4 cap_cmim w=14.33u l=14.33u
-XC4_08 TOP BOT4 cap_cmim w=14.33u l=14.33u
-XC4_09 TOP BOT4 cap_cmim w=14.33u l=14.33u
-XC4_10 TOP BOT4 cap_cmim w=14.33u l=14.33u
-XC4_11 TOP BOT4 cap_cmim w=14.33u l=14.33u
-XC4_12 TOP BOT4 cap_cmim w=14.33u l=14.33u
-XC4_13 TOP BOT4 cap_cmim w=14.33u l=14.33u
-XC4_14 TOP BOT4 cap_cmim w=14.33u l=14.33u
-XC4_15 TOP BOT4 cap_cmim w=14.33u l=14.33u
+XC4_00 TOP BOT4 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC4_01 TOP BOT4 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC4_02 TOP BOT4 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC4_03 TOP BOT4 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC4_04 TOP BOT4 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC4_05 TOP BOT4 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC4_06 TOP BOT4 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC4_07 TOP BOT4 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC4_08 TOP BOT4 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC4_09 TOP BOT4 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC4_10 TOP BOT4 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC4_11 TOP BOT4 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC4_12 TOP BOT4 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC4_13 TOP BOT4 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC4_14 TOP BOT4 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC4_15 TOP BOT4 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
 
 * bit 5, 32 units
-XC5_00 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_01 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_02 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_03 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_04 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_05 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_06 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_07 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_08 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_09 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_10 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_11 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_12 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_13 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_14 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_15 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_16 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_17 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_18 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_19 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_20 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_21 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_22 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_23 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_24 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_25 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_26 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_27 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_28 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_29 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_30 TOP BOT5 cap_cmim w=14.33u l=14.33u
-XC5_31 TOP BOT5 cap_cmim w=14.33u l=14.33u
+XC5_00 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_01 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_02 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_03 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_04 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_05 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_06 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_07 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_08 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_09 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_10 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_11 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_12 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_13 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_14 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_15 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_16 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_17 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_18 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_19 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_20 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_21 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_22 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_23 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_24 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_25 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_26 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_27 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_28 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_29 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_30 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
+XC5_31 TOP BOT5 cap_cmim w=14.33u l=14.33u                       ; as XC0_00
 * reference, 26 units (8.07 pF)
-XCREF_00 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_01 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_02 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_03 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_04 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_05 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_06 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_07 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_08 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_09 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_10 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_11 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_12 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_13 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_14 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_15 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_16 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_17 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_18 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_19 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_20 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_21 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_22 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_23 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_24 TOP BOTREF cap_cmim w=14.33u l=14.33u
-XCREF_25 TOP BOTREF cap_cmim w=14.33u l=14.33u
+XCREF_00 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_01 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_02 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_03 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_04 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_05 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_06 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_07 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_08 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_09 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_10 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_11 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_12 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_13 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_14 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_15 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_16 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_17 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_18 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_19 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_20 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_21 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_22 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_23 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_24 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
+XCREF_25 TOP BOTREF cap_cmim w=14.33u l=14.33u                   ; as XC0_00
 
 * bottom-plate parasitics, estimated at 1% of each capacitor
 Cbp0   BOT0   VSS 3.1f
@@ -149,55 +149,55 @@ XRref BOTREF SWREF VSS rppd w=2u   l=18.5u                      ; 2.44k with 8.0
 * An unused bit keeps its bottom plate at VCM in both phases. Switch widths
 * follow the bit weight, so each switch stays near 10% of its resistor.
 XMv0  SW0 P1D  VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; p1 return to VCM, kept near 10% of the resistor
-XMvp0 SW0 P1DB VCM VDDA sg13_hv_pmos w=2u  l=0.4u
+XMvp0 SW0 P1DB VCM VDDA sg13_hv_pmos w=2u  l=0.4u                ; pmos half of the gate, twice the nmos width
 XMi0  SW0 OFF0 VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; idle hold at VCM, carries no charge
-XMip0 SW0 ON0  VCM VDDA sg13_hv_pmos w=2u  l=0.4u
+XMip0 SW0 ON0  VCM VDDA sg13_hv_pmos w=2u  l=0.4u                ; as XMvp0
 XMg0  SW0 P2D  G0  VSS  sg13_hv_nmos w=1u  l=0.45u             ; series pair to VSS, scaled with the bit weight
-XMe0  G0  ON0  VSS VSS  sg13_hv_nmos w=1u  l=0.45u
+XMe0  G0  ON0  VSS VSS  sg13_hv_nmos w=1u  l=0.45u               ; as XMv0
 
 XMv1  SW1 P1D  VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; p1 return to VCM, kept near 10% of the resistor
-XMvp1 SW1 P1DB VCM VDDA sg13_hv_pmos w=2u  l=0.4u
+XMvp1 SW1 P1DB VCM VDDA sg13_hv_pmos w=2u  l=0.4u                ; as XMvp0
 XMi1  SW1 OFF1 VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; idle hold at VCM, carries no charge
-XMip1 SW1 ON1  VCM VDDA sg13_hv_pmos w=2u  l=0.4u
+XMip1 SW1 ON1  VCM VDDA sg13_hv_pmos w=2u  l=0.4u                ; as XMvp0
 XMg1  SW1 P2D  G1  VSS  sg13_hv_nmos w=2u  l=0.45u             ; series pair to VSS, scaled with the bit weight
-XMe1  G1  ON1  VSS VSS  sg13_hv_nmos w=2u  l=0.45u
+XMe1  G1  ON1  VSS VSS  sg13_hv_nmos w=2u  l=0.45u               ; as XMg1
 
 XMv2  SW2 P1D  VCM VSS  sg13_hv_nmos w=2u  l=0.45u             ; p1 return to VCM, kept near 10% of the resistor
-XMvp2 SW2 P1DB VCM VDDA sg13_hv_pmos w=4u  l=0.4u
+XMvp2 SW2 P1DB VCM VDDA sg13_hv_pmos w=4u  l=0.4u                ; pmos half of the gate, twice the nmos width
 XMi2  SW2 OFF2 VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; idle hold at VCM, carries no charge
-XMip2 SW2 ON2  VCM VDDA sg13_hv_pmos w=2u  l=0.4u
+XMip2 SW2 ON2  VCM VDDA sg13_hv_pmos w=2u  l=0.4u                ; as XMvp0
 XMg2  SW2 P2D  G2  VSS  sg13_hv_nmos w=4u  l=0.45u             ; series pair to VSS, scaled with the bit weight
-XMe2  G2  ON2  VSS VSS  sg13_hv_nmos w=4u  l=0.45u
+XMe2  G2  ON2  VSS VSS  sg13_hv_nmos w=4u  l=0.45u               ; as XMg2
 
 XMv3  SW3 P1D  VCM VSS  sg13_hv_nmos w=4u  l=0.45u             ; p1 return to VCM, kept near 10% of the resistor
-XMvp3 SW3 P1DB VCM VDDA sg13_hv_pmos w=8u  l=0.4u  ng=2
+XMvp3 SW3 P1DB VCM VDDA sg13_hv_pmos w=8u  l=0.4u  ng=2          ; pmos half of the gate, twice the nmos width
 XMi3  SW3 OFF3 VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; idle hold at VCM, carries no charge
-XMip3 SW3 ON3  VCM VDDA sg13_hv_pmos w=2u  l=0.4u
+XMip3 SW3 ON3  VCM VDDA sg13_hv_pmos w=2u  l=0.4u                ; as XMvp0
 XMg3  SW3 P2D  G3  VSS  sg13_hv_nmos w=8u  l=0.45u ng=2        ; series pair to VSS, scaled with the bit weight
-XMe3  G3  ON3  VSS VSS  sg13_hv_nmos w=8u  l=0.45u ng=2
+XMe3  G3  ON3  VSS VSS  sg13_hv_nmos w=8u  l=0.45u ng=2          ; as XMg3
 
 XMv4  SW4 P1D  VCM VSS  sg13_hv_nmos w=8u  l=0.45u ng=2        ; p1 return to VCM, kept near 10% of the resistor
-XMvp4 SW4 P1DB VCM VDDA sg13_hv_pmos w=16u l=0.4u  ng=4
+XMvp4 SW4 P1DB VCM VDDA sg13_hv_pmos w=16u l=0.4u  ng=4          ; pmos half of the gate, twice the nmos width
 XMi4  SW4 OFF4 VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; idle hold at VCM, carries no charge
-XMip4 SW4 ON4  VCM VDDA sg13_hv_pmos w=2u  l=0.4u
+XMip4 SW4 ON4  VCM VDDA sg13_hv_pmos w=2u  l=0.4u                ; as XMvp0
 XMg4  SW4 P2D  G4  VSS  sg13_hv_nmos w=15u l=0.45u ng=3        ; series pair to VSS, scaled with the bit weight
-XMe4  G4  ON4  VSS VSS  sg13_hv_nmos w=15u l=0.45u ng=3
+XMe4  G4  ON4  VSS VSS  sg13_hv_nmos w=15u l=0.45u ng=3          ; as XMg4
 
-XMv5  SW5 P1D  VCM VSS  sg13_hv_nmos w=16u l=0.45u ng=4
-XMvp5 SW5 P1DB VCM VDDA sg13_hv_pmos w=32u l=0.4u  ng=8
-XMi5  SW5 OFF5 VCM VSS  sg13_hv_nmos w=1u  l=0.45u
-XMip5 SW5 ON5  VCM VDDA sg13_hv_pmos w=2u  l=0.4u
+XMv5  SW5 P1D  VCM VSS  sg13_hv_nmos w=16u l=0.45u ng=4          ; p1 return to VCM, kept near 10% of the resistor
+XMvp5 SW5 P1DB VCM VDDA sg13_hv_pmos w=32u l=0.4u  ng=8          ; pmos half of the gate, twice the nmos width
+XMi5  SW5 OFF5 VCM VSS  sg13_hv_nmos w=1u  l=0.45u               ; as XMv0
+XMip5 SW5 ON5  VCM VDDA sg13_hv_pmos w=2u  l=0.4u                ; as XMvp0
 XMg5  SW5 P2D  G5  VSS  sg13_hv_nmos w=30u l=0.45u ng=6       ; two in series, 200 ohm against 1.99k
-XMe5  G5  ON5  VSS VSS  sg13_hv_nmos w=30u l=0.45u ng=6
+XMe5  G5  ON5  VSS VSS  sg13_hv_nmos w=30u l=0.45u ng=6          ; as XMg5
 
 * bottom-plate switches, reference
 * BIT = 1 takes the bottom plate to VSS, BIT = 0 to VDDA, both in p2 only.
-XMvr  SWREF P1D  VCM   VSS  sg13_hv_nmos w=16u l=0.45u ng=4
-XMvpr SWREF P1DB VCM   VDDA sg13_hv_pmos w=32u l=0.4u  ng=8
-XMgr  SWREF P2D  GREF  VSS  sg13_hv_nmos w=30u l=0.45u ng=6
-XMer  GREF  BIT  VSS   VSS  sg13_hv_nmos w=30u l=0.45u ng=6
+XMvr  SWREF P1D  VCM   VSS  sg13_hv_nmos w=16u l=0.45u ng=4      ; as XMv5
+XMvpr SWREF P1DB VCM   VDDA sg13_hv_pmos w=32u l=0.4u  ng=8      ; as XMvp5
+XMgr  SWREF P2D  GREF  VSS  sg13_hv_nmos w=30u l=0.45u ng=6      ; as XMg5
+XMer  GREF  BIT  VSS   VSS  sg13_hv_nmos w=30u l=0.45u ng=6      ; as XMg5
 XMgpr SWREF P2DB HREF  VDDA sg13_hv_pmos w=60u l=0.4u  ng=12   ; pmos pair matched to the nmos pair's 200 ohm
-XMepr HREF  BIT  VDDA  VDDA sg13_hv_pmos w=60u l=0.4u  ng=12
+XMepr HREF  BIT  VDDA  VDDA sg13_hv_pmos w=60u l=0.4u  ng=12     ; as XMgpr
 
 Cwsw  SWREF VSS 50f                                            ; estimated switch-node wiring
 

@@ -7,13 +7,13 @@
 * ------------------------------------------------------------------------------
 .subckt phase_driver IN OUT OUTB VDDA VSS
 XMN1 b    IN VSS  VSS  sg13_hv_nmos w=1u  l=0.45u        ; about 20 fF on the shifter node
-XMP1 b    IN VDDA VDDA sg13_hv_pmos w=2.5u l=0.4u
-XMN2 c    b  VSS  VSS  sg13_hv_nmos w=1u  l=0.45u
-XMP2 c    b  VDDA VDDA sg13_hv_pmos w=2.5u l=0.4u
+XMP1 b    IN VDDA VDDA sg13_hv_pmos w=2.5u l=0.4u                ; pmos 2.5 times the nmos for equal edges
+XMN2 c    b  VSS  VSS  sg13_hv_nmos w=1u  l=0.45u                ; as XMN1
+XMP2 c    b  VDDA VDDA sg13_hv_pmos w=2.5u l=0.4u                ; as XMP1
 XMN3 OUT  b  VSS  VSS  sg13_hv_nmos w=8u  l=0.45u ng=2   ; 2 pF in under 3 ns
-XMP3 OUT  b  VDDA VDDA sg13_hv_pmos w=20u l=0.4u  ng=4
-XMN4 OUTB c  VSS  VSS  sg13_hv_nmos w=8u  l=0.45u ng=2
-XMP4 OUTB c  VDDA VDDA sg13_hv_pmos w=20u l=0.4u  ng=4
+XMP3 OUT  b  VDDA VDDA sg13_hv_pmos w=20u l=0.4u  ng=4           ; pmos 2.5 times the nmos for equal edges
+XMN4 OUTB c  VSS  VSS  sg13_hv_nmos w=8u  l=0.45u ng=2           ; as XMN3
+XMP4 OUTB c  VDDA VDDA sg13_hv_pmos w=20u l=0.4u  ng=4           ; as XMP3
 .ends phase_driver
 
 * ------------------------------------------------------------------------------
@@ -24,8 +24,8 @@ XMP4 OUTB c  VDDA VDDA sg13_hv_pmos w=20u l=0.4u  ng=4
 * tap switches once an edge, so the transient takes few steps here.
 .subckt clock_delay IN TAP9 TAP13 OUT VDDL VSS
 XRh    IN  rc_hold  VSS rppd w=0.5u l=77u                        ; 40k, shared value for all three taps
-XRl    IN  rc_latch VSS rppd w=0.5u l=77u
-XRo    IN  rc_late  VSS rppd w=0.5u l=77u
+XRl    IN  rc_latch VSS rppd w=0.5u l=77u                        ; as XRh
+XRo    IN  rc_late  VSS rppd w=0.5u l=77u                        ; as XRh
 XCh    rc_hold  VSS cap_cmim w=9.3u  l=9.3u                      ; 0.13 pF, 3.6 ns to the inverter threshold
 XCl    rc_latch VSS cap_cmim w=11.2u l=11.2u                     ; 0.19 pF, 5.2 ns
 XCo    rc_late  VSS cap_cmim w=17.5u l=17.5u                     ; 0.46 pF, 12.8 ns, gap of about 9 ns
@@ -74,18 +74,18 @@ Xdrive2d  p2d_hv  P2D P2DB VDDA VSS phase_driver
 
 * reset driver
 XMNr1 reset_b reset_hv VSS  VSS  sg13_hv_nmos w=1u  l=0.45u      ; predriver, about 20 fF on the shifter node
-XMPr1 reset_b reset_hv VDDA VDDA sg13_hv_pmos w=2.5u l=0.4u
-XMNr2 reset_c reset_b  VSS  VSS  sg13_hv_nmos w=1u  l=0.45u
-XMPr2 reset_c reset_b  VDDA VDDA sg13_hv_pmos w=2.5u l=0.4u
+XMPr1 reset_b reset_hv VDDA VDDA sg13_hv_pmos w=2.5u l=0.4u      ; as XMP1
+XMNr2 reset_c reset_b  VSS  VSS  sg13_hv_nmos w=1u  l=0.45u      ; as XMN1
+XMPr2 reset_c reset_b  VDDA VDDA sg13_hv_pmos w=2.5u l=0.4u      ; as XMP1
 XMNr3 RESET   reset_b  VSS  VSS  sg13_hv_nmos w=4u  l=0.45u        ; 1 pF in under 3 ns
-XMPr3 RESET   reset_b  VDDA VDDA sg13_hv_pmos w=10u l=0.4u  ng=2
-XMNr4 RESETB  reset_c  VSS  VSS  sg13_hv_nmos w=4u  l=0.45u
-XMPr4 RESETB  reset_c  VDDA VDDA sg13_hv_pmos w=10u l=0.4u  ng=2
+XMPr3 RESET   reset_b  VDDA VDDA sg13_hv_pmos w=10u l=0.4u  ng=2 ; pmos 2.5 times the nmos for equal edges
+XMNr4 RESETB  reset_c  VSS  VSS  sg13_hv_nmos w=4u  l=0.45u      ; as XMNr3
+XMPr4 RESETB  reset_c  VDDA VDDA sg13_hv_pmos w=10u l=0.4u  ng=2 ; as XMPr3
 
 * latch driver
 XMNl1 latch_b latch_hv VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u     ; predriver for the 0.2 pF latch clock
-XMPl1 latch_b latch_hv VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u
+XMPl1 latch_b latch_hv VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u      ; pmos 2.5 times the nmos for equal edges
 XMNl2 LATCH   latch_b  VSS  VSS  sg13_hv_nmos w=1u   l=0.45u       ; 0.2 pF
-XMPl2 LATCH   latch_b  VDDA VDDA sg13_hv_pmos w=2.5u l=0.4u
+XMPl2 LATCH   latch_b  VDDA VDDA sg13_hv_pmos w=2.5u l=0.4u      ; as XMP1
 
 .ends phase_generator

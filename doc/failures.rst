@@ -157,3 +157,47 @@ so the start is consistent with all nodes at zero. VCM and VSHIELD sit behind
 1 ohm, within the 5 ohm allowed, so their 100 nF reservoirs follow within
 100 ns (VCM is 76 uV low at 1 us at the slow corner, settling bench,
 schematic).
+
+14. Second-integrator sampling capacitors crossed the wrong way
+===============================================================
+
+Cause: the first draft of integrator2 had the CS2 that dumps into INP2
+sampling OUT1N, which reverses c1 and turns the loop's second integrator
+into positive feedback.
+
+Fix: the CS2 that samples OUT1P dumps into INP2 and the one that samples
+OUT1N into INN2. The integrator2_step bench measures c1 = +0.625 and
+a2 = +0.250 at the typical corner (schematic).
+
+15. Non-overlap gap too short, then no operating point
+======================================================
+
+Cause: one ``sg13g2_dlygate4sd3_1`` stage gives only about 0.4 ns, so the
+first gap was 3.2 ns. Feeding the down-shifted VDDA phases back through a
+longer delay made the phase generator's operating point fail even at the
+typical corner.
+
+Fix: the phases are decoded open-loop from delayed copies of the clock, now
+taken from rppd-MIM sections (failure 3). Without feedback the gap is not
+checked against the VDDA outputs, so the phase_generator bench measures it
+at every corner (8.2 ns at the fast corner).
+
+16. Second-integrator step bench assumed 3.3 V
+==============================================
+
+Cause: integrator2_step divided the feedback step by a fixed 3.3 V, so a2
+read 0.227 at the slow corner and 0.273 at the fast one.
+
+Fix: the bench divides by the measured supply.
+
+17. One-step settling bench hid the worst step
+==============================================
+
+Cause: the first settling bench drove BIT from the bench and measured one
+step, OUT1P rising from VCM. It gave 0.101 % at typical and 0.015 % at slow,
+while the steps that lower OUT1P settle to only 0.73 % at slow.
+
+Fix: the bench runs the whole channel and takes the worst of the first four
+full-scale steps after a reset, both directions from several levels, against
+the same steps held ten times longer. It refuses a figure when the two runs
+take different bits.
