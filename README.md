@@ -100,14 +100,15 @@ The tests, then `signoff run` on every configuration in `signoff/`:
 ## 5. Continuous integration
 
 ``.ci/run`` installs pytest, checks that ngspice, Icarus Verilog and signoff
-are present, and runs ``make check``. On this machine (8 cores, otherwise
-idle) the whole run on a clean clone with an empty HOME took 9 minutes
-25 seconds of wall-clock time and ended SIGNOFF OPEN, with every open item in
-``signoff/pending``. Runs that shared the cores with other simulations took
-21 to 24 minutes. Most of the time is the conversion bench, whose nine
-64-cycle transients of the whole channel with the controller (three sensors
-at three corners) took 7.1 to 8.0 minutes each on one core. A machine with 2
-cores needs about three times as long.
+are present, and runs ``make check``. On this machine (8 cores) the whole run
+on a clean clone with an empty HOME took 9 to 24 minutes of wall-clock time
+and ended SIGNOFF OPEN, with every open item in ``signoff/pending``; the last
+run took 23 minutes 10 seconds. Most of the time is the conversion bench,
+whose nine 64-cycle transients of the whole channel with the controller
+(three sensors at three corners) take 7.1 to 8.0 minutes each on one core.
+A transient that meets a hard stretch of time steps takes longer: in the last
+run the fast corner at 5 pF took 21 minutes, past the budget of 8. A machine
+with 2 cores needs about three times as long.
 
 ## 6. Repository
 
