@@ -102,7 +102,7 @@ The tests, then `signoff run` on every configuration in `signoff/`:
 ``.ci/run`` installs pytest, checks that ngspice, Icarus Verilog and signoff
 are present, and runs ``make check``. On this machine (8 cores) the whole run
 on a clean clone with an empty HOME took 9 to 24 minutes of wall-clock time
-and ended SIGNOFF OPEN, with every open item in ``signoff/pending``; the last
+and ended SIGNOFF OPEN, with every open item in ``signoff/pending``. The last
 run took 23 minutes 10 seconds. Most of the time is the conversion bench,
 whose nine 64-cycle transients of the whole channel with the controller
 (three sensors at three corners) take 7.1 to 8.0 minutes each on one core.
