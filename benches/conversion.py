@@ -78,7 +78,7 @@ def channel_capacitors(netlist_text: str, corner: str, sensor: float, code: int)
         reference=mim_between(netlist_text, "dac_array", "TOP", "BOTREF", corner),
         integrating1=mim_between(netlist_text, "integrator1", "SUM", "OUT1P", corner),
         sampling2=mim_between(netlist_text, "integrator2", "TOPP", "SBOTP", corner),
-        integrating2=mim_between(netlist_text, "integrator2", "INN2", "OUT2P", corner),
+        integrating2=mim_between(netlist_text, "integrator2", "SUMN", "OUT2P", corner),
         feedback2=mim_between(netlist_text, "integrator2", "TOPP", "FBOTP", corner),
     )
 

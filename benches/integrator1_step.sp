@@ -52,7 +52,7 @@ VRSB   resetb 0      pwl(0 0 751n 0 752n {vdd})
 
 * ------------------------------------------------------------------ normal copy
 IBS    ibs    0      10u
-XS     senses sums vcm out1ps out1ns ibs p1s p1bs p1s p1bs p2s p2bs p2s p2bs reset resetb vdds 0 integrator1
+XS     senses sums vcm out1ps out1ns ibs vcm cmss cmss p1s p1bs p1s p1bs p2s p2bs p2s p2bs reset resetb vdds 0 integrator1
 RSNS   senses sxs    1k
 CSNS   sxs    0      20p
 STPS   sums   tops   p2s   0  sdac
@@ -68,7 +68,7 @@ CWNS   out1ns 0      1p
 
 * ------------------------------------------------------------------ long copy
 IBL    ibl    0      10u
-XL     sensel suml vcm out1pl out1nl ibl p1l p1bl p1l p1bl p2l p2bl p2l p2bl reset resetb vddl 0 integrator1
+XL     sensel suml vcm out1pl out1nl ibl vcm cmsl cmsl p1l p1bl p1l p1bl p2l p2bl p2l p2bl reset resetb vddl 0 integrator1
 RSNL   sensel sxl    1k
 CSNL   sxl    0      20p
 STPL   suml   topl   p2l   0  sdac

@@ -47,8 +47,8 @@ Vbit   bit    0      pwl(0 0 997n 0 998n {vdd} 1497n {vdd} 1498n 0 1997n 0 1998n
 Vbitb  bitb   0      pwl(0 {vdd} 997n {vdd} 998n 0 1497n 0 1498n {vdd} 1997n {vdd} 1998n 0)
 
 * ------------------------------------------------------------------ device under test
-Xdut   out1p out1n out2p out2n bit bitb vcm ibias2 p1 p1b p1d p1db p2 p2b p2d p2db
-+      reset resetb vdda 0 integrator2
+Xdut   out1p out1n out2p out2n bit bitb vcm ibias2 x2p x2n x2p x2n cms2 cms2
++      p1 p1b p1d p1db p2 p2b p2d p2db reset resetb vdda 0 integrator2
 
 * quantizer input and wiring
 Cqp    out2p  0      50f

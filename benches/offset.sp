@@ -25,7 +25,7 @@ VRS    reset  0      pwl(0 0 1n {vdd})
 VRSB   resetb 0      pwl(0 {vdd} 1n 0)
 
 * ------------------------------------------------------------------ device and loads
-XDUT   sense sum vcm out1p out1n ibias p1 p1b p1d p1db p2 p2b p2d p2db reset resetb vdda 0 integrator1
+XDUT   sense sum vcm out1p out1n ibias vcm cms cms p1 p1b p1d p1db p2 p2b p2d p2db reset resetb vdda 0 integrator1
 RSN    sense  sx     1k
 CSN    sx     0      10p
 CSUM   sum    0      1.5p

@@ -21,7 +21,7 @@ Rcm    vcm_src vcm    5
 Ccm    vcm    0       100n
 Vrst   reset  0       pwl(0 0 {tramp} {vdd})
 Vsns1  ota1_bias ibias1 0
-Xint1  sense sum vcm out1p out1n ota1_bias 0 vdda 0 vdda 0 vdda 0 vdda
+Xint1  sense sum vcm out1p out1n ota1_bias vcm cms cms 0 vdda 0 vdda 0 vdda 0 vdda
 +      reset 0 vdda 0 integrator1
 Csense sense 0 10p
 Vsns2  load2  ibias2 0

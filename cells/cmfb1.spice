@@ -32,11 +32,4 @@ XP7   BOTP  P2B VCM  VDDA  sg13_hv_pmos w=2u l=0.4u  ng=1        ; as XP1
 XN8   BOTN  P2  VCM  VSS   sg13_hv_nmos w=1u l=0.45u ng=1        ; as XN1
 XP8   BOTN  P2B VCM  VDDA  sg13_hv_pmos w=2u l=0.4u  ng=1        ; as XP1
 
-* ------------------------------------------------------------------ estimated bottom-plate parasitics
-* Estimates, 1% of each MIM capacitor.
-CBPP  OUTP  VSS  5f
-CBPN  OUTN  VSS  5f
-CBSP  BOTP  VSS  2.5f
-CBSN  BOTN  VSS  2.5f
-
 .ends cmfb1

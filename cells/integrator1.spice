@@ -5,11 +5,11 @@
 .include ota1.spice
 .include cmfb1.spice
 
-.subckt integrator1 SENSE SUM VCM OUT1P OUT1N IBIAS1 P1 P1B P1D P1DB P2 P2B P2D P2DB RESET RESETB VDDA VSS
+.subckt integrator1 SENSE SUM VCM OUT1P OUT1N IBIAS1 INP CMSENSE CMGATE P1 P1B P1D P1DB P2 P2B P2D P2DB RESET RESETB VDDA VSS
 
 * ------------------------------------------------------------------ amplifier and CMFB
-XOTA   SUM VCM OUT1P OUT1N CMS VREF IBIAS1 VDDA VSS ota1
-XCMFB  OUT1P OUT1N CMS VREF VCM P1 P1B P2 P2B VDDA VSS cmfb1
+XOTA   SUM INP OUT1P OUT1N CMGATE VREF IBIAS1 VDDA VSS ota1
+XCMFB  OUT1P OUT1N CMSENSE VREF VCM P1 P1B P2 P2B VDDA VSS cmfb1
 
 * ------------------------------------------------------------------ sensor switches
 XSC    SENSE P1B VDDA  VDDA  sg13_hv_pmos w=80u  l=0.4u  ng=8    ; 59 Ohm, 74 Ohm at the slow corner
@@ -21,8 +21,8 @@ XRIN   SUM   RESET  OUT1P VSS   sg13_hv_nmos w=40u l=0.45u ng=4     ; 70 Ohm, ca
 XRIP   SUM   RESETB OUT1P VDDA  sg13_hv_pmos w=80u l=0.4u  ng=8  ; pmos half of the reset gate, twice the nmos width
 XRNN   OUT1N RESET  VCM   VSS   sg13_hv_nmos w=10u l=0.45u ng=1     ; holds OUT1N at VCM for the CMFB precharge
 XRNP   OUT1N RESETB VCM   VDDA  sg13_hv_pmos w=20u l=0.4u  ng=2  ; pmos half of the gate, twice the nmos width
-XRCN   CMS   RESET  VREF  VSS   sg13_hv_nmos w=1u  l=0.45u ng=1     ; capacitive node, minimum size
-XRCP   CMS   RESETB VREF  VDDA  sg13_hv_pmos w=2u  l=0.4u  ng=1  ; pmos half of the gate, minimum size
+XRCN   CMSENSE RESET VREF  VSS   sg13_hv_nmos w=1u  l=0.45u ng=1     ; capacitive node, minimum size
+XRCP   CMSENSE RESETB VREF  VDDA  sg13_hv_pmos w=2u  l=0.4u  ng=1  ; pmos half of the gate, minimum size
 
 * ------------------------------------------------------------------ output compensation
 * 15 pF on OUT1P keeps the hold and reset crossover near 30 MHz, below the
@@ -104,12 +104,5 @@ XCD27  VCM   VCM   cap_cmim w=25.79u l=25.79u                    ; dummy, same u
 XCD28  VCM   VCM   cap_cmim w=25.79u l=25.79u                    ; dummy, same unit as XCI01
 XCD29  VCM   VCM   cap_cmim w=25.79u l=25.79u                    ; dummy, same unit as XCI01
 XCD30  VCM   VCM   cap_cmim w=25.79u l=25.79u                    ; dummy, same unit as XCI01
-
-* ------------------------------------------------------------------ estimated parasitics
-* Estimates: CI1 bottom plate at 1% of 40 pF, and wiring until the layout is extracted.
-CBCI   OUT1P VSS  0.4p
-CWS    SUM   VSS  0.2p
-CWP    OUT1P VSS  0.2p
-CWN    OUT1N VSS  0.2p
 
 .ends integrator1

@@ -5,41 +5,42 @@
 .include ota2.spice
 .include cmfb2.spice
 
-.subckt integrator2 OUT1P OUT1N OUT2P OUT2N BIT BITB VCM IBIAS2 P1 P1B P1D P1DB
-+ P2 P2B P2D P2DB RESET RESETB VDDA VSS
+.subckt integrator2 OUT1P OUT1N OUT2P OUT2N BIT BITB VCM IBIAS2 SUMP SUMN INP INN CMSENSE CMGATE
++ P1 P1B P1D P1DB P2 P2B P2D P2DB RESET RESETB VDDA VSS
 
-XOTA   OUT2P OUT2N INP2 INN2 CMFB VBCM IBIAS2 VDDA VSS ota2
-XCMFB  OUT2P OUT2N CMFB VBCM VCM P1 P1B P2 P2B RESET RESETB VDDA VSS cmfb2
+XOTA   OUT2P OUT2N INP INN CMGATE VBCM IBIAS2 VDDA VSS ota2
+XCMFB  OUT2P OUT2N CMSENSE VBCM VCM P1 P1B P2 P2B RESET RESETB VDDA VSS cmfb2
 
 * ------------------------------------------------------------------ integrating capacitors
 * Units of 250 fF. Top plates face the OTA inputs.
 
-XCI2P0  INN2   OUT2P  cap_cmim w=12.86u l=12.86u              ; 2 pF
-XCI2P1  INN2   OUT2P  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
-XCI2P2  INN2   OUT2P  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
-XCI2P3  INN2   OUT2P  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
-XCI2P4  INN2   OUT2P  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
-XCI2P5  INN2   OUT2P  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
-XCI2P6  INN2   OUT2P  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
-XCI2P7  INN2   OUT2P  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
-XCI2N0  INP2   OUT2N  cap_cmim w=12.86u l=12.86u              ; 2 pF
-XCI2N1  INP2   OUT2N  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
-XCI2N2  INP2   OUT2N  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
-XCI2N3  INP2   OUT2N  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
-XCI2N4  INP2   OUT2N  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
-XCI2N5  INP2   OUT2N  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
-XCI2N6  INP2   OUT2N  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
-XCI2N7  INP2   OUT2N  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
+XCI2P0  SUMN   OUT2P  cap_cmim w=12.86u l=12.86u              ; 2 pF
+XCI2P1  SUMN   OUT2P  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
+XCI2P2  SUMN   OUT2P  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
+XCI2P3  SUMN   OUT2P  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
+XCI2P4  SUMN   OUT2P  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
+XCI2P5  SUMN   OUT2P  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
+XCI2P6  SUMN   OUT2P  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
+XCI2P7  SUMN   OUT2P  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
+XCI2N0  SUMP   OUT2N  cap_cmim w=12.86u l=12.86u              ; 2 pF
+XCI2N1  SUMP   OUT2N  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
+XCI2N2  SUMP   OUT2N  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
+XCI2N3  SUMP   OUT2N  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
+XCI2N4  SUMP   OUT2N  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
+XCI2N5  SUMP   OUT2N  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
+XCI2N6  SUMP   OUT2N  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
+XCI2N7  SUMP   OUT2N  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
 CI2PB  OUT2P  VSS   20f                                           ; estimated bottom plate
 CI2NB  OUT2N  VSS   20f                                           ; estimated bottom plate
 
-XRSPN  INN2  RESET  OUT2P VSS  sg13_hv_nmos w=2u   l=0.45u       ; shorts CI2 in reset, carries only its charge
-XRSPP  INN2  RESETB OUT2P VDDA sg13_hv_pmos w=4u   l=0.4u        ; pmos half of the gate, twice the nmos width
-XRSNN  INP2  RESET  OUT2N VSS  sg13_hv_nmos w=2u   l=0.45u       ; as XRSPN
-XRSNP  INP2  RESETB OUT2N VDDA sg13_hv_pmos w=4u   l=0.4u        ; as XRSPP
+XRSPN  SUMN  RESET  OUT2P VSS  sg13_hv_nmos w=2u   l=0.45u       ; shorts CI2 in reset, carries only its charge
+XRSPP  SUMN  RESETB OUT2P VDDA sg13_hv_pmos w=4u   l=0.4u        ; pmos half of the gate, twice the nmos width
+XRSNN  SUMP  RESET  OUT2N VSS  sg13_hv_nmos w=2u   l=0.45u       ; as XRSPN
+XRSNP  SUMP  RESETB OUT2N VDDA sg13_hv_pmos w=4u   l=0.4u        ; as XRSPP
 
 * ------------------------------------------------------------------ sampling capacitors
-* CS2 from OUT1P dumps into INP2 and CS2 from OUT1N into INN2.
+* CS2 from OUT1P dumps into SUMP and CS2 from OUT1N into SUMN, the nodes
+* that cells/channel.spice joins to ota2's INP and INN.
 
 XCS2P0  TOPP   SBOTP  cap_cmim w=12.86u l=12.86u              ; 1.25 pF
 XCS2P1  TOPP   SBOTP  cap_cmim w=12.86u l=12.86u                 ; as XCI2P0
@@ -92,9 +93,9 @@ XTVPN  TOPP  P1    VCM   VSS  sg13_hv_nmos w=4u   l=0.45u        ; as XSBPN
 XTVPP  TOPP  P1B   VCM   VDDA sg13_hv_pmos w=8u   l=0.4u         ; as XSBPP
 XTVNN  TOPN  P1    VCM   VSS  sg13_hv_nmos w=4u   l=0.45u        ; as XSBPN
 XTVNP  TOPN  P1B   VCM   VDDA sg13_hv_pmos w=8u   l=0.4u         ; as XSBPP
-XTIPN  TOPP  P2    INP2  VSS  sg13_hv_nmos w=8u   l=0.45u        ; carries CS2 and CFB2 charge
-XTIPP  TOPP  P2B   INP2  VDDA sg13_hv_pmos w=16u  l=0.4u         ; pmos half of the gate, twice the nmos width
-XTINN  TOPN  P2    INN2  VSS  sg13_hv_nmos w=8u   l=0.45u        ; as XTIPN
-XTINP  TOPN  P2B   INN2  VDDA sg13_hv_pmos w=16u  l=0.4u         ; as XTIPP
+XTIPN  TOPP  P2    SUMP  VSS  sg13_hv_nmos w=8u   l=0.45u        ; carries CS2 and CFB2 charge
+XTIPP  TOPP  P2B   SUMP  VDDA sg13_hv_pmos w=16u  l=0.4u         ; pmos half of the gate, twice the nmos width
+XTINN  TOPN  P2    SUMN  VSS  sg13_hv_nmos w=8u   l=0.45u        ; as XTIPN
+XTINP  TOPN  P2B   SUMN  VDDA sg13_hv_pmos w=16u  l=0.4u         ; as XTIPP
 
 .ends integrator2
