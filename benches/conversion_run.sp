@@ -31,7 +31,7 @@ Xch SENSE SHIELD VSHIELD VCM CLK RESET_LV OFFSET0 OFFSET1 OFFSET2 OFFSET3 OFFSET
 Ain [BIT_LV o5 o4 o3 o2 o1 o0 osr start rstn CLK]
 +   [d_bit d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_osr d_start d_rstn d_clk] to_logic
 Actl [d_bit d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_osr d_start d_rstn d_clk]
-+    [d_valid d_c15 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
++    [d_busy d_valid d_c15 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 +     d_k5 d_k4 d_k3 d_k2 d_k1 d_k0 d_reset] ctl
 Aout [d_reset d_k0 d_k1 d_k2 d_k3 d_k4 d_k5] [r_reset r_k0 r_k1 r_k2 r_k3 r_k4 r_k5] to_pin
 Aread [d_valid d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_c8 d_c9 d_c10 d_c11 d_c12 d_c13 d_c14 d_c15]

@@ -13,7 +13,6 @@ Vcm    vcmsrc 0      {vcm}
 Rcm    vcmsrc vcm    2
 Ccm    vcm    0      100n
 Ibias2 ibias2 0      10u
-Ibiasc cibias2 0     10u
 
 * ------------------------------------------------------------------ phases held in p2
 Vp1    p1     0      0
@@ -32,98 +31,11 @@ Vo1p   out1p  0      {vcm}
 Vo1n   out1n  0      {vcm}
 
 * ------------------------------------------------------------------ integrator2 in p2
-* The OTA and CMFB are the cells. The capacitor network and its switches copy
-* integrator2 so that the loop can be opened at the OTA inputs (inp2, inn2
-* against the network nodes netp, netn) and at the CMFB gate (cmfbg against
-* cmfb).
-Xota   out2p out2n inp2 inn2 cmfbg vbcm ibias2 vdda 0 ota2
-Xcmfb  out2p out2n cmfb vbcm vcm p1 p1b p2 p2b reset resetb vdda 0 cmfb2
-
-XCI2P0  netn   out2p  cap_cmim w=12.86u l=12.86u
-XCI2P1  netn   out2p  cap_cmim w=12.86u l=12.86u
-XCI2P2  netn   out2p  cap_cmim w=12.86u l=12.86u
-XCI2P3  netn   out2p  cap_cmim w=12.86u l=12.86u
-XCI2P4  netn   out2p  cap_cmim w=12.86u l=12.86u
-XCI2P5  netn   out2p  cap_cmim w=12.86u l=12.86u
-XCI2P6  netn   out2p  cap_cmim w=12.86u l=12.86u
-XCI2P7  netn   out2p  cap_cmim w=12.86u l=12.86u
-XCI2N0  netp   out2n  cap_cmim w=12.86u l=12.86u
-XCI2N1  netp   out2n  cap_cmim w=12.86u l=12.86u
-XCI2N2  netp   out2n  cap_cmim w=12.86u l=12.86u
-XCI2N3  netp   out2n  cap_cmim w=12.86u l=12.86u
-XCI2N4  netp   out2n  cap_cmim w=12.86u l=12.86u
-XCI2N5  netp   out2n  cap_cmim w=12.86u l=12.86u
-XCI2N6  netp   out2n  cap_cmim w=12.86u l=12.86u
-XCI2N7  netp   out2n  cap_cmim w=12.86u l=12.86u
-CI2PB  out2p  0      20f
-CI2NB  out2n  0      20f
-XRSPN  netn   reset  out2p 0    sg13_hv_nmos w=2u   l=0.45u
-XRSPP  netn   resetb out2p vdda sg13_hv_pmos w=4u   l=0.4u
-XRSNN  netp   reset  out2n 0    sg13_hv_nmos w=2u   l=0.45u
-XRSNP  netp   resetb out2n vdda sg13_hv_pmos w=4u   l=0.4u
-
-XCS2P0  topp   sbotp  cap_cmim w=12.86u l=12.86u
-XCS2P1  topp   sbotp  cap_cmim w=12.86u l=12.86u
-XCS2P2  topp   sbotp  cap_cmim w=12.86u l=12.86u
-XCS2P3  topp   sbotp  cap_cmim w=12.86u l=12.86u
-XCS2P4  topp   sbotp  cap_cmim w=12.86u l=12.86u
-XCS2N0  topn   sbotn  cap_cmim w=12.86u l=12.86u
-XCS2N1  topn   sbotn  cap_cmim w=12.86u l=12.86u
-XCS2N2  topn   sbotn  cap_cmim w=12.86u l=12.86u
-XCS2N3  topn   sbotn  cap_cmim w=12.86u l=12.86u
-XCS2N4  topn   sbotn  cap_cmim w=12.86u l=12.86u
-CS2PB  sbotp  0      12.5f
-CS2NB  sbotn  0      12.5f
-XSBPN  sbotp  p1d    out1p 0    sg13_hv_nmos w=4u   l=0.45u
-XSBPP  sbotp  p1db   out1p vdda sg13_hv_pmos w=8u   l=0.4u
-XSBNN  sbotn  p1d    out1n 0    sg13_hv_nmos w=4u   l=0.45u
-XSBNP  sbotn  p1db   out1n vdda sg13_hv_pmos w=8u   l=0.4u
-XSCPN  sbotp  p2d    vcm   0    sg13_hv_nmos w=4u   l=0.45u
-XSCPP  sbotp  p2db   vcm   vdda sg13_hv_pmos w=8u   l=0.4u
-XSCNN  sbotn  p2d    vcm   0    sg13_hv_nmos w=4u   l=0.45u
-XSCNP  sbotn  p2db   vcm   vdda sg13_hv_pmos w=8u   l=0.4u
-
-XCFBP0  topp   fbotp  cap_cmim w=12.86u l=12.86u
-XCFBP1  topp   fbotp  cap_cmim w=12.86u l=12.86u
-XCFBN0  topn   fbotn  cap_cmim w=12.86u l=12.86u
-XCFBN1  topn   fbotn  cap_cmim w=12.86u l=12.86u
-CFBPB  fbotp  0      5f
-CFBNB  fbotn  0      5f
-XFNA   fbotn  p1d    fna   0    sg13_hv_nmos w=4u   l=0.45u
-XFNB   fna    bit    0     0    sg13_hv_nmos w=4u   l=0.45u
-XFNC   fbotn  p1db   fnc   vdda sg13_hv_pmos w=8u   l=0.4u
-XFND   fnc    bit    vdda  vdda sg13_hv_pmos w=8u   l=0.4u
-XFPA   fbotp  p1d    fpa   0    sg13_hv_nmos w=4u   l=0.45u
-XFPB   fpa    bitb   0     0    sg13_hv_nmos w=4u   l=0.45u
-XFPC   fbotp  p1db   fpc   vdda sg13_hv_pmos w=8u   l=0.4u
-XFPD   fpc    bitb   vdda  vdda sg13_hv_pmos w=8u   l=0.4u
-XFCPN  fbotp  p2d    vcm   0    sg13_hv_nmos w=4u   l=0.45u
-XFCPP  fbotp  p2db   vcm   vdda sg13_hv_pmos w=8u   l=0.4u
-XFCNN  fbotn  p2d    vcm   0    sg13_hv_nmos w=4u   l=0.45u
-XFCNP  fbotn  p2db   vcm   vdda sg13_hv_pmos w=8u   l=0.4u
-
-XTVPN  topp   p1     vcm   0    sg13_hv_nmos w=4u   l=0.45u
-XTVPP  topp   p1b    vcm   vdda sg13_hv_pmos w=8u   l=0.4u
-XTVNN  topn   p1     vcm   0    sg13_hv_nmos w=4u   l=0.45u
-XTVNP  topn   p1b    vcm   vdda sg13_hv_pmos w=8u   l=0.4u
-XTIPN  topp   p2     netp  0    sg13_hv_nmos w=8u   l=0.45u
-XTIPP  topp   p2b    netp  vdda sg13_hv_pmos w=16u  l=0.4u
-XTINN  topn   p2     netn  0    sg13_hv_nmos w=8u   l=0.45u
-XTINP  topn   p2b    netn  vdda sg13_hv_pmos w=16u  l=0.4u
-
-* ------------------------------------------------------------------ the cell itself
-* The cell is held in p2 with the same DC paths (through its inner nets), so
-* that its operating point checks the copy above.
-Xcell  out1p out1n cout2p cout2n bit bitb vcm cibias2 p1 p1b p1d p1db p2 p2b p2d p2db
-+      reset resetb vdda 0 integrator2
-Cqcp   cout2p 0      50f
-Cqcn   cout2n 0      50f
-Cwcp   cout2p 0      0.5p
-Cwcn   cout2n 0      0.5p
-Lcdcp  cout2n xcell.inp2  {lbig}
-Lcdcn  cout2p xcell.inn2  {lbig}
-Bccdc  ccmfbdc 0     v = v(xcell.vbcm)+(v(cout2p)+v(cout2n))/2-v(vcm)
-Lcdcc  ccmfbdc xcell.cmfb {lbig}
+* The cell itself, with its loops opened at its own ports: the OTA inputs
+* (inp2, inn2) against the capacitor network (netp, netn), and the CMFB gate
+* (cmfbg) against the sense node (cmfb).
+Xdut   out1p out1n out2p out2n bit bitb vcm ibias2 netp netn inp2 inn2 cmfb cmfbg
++      p1 p1b p1d p1db p2 p2b p2d p2db reset resetb vdda 0 integrator2
 
 * quantizer input and wiring
 Cqp    out2p  0      50f
@@ -137,7 +49,7 @@ Cwn    out2n  0      0.5p
 * network, and the steady-state CMFB level VBCM + (output common mode - VCM).
 Ldcp   out2n  netp   {lbig}
 Ldcn   out2p  netn   {lbig}
-Bcmdc  cmfbdc 0      v = v(vbcm)+(v(out2p)+v(out2n))/2-v(vcm)
+Bcmdc  cmfbdc 0      v = v(xdut.vbcm)+(v(out2p)+v(out2n))/2-v(vcm)
 Ldcc   cmfbdc cmfb   {lbig}
 
 * ------------------------------------------------------------------ loop breaks
@@ -152,16 +64,12 @@ Vinjn  injn   0      dc 0 ac -0.5
 Vinjc  injc   0      dc 0 ac 0
 
 .control
-save v(cout2p) v(cout2n) v(out2p) v(out2n) v(netp) v(netn) v(inp2) v(inn2) v(cmfb) v(cmfbg) v(vcm) v(vbcm)
+save v(out2p) v(out2n) v(netp) v(netn) v(inp2) v(inn2) v(cmfb) v(cmfbg) v(vcm)
 op
 let vocm = (v(out2p)+v(out2n))/2
 let vod = v(out2p)-v(out2n)
 echo "out_cm_v = $&vocm"
-let cell_vocm = (v(cout2p)+v(cout2n))/2
-let copy_error = 1000*abs(cell_vocm-vocm)
 echo "out_diff_mv = $&vod"
-echo "cell_out_cm_v = $&cell_vocm"
-echo "cell_copy_error_mv = $&copy_error"
 
 * ------------------------------------------------------------------ p2, differential
 ac dec 40 10 2g

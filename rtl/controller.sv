@@ -14,7 +14,8 @@ module controller (
     output logic        integrator_reset,
     output logic [5:0]  dac_code,
     output logic [15:0] code,
-    output logic        valid
+    output logic        valid,
+    output logic        busy
 );
 
     typedef enum logic [1:0] {IDLE, RESET, CONVERT} state_t;
@@ -43,15 +44,19 @@ module controller (
             dac_code         <= '0;
             code             <= '0;
             valid            <= 1'b0;
+            busy             <= 1'b0;
         end else begin
             valid <= 1'b0;
 
             case (state)
+                // offset code and OSR are taken only here, so a change of
+                // either pin during a conversion acts on the next one
                 IDLE: begin
                     if (start) begin
                         dac_code         <= offset_code;
                         remaining        <= osr_256 ? 9'd256 : 9'd64;
                         integrator_reset <= 1'b1;
+                        busy             <= 1'b1;
                         state            <= RESET;
                     end
                 end
@@ -70,6 +75,7 @@ module controller (
                     if (remaining == 9'd1) begin
                         code  <= second_next + 16'(first_next);
                         valid <= 1'b1;
+                        busy  <= 1'b0;
                         state <= IDLE;
                     end
                 end

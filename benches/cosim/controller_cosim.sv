@@ -6,7 +6,7 @@
 
 module controller_cosim (
     input  logic [10:0] pins_in,
-    output logic [23:0] pins_out
+    output logic [24:0] pins_out
 );
 
     controller core (
@@ -19,7 +19,8 @@ module controller_cosim (
         .integrator_reset (pins_out[0]),
         .dac_code         (pins_out[6:1]),
         .code             (pins_out[22:7]),
-        .valid            (pins_out[23])
+        .valid            (pins_out[23]),
+        .busy             (pins_out[24])
     );
 
 endmodule
