@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
 
-.PHONY: all rtl test signoff check convert clean
+.PHONY: all rtl test signoff check convert crossings clean
 
 all: rtl
 
@@ -32,6 +32,20 @@ check: test signoff
 # ------------------------------------------------------------------ one conversion
 convert: rtl
 	signoff sim signoff/channel.toml conversion_10pf --corner $(CORNER)
+
+# ------------------------------------------------------------------ crossings, outside CI
+CROSSING_BENCHES := integrator1_loop integrator2_loop startup offset quantizer dac_charge phase_generator shield settling
+CROSSING_CORNERS := slow slow_hot fast_hot_low ss_bcs ff_wcs
+
+crossings:
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSING_CORNERS); do \
+	        echo "== $$bench at $$corner"; \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner \
+	            --out build/crossings/$$bench-$$corner 2>&1 | tee build/crossings/$$bench-$$corner.log; \
+	    done; \
+	done
 
 clean:
 	rm -rf build
