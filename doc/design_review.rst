@@ -137,3 +137,27 @@ following table.
        three in series per corner reach the run limit.
      - The conversion bench runs its three transients side by side.
      - CI time recorded in the README (now)
+   * - R14
+     - minor
+     - The plan claimed the code's gain within 0.1 % of one. Summed from
+       reset, the code is N(N+3)/4 + D N(N-1)/4, so its slope is
+       (N-1)/(N+3) of full scale (0.940 at OSR 64, 0.985 at OSR 256), and a
+       user who scales CODE by its maximum reads 4.70 pF for 5 pF.
+     - One transfer, D = (4 CODE - N(N+3))/(N(N-1)) with D = (Cs - Coff)/Cref,
+       for the benches, the model and the datasheet.
+     - ``input_from_code`` and its tests at both ratios in
+       ``tests/test_loop.py`` (now); logic bench known-answer cases and the
+       datasheet's transfer (later)
+   * - R15
+     - serious
+     - A start or an OSR change during a conversion. With osr_256
+       unregistered and start undefined while busy, a mid-conversion OSR
+       change or a held or second start could mark with VALID a code that
+       belongs to neither N, and nothing tells the user which happened.
+     - osr_256 and offset_code are taken only when a start is accepted in
+       the idle state, start is ignored while a conversion runs, a held
+       start gives back-to-back conversions, and the busy output is high
+       from an accepted start until VALID.
+     - ``rtl/controller.sv`` and the conversion bench, which runs the
+       controller (now); logic bench cases for an OSR change, a second
+       start and a held start (later, listed in ``signoff/pending``)

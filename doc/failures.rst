@@ -201,3 +201,31 @@ Fix: the bench runs the whole channel and takes the worst of the first four
 full-scale steps after a reset, both directions from several levels, against
 the same steps held ten times longer. It refuses a figure when the two runs
 take different bits.
+
+18. Start-up time clamped at zero
+=================================
+
+Cause: the startup bench timed the bias from the end of a 1 us ramp and
+set a negative time to zero, so the row printed 0 us at the typical and fast
+corners whether or not anything had settled. It timed the bias alone, and
+ota1 with its CMFB had no time of its own.
+
+Fix: each of two ramps (1 us and 100 us) is timed from VDDA reaching 3.0 V,
+the lowest operating supply, to the last entry of the bias current and of
+integrator1's own supply current into 5 % of their final values. The figure
+is the worst of the four and is printed as measured.
+
+19. Loop benches simulated copies of the integrators
+====================================================
+
+Cause: the CMFB sense node and the OTA inputs were inside the integrator
+cells, so the loop benches rebuilt the capacitor and switch networks around
+ota1, cmfb1, ota2 and cmfb2 to open the loops. A change to a cell had to be
+copied into its bench by hand, and once integrator1 is extracted the copies
+would have stayed schematic.
+
+Fix: each integrator has the ports that a loop break needs (the OTA's
+inputs apart from their networks, the CMFB sense node apart from the OTA's
+CMFB gate), and ``cells/channel.spice`` joins them. The loop benches
+instantiate the cells alone. The margins are unchanged within 0.9 degrees
+(integrator1_loop and integrator2_loop, typical, schematic).
