@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
 
-.PHONY: all rtl test signoff check convert clean
+.PHONY: all rtl layout test signoff check convert clean
 
 all: rtl
 
@@ -16,6 +16,19 @@ rtl: build/rtl/controller.vvp
 build/rtl/controller.vvp: rtl/controller.sv benches/cosim/controller_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+# ------------------------------------------------------------------ layout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE   ?= python3
+export KLAYOUT_PATH
+
+layout: build/gds/integrator1.gds
+
+build/gds/integrator1.gds: layout/integrator1.py
+	klayout -zz -r $<
+
+doc/integrator1_layout.png: build/gds/integrator1.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 900 $(KLAYOUT_PATH)/tech/sg13g2.lyp
 
 # ------------------------------------------------------------------ tests and sign-off
 test:

@@ -13,7 +13,7 @@ LAYERS = {
     "NWell": (31, 0), "ThickGateOx": (44, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0),
 }
 VIAS = {  # via: (lower, upper, size, space, lower enclosure, upper enclosure)
     "Via1":    ("Metal1", "Metal2", 0.19, 0.30, 0.06, 0.06),
@@ -153,6 +153,7 @@ PMOS_ROW = [
     ("XMB", "IBIAS1", "IBIAS1", "VDDA", 20, 1, 2),
     ("XMR", "VREF", "IBIAS1", "VDDA", 40, 1, 4),
     ("tap", "VDDA"),
+    # tail in two halves, so that no finger is over 20 um from a tap (LU.a)
     ("XMT", "TAIL", "IBIAS1", "VDDA", 200, 1, 20),
     ("tap", "VDDA"),
     ("XMT", "TAIL", "IBIAS1", "VDDA", 200, 1, 20),
@@ -182,10 +183,11 @@ PMOS_ROW = [
 ]
 
 # Input pair in its own well at TAIL, units in the order A B B A A B B A
+# with a tap after every second unit
 INPUT_A = ("XM1", "NA", "SUM", "TAIL", 100, 1, 10)
 INPUT_B = ("XM2", "NB", "INP", "TAIL", 100, 1, 10)
-PAIR_ROW = [("tap", "TAIL"), INPUT_A, INPUT_B, INPUT_B, INPUT_A, ("tap", "TAIL"),
-            INPUT_A, INPUT_B, INPUT_B, INPUT_A, ("tap", "TAIL")]
+PAIR_ROW = [("tap", "TAIL"), INPUT_A, INPUT_B, ("tap", "TAIL"), INPUT_B, INPUT_A, ("tap", "TAIL"),
+            INPUT_A, INPUT_B, ("tap", "TAIL"), INPUT_B, INPUT_A, ("tap", "TAIL")]
 
 # Loads as single fingers in the order A B C D A D B C B C D A, which puts
 # XM3 and XM4 on one centroid and XM5 and XM6 on another.
@@ -329,11 +331,14 @@ def to_spine(net, layer, x_from, y, width):
     spine_span[net].append(y)
 
 
-def cap(x, y, side, top_net, bottom_net):
-    """One MIM with its lower left corner at x, y; straps leave on its left."""
-    place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
-    to_spine(top_net, "TopMetal1", x + 1.0, y + side / 2 + 3.0, 1.7)
-    to_spine(bottom_net, "Metal5", x, y + side / 2 - 3.0, 1.0)
+def cap(x, y, w, l, top_net, bottom_net):
+    """One MIM with its lower left corner at x, y; straps leave on its left. Returns its top."""
+    cell = place("cmim", {"w": f"{w}u", "l": f"{l}u"}, x, y)
+    mim = next(cell.shapes(index["MIM"]).each()).dbbox()
+    middle = y + mim.center().y
+    to_spine(top_net, "TopMetal1", x + 1.0, middle + 3.0, 1.7)
+    to_spine(bottom_net, "Metal5", x, middle - 3.0, 1.0)
+    return y + mim.top
 
 
 # ------------------------------------------------------------------ CI1 array and dummies
@@ -385,12 +390,12 @@ to_spine("VCM", "Metal5", corner(COLUMNS - 1, VCM_ROW)[0] + UNIT, VCM_ROW * PITC
 
 # ------------------------------------------------------------------ output and CMFB capacitors
 # Stacked at the right of the spines, each with its straps at its own height
+# XCCP is drawn as two halves, because one MIM may not exceed 5625 um2 (MIM.g).
 cap_x, cap_y = spine_right + 3.0, 1.0
-for side, top_net, bottom_net in ((12.85, "TOPP", "BOTP"), (12.85, "TOPN", "BOTN"),
-                                  (18.2, "CMSENSE", "OUT1P"), (18.2, "CMSENSE", "OUT1N"),
-                                  (70, "OUT1N", "VSS"), (100, "OUT1P", "VSS")):
-    cap(cap_x, cap_y, side, top_net, bottom_net)
-    cap_y += side + 4.0
+for w, l, top_net, bottom_net in ((12.85, 12.85, "TOPP", "BOTP"), (12.85, 12.85, "TOPN", "BOTN"),
+                                  (18.2, 18.2, "CMSENSE", "OUT1P"), (18.2, 18.2, "CMSENSE", "OUT1N"),
+                                  (70, 70, "OUT1N", "VSS"), (100, 50, "OUT1P", "VSS"), (100, 50, "OUT1P", "VSS")):
+    cap_y = cap(cap_x, cap_y, w, l, top_net, bottom_net) + 4.0
 
 # ------------------------------------------------------------------ spine metal
 for net, (left, right) in spine_x.items():
