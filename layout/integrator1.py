@@ -22,7 +22,6 @@ VIAS = {  # via: (lower, upper, size, space, lower enclosure, upper enclosure)
     "Via4":    ("Metal4", "Metal5", 0.19, 0.30, 0.06, 0.06),
     "TopVia1": ("Metal5", "TopMetal1", 0.42, 0.50, 0.10, 0.42),
 }
-STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -56,13 +55,6 @@ def via_array(via, x1, y1, x2, y2):
     height = rows * size + (rows - 1) * space
     for metal, enclosure in ((lower, lower_enclosure), (upper, upper_enclosure)):
         box(metal, x0 - enclosure, y0 - enclosure, x0 + width + enclosure, y0 + height + enclosure)
-
-
-def via_stack(lower, upper, x1, y1, x2, y2):
-    """Vias from metal lower up to metal upper over one rectangle."""
-    start, stop = STACK.index(lower), STACK.index(upper)
-    for via in STACK[start + 1:stop:2]:
-        via_array(via, x1, y1, x2, y2)
 
 
 def place(name, params, x, y):
@@ -102,8 +94,8 @@ drops = []    # (net, x, y from which a Metal2 drop leaves downwards, row)
 
 def mos(kind, row, x, y, w, l, ng, drain, gate, source):
     cell = place(kind, {"w": f"{w}u", "l": f"{l}u", "ng": ng}, x, y)
-    strips = sorted(shape.dbbox() for shape in cell.shapes(layout.layer(8, 0)).each())
-    gates = sorted(shape.dbbox() for shape in cell.shapes(layout.layer(5, 0)).each())
+    strips = sorted(shape.dbbox() for shape in cell.shapes(index["Metal1"]).each())
+    gates = sorted(shape.dbbox() for shape in cell.shapes(index["GatPoly"]).each())
     height = w / ng
     width = max(strip.right for strip in strips) + 0.07
 
@@ -235,7 +227,7 @@ def build_row(row, entries, kind, tap_kind, x, y):
         if entry[0] == "tap":
             x = tap(tap_kind, row, x + TAP_GAP - DEVICE_GAP, y, entry[1]) + TAP_GAP
             continue
-        name, drain, gate, source, w, l, ng = entry
+        _, drain, gate, source, w, l, ng = entry
         x = mos(kind, row, x, y, w, l, ng, drain, gate, source) + DEVICE_GAP
         tallest = max(tallest, w / ng)
     return start, x - DEVICE_GAP, tallest
@@ -307,8 +299,8 @@ for row, tracks in (("nmos", nmos_tracks), ("pmos", pmos_tracks)):
         xs = [x for name, x, _, where in drops if name == net and where == row]
         left, right = min(xs) - 0.3, max(xs) + 0.3
         if net in spine_x:
-            right = spine_x[net][1]
-            via_array("Via3", *(spine_x[net][0], centre - half), *(spine_x[net][1], centre + half))
+            spine_left, right = spine_x[net]
+            via_array("Via3", spine_left, centre - half, right, centre + half)
             spine_span[net].append(centre)
         box("Metal3", left, centre - half, right, centre + half)
 for net, x, y, row in drops:
