@@ -34,7 +34,7 @@ doc/integrator1_layout.png: build/gds/integrator1.gds layout/plot.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -240,8 +240,8 @@ COLUMNS, ROWS = 10, 7
 ARRAY_WIDTH = COLUMNS * PITCH
 ARRAY_HEIGHT = ROWS * PITCH
 OFFSET = (PITCH - UNIT) / 2
-EXIT_ROW = 3
-VCM_ROW = 1
+EXIT_ROW = 4
+VCM_ROW = 5
 
 
 def row_nets(entries):
@@ -324,13 +324,10 @@ def to_spine(net, layer, x_from, y, width):
 
 
 def cap(x, y, w, l, top_net, bottom_net):
-    """One MIM with its lower left corner at x, y; straps leave on its left. Returns its top."""
-    cell = place("cmim", {"w": f"{w}u", "l": f"{l}u"}, x, y)
-    mim = next(cell.shapes(index["MIM"]).each()).dbbox()
-    middle = y + mim.center().y
-    to_spine(top_net, "TopMetal1", x + 1.0, middle + 3.0, 1.7)
-    to_spine(bottom_net, "Metal5", x, middle - 3.0, 1.0)
-    return y + mim.top
+    """One MIM w wide and l high with its lower left corner at x, y; straps leave on its left."""
+    place("cmim", {"w": f"{w}u", "l": f"{l}u"}, x, y)
+    to_spine(top_net, "TopMetal1", x + 1.0, y + l / 2 + 3.0, 1.7)
+    to_spine(bottom_net, "Metal5", x, y + l / 2 - 3.0, 1.0)
 
 
 # ------------------------------------------------------------------ CI1 array and dummies
@@ -381,13 +378,15 @@ to_spine("OUT1P", "Metal5", exit_x, exit_y, 1.5)
 to_spine("VCM", "Metal5", corner(COLUMNS - 1, VCM_ROW)[0] + UNIT, VCM_ROW * PITCH + PITCH / 2, 2.0)
 
 # ------------------------------------------------------------------ output and CMFB capacitors
-# Stacked at the right of the spines, each with its straps at its own height
-# XCCP is drawn as two halves, because one MIM may not exceed 5625 um2 (MIM.g).
-cap_x, cap_y = spine_right + 3.0, 1.0
+# Stacked down from the top at the right of the spines, CMFB pairs first to
+# keep their floating nodes short. XCCP is drawn as two halves, because one
+# MIM may not exceed 5625 um2 (MIM.g).
+cap_x, cap_y = spine_right + 3.0, pmos_top
 for w, l, top_net, bottom_net in ((12.85, 12.85, "TOPP", "BOTP"), (12.85, 12.85, "TOPN", "BOTN"),
                                   (18.2, 18.2, "CMSENSE", "OUT1P"), (18.2, 18.2, "CMSENSE", "OUT1N"),
                                   (70, 70, "OUT1N", "VSS"), (100, 50, "OUT1P", "VSS"), (100, 50, "OUT1P", "VSS")):
-    cap_y = cap(cap_x, cap_y, w, l, top_net, bottom_net) + 4.0
+    cap_y -= l + 4.0
+    cap(cap_x, cap_y, w, l, top_net, bottom_net)
 
 # ------------------------------------------------------------------ spine metal
 for net, (left, right) in spine_x.items():
