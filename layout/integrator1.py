@@ -75,13 +75,18 @@ WIDE = {"VDDA": 2.0, "VSS": 2.0, "SENSE": 2.0, "SUM": 2.0, "OUT1P": 1.5, "OUT1N"
 TRACK_WIDTH = 0.4
 TRACK_SPACE = 0.5
 DROP_WIDTH = 0.28
-BAR_WIDTH = 0.4
+WIDE_DROP = 0.44
+BAR_WIDTH = 0.75
 DEVICE_GAP = 1.6
 TAP_GAP = 1.5
 
 
 def track_width(net):
     return WIDE.get(net, TRACK_WIDTH)
+
+
+def drop_width(net):
+    return WIDE_DROP if net in WIDE else DROP_WIDTH
 
 
 # ------------------------------------------------------------------ devices
@@ -101,13 +106,13 @@ def mos(kind, row, x, y, w, l, ng, drain, gate, source):
 
     # gate strap and contact
     strap_bottom, strap_top = y + height + 0.18, y + height + 0.58
-    box("GatPoly", x - 0.62, strap_bottom, x + gates[-1].right, strap_top)
-    box("Cont", x - 0.53, strap_bottom + 0.12, x - 0.37, strap_bottom + 0.28)
-    box("Metal1", x - 0.6, strap_bottom, x - 0.3, strap_top)
-    box("Via1", x - 0.545, strap_bottom + 0.105, x - 0.355, strap_bottom + 0.295)
-    drops.append((gate, x - 0.45, strap_bottom + 0.35, row))
+    box("GatPoly", x - 0.67, strap_bottom, x + gates[-1].right, strap_top)
+    box("Cont", x - 0.58, strap_bottom + 0.12, x - 0.42, strap_bottom + 0.28)
+    box("Metal1", x - 0.65, strap_bottom, x - 0.35, strap_top)
+    box("Via1", x - 0.595, strap_bottom + 0.105, x - 0.405, strap_bottom + 0.295)
+    drops.append((gate, x - 0.5, strap_bottom + 0.35, row))
 
-    # source and drain bars
+    # source and drain bars, two vias on every strip
     drain_bottom = strap_top + 0.25
     source_top = y - 0.3
     sources = [strip for number, strip in enumerate(strips) if number % 2 == 0]
@@ -120,12 +125,14 @@ def mos(kind, row, x, y, w, l, ng, drain, gate, source):
     box("Metal1", x + drains[0].left - 0.05, drain_bottom, x + drains[-1].right + 0.05, drain_bottom + BAR_WIDTH)
     for strip in sources:
         centre = x + (strip.left + strip.right) / 2
-        box("Via1", centre - 0.095, source_top - 0.295, centre + 0.095, source_top - 0.105)
-        drops.append((source, centre, source_top - 0.05, row))
+        for offset in (0.08, 0.49):
+            box("Via1", centre - 0.095, source_top - offset - 0.19, centre + 0.095, source_top - offset)
+        drops.append((source, centre, source_top - 0.03, row))
     for strip in drains:
         centre = x + (strip.left + strip.right) / 2
-        box("Via1", centre - 0.095, drain_bottom + 0.105, centre + 0.095, drain_bottom + 0.295)
-        drops.append((drain, centre, drain_bottom + 0.35, row))
+        for offset in (0.08, 0.49):
+            box("Via1", centre - 0.095, drain_bottom + offset, centre + 0.095, drain_bottom + offset + 0.19)
+        drops.append((drain, centre, drain_bottom + 0.73, row))
     return x + width
 
 
@@ -305,8 +312,11 @@ for row, tracks in (("nmos", nmos_tracks), ("pmos", pmos_tracks)):
         box("Metal3", left, centre - half, right, centre + half)
 for net, x, y, row in drops:
     centre = (nmos_tracks if row == "nmos" else pmos_tracks)[net]
-    box("Metal2", x - DROP_WIDTH / 2, centre - 0.155, x + DROP_WIDTH / 2, y)
-    box("Via2", x - 0.095, centre - 0.095, x + 0.095, centre + 0.095)
+    half = drop_width(net) / 2
+    vias = (-0.205, 0.205) if track_width(net) >= 1.0 else (0.0,)
+    box("Metal2", x - half, centre + min(vias) - 0.155, x + half, y)
+    for offset in vias:
+        box("Via2", x - 0.095, centre + offset - 0.095, x + 0.095, centre + offset + 0.095)
 
 # ------------------------------------------------------------------ capacitor helpers
 
