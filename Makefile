@@ -6,9 +6,9 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
 
-.PHONY: all rtl test signoff check convert crossings clean
+.PHONY: all rtl layout test signoff check convert crossings clean
 
-all: rtl
+all: rtl layout
 
 # ------------------------------------------------------------------ logic
 rtl: build/rtl/controller.vvp
@@ -17,11 +17,24 @@ build/rtl/controller.vvp: rtl/controller.sv benches/cosim/controller_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+# ------------------------------------------------------------------ layout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE   ?= python3
+export KLAYOUT_PATH
+
+layout: build/gds/integrator1.gds
+
+build/gds/integrator1.gds: layout/integrator1.py
+	klayout -zz -r $<
+
+doc/integrator1_layout.png: build/gds/integrator1.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 900 $(KLAYOUT_PATH)/tech/sg13g2.lyp
+
 # ------------------------------------------------------------------ tests and sign-off
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
