@@ -74,6 +74,12 @@ def label(layer, net, x1, y1, x2, y2):
 WIDE = {"VDDA": 2.0, "VSS": 2.0, "SENSE": 2.0, "SUM": 2.0, "OUT1P": 1.5, "OUT1N": 1.0}
 TRACK_WIDTH = 0.4
 TRACK_SPACE = 0.5
+
+# The mirror nodes set ota1's non-dominant poles, so their tracks keep a wide
+# space to their neighbours: at 0.5 um the side coupling alone was about
+# 200 fF on NA and NB and cost 10 degrees of hold margin.
+MIRROR_NETS = {"NA", "NB", "PA", "PB"}
+MIRROR_SPACE = 3.0
 DROP_WIDTH = 0.28
 WIDE_DROP = 0.44
 BAR_WIDTH = 0.75
@@ -123,17 +129,23 @@ def mos(kind, row, x, y, w, l, ng, drain, gate, source):
         box("Metal1", x + strip.left, y + height - 0.1, x + strip.right, drain_bottom)
     box("Metal1", x + sources[0].left - 0.05, source_top - BAR_WIDTH, x + sources[-1].right + 0.05, source_top)
     box("Metal1", x + drains[0].left - 0.05, drain_bottom, x + drains[-1].right + 0.05, drain_bottom + BAR_WIDTH)
-    for strip in sources:
+    for strip in dropped(sources, source):
         centre = x + (strip.left + strip.right) / 2
         for offset in (0.08, 0.49):
             box("Via1", centre - 0.095, source_top - offset - 0.19, centre + 0.095, source_top - offset)
         drops.append((source, centre, source_top - 0.03, row))
-    for strip in drains:
+    for strip in dropped(drains, drain):
         centre = x + (strip.left + strip.right) / 2
         for offset in (0.08, 0.49):
             box("Via1", centre - 0.095, drain_bottom + offset, centre + 0.095, drain_bottom + offset + 0.19)
         drops.append((drain, centre, drain_bottom + 0.73, row))
     return x + width
+
+
+def dropped(strips, net):
+    """Strips that get their own drop. A mirror node carries only 100 uA, and
+    its bar already joins the strips, so one drop in the middle serves it."""
+    return [strips[len(strips) // 2]] if net in MIRROR_NETS else strips
 
 
 def tap(kind, row, x, y, net):
@@ -152,17 +164,6 @@ PMOS_ROW = [
     ("XMB", "IBIAS1", "IBIAS1", "VDDA", 20, 1, 2),
     ("XMR", "VREF", "IBIAS1", "VDDA", 40, 1, 4),
     ("tap", "VDDA"),
-    # tail in two halves, so that no finger is over 20 um from a tap (LU.a)
-    ("XMT", "TAIL", "IBIAS1", "VDDA", 200, 1, 20),
-    ("tap", "VDDA"),
-    ("XMT", "TAIL", "IBIAS1", "VDDA", 200, 1, 20),
-    ("tap", "VDDA"),
-    ("XM13", "PA", "PA", "VDDA", 20, 0.5, 2),
-    ("XM15", "OUT1P", "PA", "VDDA", 80, 0.5, 8),
-    ("tap", "VDDA"),
-    ("XM16", "OUT1N", "PB", "VDDA", 80, 0.5, 8),
-    ("XM14", "PB", "PB", "VDDA", 20, 0.5, 2),
-    ("tap", "VDDA"),
     ("XSC", "SENSE", "P1B", "VDDA", 80, 0.4, 8),
     ("XSDP", "SENSE", "P2B", "SUM", 100, 0.4, 10),
     ("tap", "VDDA"),
@@ -178,6 +179,18 @@ PMOS_ROW = [
     ("XP6", "TOPN", "P2B", "VREF", 2, 0.4, 1),
     ("XP7", "BOTP", "P2B", "VCM", 2, 0.4, 1),
     ("XP8", "BOTN", "P2B", "VCM", 2, 0.4, 1),
+    ("tap", "VDDA"),
+    # tail in two halves, so that no finger is over 20 um from a tap (LU.a)
+    ("XMT", "TAIL", "IBIAS1", "VDDA", 200, 1, 20),
+    ("tap", "VDDA"),
+    ("XMT", "TAIL", "IBIAS1", "VDDA", 200, 1, 20),
+    ("tap", "VDDA"),
+    # output sources next to the input pair, so that PA and PB stay short
+    ("XM13", "PA", "PA", "VDDA", 20, 0.5, 2),
+    ("XM15", "OUT1P", "PA", "VDDA", 80, 0.5, 8),
+    ("tap", "VDDA"),
+    ("XM16", "OUT1N", "PB", "VDDA", 80, 0.5, 8),
+    ("XM14", "PB", "PB", "VDDA", 20, 0.5, 2),
     ("tap", "VDDA"),
 ]
 
@@ -197,18 +210,6 @@ NMOS_ROW = [
     ("tap", "VSS"),
     ("XMRN", "VREF", "VREF", "VSS", 12.6, 1, 2),
     ("tap", "VSS"),
-    *[LOAD[unit] for unit in "ABCDADBC"],
-    ("tap", "VSS"),
-    *[LOAD[unit] for unit in "BCDA"],
-    ("tap", "VSS"),
-    ("XM11", "PA", "NA", "VSS", 7.5, 1.5, 1),
-    ("XM7", "OUT1P", "NB", "VSS", 10, 1, 2),
-    ("XM9", "OUT1P", "CMGATE", "VSS", 40, 1, 8),
-    ("tap", "VSS"),
-    ("XM10", "OUT1N", "CMGATE", "VSS", 40, 1, 8),
-    ("XM8", "OUT1N", "NA", "VSS", 10, 1, 2),
-    ("XM12", "PB", "NB", "VSS", 7.5, 1.5, 1),
-    ("tap", "VSS"),
     ("XSDN", "SENSE", "P2", "SUM", 50, 0.45, 5),
     ("XRIN", "SUM", "RESET", "OUT1P", 40, 0.45, 4),
     ("tap", "VSS"),
@@ -223,6 +224,20 @@ NMOS_ROW = [
     ("XN6", "TOPN", "P2", "VREF", 1, 0.45, 1),
     ("XN7", "BOTP", "P2", "VCM", 1, 0.45, 1),
     ("XN8", "BOTN", "P2", "VCM", 1, 0.45, 1),
+    ("tap", "VSS"),
+    # loads and output sinks under the input pair, so that NA, NB, PA and PB
+    # stay short: their wiring sets the mirror poles and the hold margin
+    ("XM9", "OUT1P", "CMGATE", "VSS", 40, 1, 8),
+    ("XM7", "OUT1P", "NB", "VSS", 10, 1, 2),
+    ("XM11", "PA", "NA", "VSS", 7.5, 1.5, 1),
+    ("tap", "VSS"),
+    *[LOAD[unit] for unit in "ABCDADBC"],
+    ("tap", "VSS"),
+    *[LOAD[unit] for unit in "BCDA"],
+    ("tap", "VSS"),
+    ("XM12", "PB", "NB", "VSS", 7.5, 1.5, 1),
+    ("XM8", "OUT1N", "NA", "VSS", 10, 1, 2),
+    ("XM10", "OUT1N", "CMGATE", "VSS", 40, 1, 8),
     ("tap", "VSS"),
 ]
 
@@ -255,16 +270,22 @@ def row_nets(entries):
     nets = set()
     for entry in entries:
         nets.update(entry[1:2] if entry[0] == "tap" else entry[1:4])
-    return sorted(nets, key=lambda net: (net not in WIDE, net))
+    # NA and NB at opposite ends of their channel, so they never run side by side
+    order = {"NA": "", "NB": "~"}
+    return sorted(nets, key=lambda net: (net not in WIDE, order.get(net, net)))
+
+
+def track_space(net):
+    return MIRROR_SPACE if net in MIRROR_NETS else TRACK_SPACE
 
 
 def channel(bottom, nets):
     """Track centres from the top of a channel down; returns them and its top."""
-    height = sum(track_width(net) + TRACK_SPACE for net in nets)
+    height = sum(track_width(net) + track_space(net) for net in nets)
     centres, y = {}, bottom + height
     for net in nets:
-        centres[net] = y - TRACK_SPACE / 2 - track_width(net) / 2
-        y -= track_width(net) + TRACK_SPACE
+        centres[net] = y - track_space(net) / 2 - track_width(net) / 2
+        y -= track_width(net) + track_space(net)
     return centres, bottom + height
 
 
