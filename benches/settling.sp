@@ -1,7 +1,11 @@
-first integrator settling, full-scale charge step on a 20 pF sensor at code 63
+first integrator settling, full-scale charge steps with the offset code matched to the sensor
 * ------------------------------------------------------------------ parameters
+* The offset code takes out the sensor's own charge as a conversion would
+* (code 63 at 20 pF, 32 at 10 pF), so every step is Cref's full charge and the
+* loop stays in range. At 10 pF with code 63 the first integrator overloads and
+* the short and long runs take different bits.
 .param csensor=20p fsample=2e6
-.param period={1/fsample} code=63
+.param period={1/fsample} code={min(63, floor(csensor/0.31p))}
 
 .include cells/channel.spice
 .include benches/channel_bench.spice

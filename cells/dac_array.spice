@@ -16,10 +16,10 @@ Xshift5 OFFSET5 ON5 OFF5 VDDA VDDL VSS level_shifter
 * shared top plate
 * Every top plate sits at VCM in p1 and at SUM in p2, so it never swings and
 * its junctions carry no charge. One switch pair serves all seven capacitors.
-XMtv  TOP P1  VCM VSS  sg13_hv_nmos w=10u l=0.45u ng=2        ; only restores small residues
-XMtvp TOP P1B VCM VDDA sg13_hv_pmos w=20u l=0.4u  ng=4           ; pmos half of the gate, twice the nmos width
-XMts  TOP P2  SUM VSS  sg13_hv_nmos w=40u l=0.45u ng=8        ; about 150 ohm with the pmos, 2 mA peak at code 63
-XMtsp TOP P2B SUM VDDA sg13_hv_pmos w=80u l=0.4u  ng=16          ; pmos half of the gate, twice the nmos width
+XMtv  TOP P1  VCM VSS  sg13_hv_nmos w=40u  l=0.45u ng=8       ; restores the whole array in p1, mid-rail at ss and -40 C
+XMtvp TOP P1B VCM VDDA sg13_hv_pmos w=80u  l=0.4u  ng=16       ; pmos half of the gate, twice the nmos width
+XMts  TOP P2  SUM VSS  sg13_hv_nmos w=80u  l=0.45u ng=16      ; about 75 ohm with the pmos, 4 mA peak at code 63
+XMtsp TOP P2B SUM VDDA sg13_hv_pmos w=160u l=0.4u  ng=32      ; pmos half of the gate, twice the nmos width
 Cwtop TOP VSS 0.5p                                             ; estimated array top-plate wiring
 Cwsum SUM VSS 0.3p                                             ; estimated wire to the summing node
 
@@ -135,56 +135,60 @@ Cbp5   BOT5   VSS 99.3f
 Cbpref BOTREF VSS 80.7f
 
 * series resistors
-* Each bottom plate moves through about 20 ns of RC, the sensor's own time
-* constant, so the on-chip charge does not reach SUM ahead of the sensor's.
-XR0   BOT0   SW0   VSS rppd w=0.5u l=122u                       ; 63.6k with 0.31 pF
-XR1   BOT1   SW1   VSS rppd w=0.5u l=61u                        ; 31.9k with 0.62 pF
-XR2   BOT2   SW2   VSS rppd w=0.5u l=30u                        ; 15.7k with 1.24 pF
-XR3   BOT3   SW3   VSS rppd w=1u   l=30u                        ; 7.87k with 2.48 pF
-XR4   BOT4   SW4   VSS rppd w=1u   l=15u                        ; 3.97k with 4.97 pF
-XR5   BOT5   SW5   VSS rppd w=2u   l=15u                        ; 1.99k with 9.93 pF
-XRref BOTREF SWREF VSS rppd w=2u   l=18.5u                      ; 2.44k with 8.07 pF
+* Each bottom plate moves through about 20 ns of RC at ss and -40 C with its
+* switches, the sensor's own time constant there, so the on-chip charge does not
+* reach SUM ahead of the sensor's. The resistors are 16 ns at typical because
+* the kit's wcs corner and the mid-rail switches add about 30 % at the slow
+* corner, and the array must settle to 0.1 mV within the 230 ns phase there.
+XR0   BOT0   SW0   VSS rppd w=0.5u l=97.6u                   ; 49.7k with 0.31 pF
+XR1   BOT1   SW1   VSS rppd w=0.5u l=48.8u                   ; 24.9k with 0.62 pF
+XR2   BOT2   SW2   VSS rppd w=0.5u l=24u                     ; 12.3k with 1.24 pF
+XR3   BOT3   SW3   VSS rppd w=1u   l=24u                     ; 6.24k with 2.48 pF
+XR4   BOT4   SW4   VSS rppd w=1u   l=12u                     ; 3.15k with 4.97 pF
+XR5   BOT5   SW5   VSS rppd w=2u   l=12u                     ; 1.59k with 9.93 pF
+XRref BOTREF SWREF VSS rppd w=2u   l=14.8u                   ; 1.95k with 8.07 pF
 
 * bottom-plate switches, offset bits
 * An unused bit keeps its bottom plate at VCM in both phases. Switch widths
-* follow the bit weight, so each switch stays near 10% of its resistor.
-XMv0  SW0 P1D  VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; p1 return to VCM, kept near 10% of the resistor
-XMvp0 SW0 P1DB VCM VDDA sg13_hv_pmos w=2u  l=0.4u                ; pmos half of the gate, twice the nmos width
+* follow the bit weight. The VCM gates are sized for ss, 3.0 V and -40 C,
+* where a gate at mid-rail has the least drive.
+XMv0  SW0 P1D  VCM VSS  sg13_hv_nmos w=2u  l=0.45u ng=2        ; p1 return to VCM
+XMvp0 SW0 P1DB VCM VDDA sg13_hv_pmos w=4u  l=0.4u  ng=2        ; pmos half of the gate, twice the nmos width
 XMi0  SW0 OFF0 VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; idle hold at VCM, carries no charge
 XMip0 SW0 ON0  VCM VDDA sg13_hv_pmos w=2u  l=0.4u                ; as XMvp0
 XMg0  SW0 P2D  G0  VSS  sg13_hv_nmos w=1u  l=0.45u             ; series pair to VSS, scaled with the bit weight
 XMe0  G0  ON0  VSS VSS  sg13_hv_nmos w=1u  l=0.45u               ; as XMv0
 
-XMv1  SW1 P1D  VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; p1 return to VCM, kept near 10% of the resistor
-XMvp1 SW1 P1DB VCM VDDA sg13_hv_pmos w=2u  l=0.4u                ; as XMvp0
+XMv1  SW1 P1D  VCM VSS  sg13_hv_nmos w=2u  l=0.45u ng=2        ; p1 return to VCM
+XMvp1 SW1 P1DB VCM VDDA sg13_hv_pmos w=4u  l=0.4u  ng=2        ; as XMvp0
 XMi1  SW1 OFF1 VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; idle hold at VCM, carries no charge
 XMip1 SW1 ON1  VCM VDDA sg13_hv_pmos w=2u  l=0.4u                ; as XMvp0
 XMg1  SW1 P2D  G1  VSS  sg13_hv_nmos w=2u  l=0.45u             ; series pair to VSS, scaled with the bit weight
 XMe1  G1  ON1  VSS VSS  sg13_hv_nmos w=2u  l=0.45u               ; as XMg1
 
-XMv2  SW2 P1D  VCM VSS  sg13_hv_nmos w=2u  l=0.45u             ; p1 return to VCM, kept near 10% of the resistor
-XMvp2 SW2 P1DB VCM VDDA sg13_hv_pmos w=4u  l=0.4u                ; pmos half of the gate, twice the nmos width
+XMv2  SW2 P1D  VCM VSS  sg13_hv_nmos w=4u  l=0.45u ng=2        ; p1 return to VCM
+XMvp2 SW2 P1DB VCM VDDA sg13_hv_pmos w=8u  l=0.4u  ng=2        ; pmos half of the gate, twice the nmos width
 XMi2  SW2 OFF2 VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; idle hold at VCM, carries no charge
 XMip2 SW2 ON2  VCM VDDA sg13_hv_pmos w=2u  l=0.4u                ; as XMvp0
 XMg2  SW2 P2D  G2  VSS  sg13_hv_nmos w=4u  l=0.45u             ; series pair to VSS, scaled with the bit weight
 XMe2  G2  ON2  VSS VSS  sg13_hv_nmos w=4u  l=0.45u               ; as XMg2
 
-XMv3  SW3 P1D  VCM VSS  sg13_hv_nmos w=4u  l=0.45u             ; p1 return to VCM, kept near 10% of the resistor
-XMvp3 SW3 P1DB VCM VDDA sg13_hv_pmos w=8u  l=0.4u  ng=2          ; pmos half of the gate, twice the nmos width
+XMv3  SW3 P1D  VCM VSS  sg13_hv_nmos w=8u  l=0.45u ng=2        ; p1 return to VCM
+XMvp3 SW3 P1DB VCM VDDA sg13_hv_pmos w=16u l=0.4u  ng=4        ; pmos half of the gate, twice the nmos width
 XMi3  SW3 OFF3 VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; idle hold at VCM, carries no charge
 XMip3 SW3 ON3  VCM VDDA sg13_hv_pmos w=2u  l=0.4u                ; as XMvp0
 XMg3  SW3 P2D  G3  VSS  sg13_hv_nmos w=8u  l=0.45u ng=2        ; series pair to VSS, scaled with the bit weight
 XMe3  G3  ON3  VSS VSS  sg13_hv_nmos w=8u  l=0.45u ng=2          ; as XMg3
 
-XMv4  SW4 P1D  VCM VSS  sg13_hv_nmos w=8u  l=0.45u ng=2        ; p1 return to VCM, kept near 10% of the resistor
-XMvp4 SW4 P1DB VCM VDDA sg13_hv_pmos w=16u l=0.4u  ng=4          ; pmos half of the gate, twice the nmos width
+XMv4  SW4 P1D  VCM VSS  sg13_hv_nmos w=16u l=0.45u ng=4        ; p1 return to VCM
+XMvp4 SW4 P1DB VCM VDDA sg13_hv_pmos w=32u l=0.4u  ng=8        ; pmos half of the gate, twice the nmos width
 XMi4  SW4 OFF4 VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; idle hold at VCM, carries no charge
 XMip4 SW4 ON4  VCM VDDA sg13_hv_pmos w=2u  l=0.4u                ; as XMvp0
 XMg4  SW4 P2D  G4  VSS  sg13_hv_nmos w=15u l=0.45u ng=3        ; series pair to VSS, scaled with the bit weight
 XMe4  G4  ON4  VSS VSS  sg13_hv_nmos w=15u l=0.45u ng=3          ; as XMg4
 
-XMv5  SW5 P1D  VCM VSS  sg13_hv_nmos w=16u l=0.45u ng=4          ; p1 return to VCM, kept near 10% of the resistor
-XMvp5 SW5 P1DB VCM VDDA sg13_hv_pmos w=32u l=0.4u  ng=8          ; pmos half of the gate, twice the nmos width
+XMv5  SW5 P1D  VCM VSS  sg13_hv_nmos w=32u l=0.45u ng=8        ; p1 return to VCM
+XMvp5 SW5 P1DB VCM VDDA sg13_hv_pmos w=64u l=0.4u  ng=16       ; pmos half of the gate, twice the nmos width
 XMi5  SW5 OFF5 VCM VSS  sg13_hv_nmos w=1u  l=0.45u               ; as XMv0
 XMip5 SW5 ON5  VCM VDDA sg13_hv_pmos w=2u  l=0.4u                ; as XMvp0
 XMg5  SW5 P2D  G5  VSS  sg13_hv_nmos w=30u l=0.45u ng=6       ; two in series, 200 ohm against 1.99k
@@ -192,8 +196,8 @@ XMe5  G5  ON5  VSS VSS  sg13_hv_nmos w=30u l=0.45u ng=6          ; as XMg5
 
 * bottom-plate switches, reference
 * BIT = 1 takes the bottom plate to VSS, BIT = 0 to VDDA, both in p2 only.
-XMvr  SWREF P1D  VCM   VSS  sg13_hv_nmos w=16u l=0.45u ng=4      ; as XMv5
-XMvpr SWREF P1DB VCM   VDDA sg13_hv_pmos w=32u l=0.4u  ng=8      ; as XMvp5
+XMvr  SWREF P1D  VCM   VSS  sg13_hv_nmos w=32u l=0.45u ng=8      ; as XMv5
+XMvpr SWREF P1DB VCM   VDDA sg13_hv_pmos w=64u l=0.4u  ng=16      ; as XMvp5
 XMgr  SWREF P2D  GREF  VSS  sg13_hv_nmos w=30u l=0.45u ng=6      ; as XMg5
 XMer  GREF  BIT  VSS   VSS  sg13_hv_nmos w=30u l=0.45u ng=6      ; as XMg5
 XMgpr SWREF P2DB HREF  VDDA sg13_hv_pmos w=60u l=0.4u  ng=12   ; pmos pair matched to the nmos pair's 200 ohm
