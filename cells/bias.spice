@@ -12,7 +12,7 @@ XMN2   VBP   VBN   RS    VSS   sg13_hv_nmos w=80u  l=4u   ng=8   ; K = 4
 XR1    RS    VSS   VSS   rppd  w=1u   l=39u  b=0                  ; about 10 kOhm sets 10 uA
 
 * ------------------------------------------------------------------ outputs
-XMO1   IBIAS1 VBN  VSS   VSS   sg13_hv_nmos w=28u  l=4u   ng=2   ; 1.4:1, so ota1 slews on 10.9 uA at ss and -40 C
+XMO1   IBIAS1 VBN  VSS   VSS   sg13_hv_nmos w=28u  l=4u   ng=2   ; 1.4:1, so ota1 slews on 11 uA at ss and -40 C
 XMO2   IBIAS2 VBN  VSS   VSS   sg13_hv_nmos w=20u  l=4u   ng=2   ; as XMN1
 
 * ------------------------------------------------------------------ start-up
