@@ -7,6 +7,11 @@
 .param csensor = 20p
 .param swing   = 1.0
 
+* The bias block gives IBIAS1 of 11 uA at the slow corner, 14 uA at typical
+* and 19 uA at the fast one (startup bench). The margin falls as the current
+* rises, so every corner is judged at the highest.
+.param ibias1  = 19u
+
 * ------------------------------------------------------------------ supplies
 VDD    vdda   0      {vdd}
 VCMS   vcms   0      {vdd/2}
@@ -29,7 +34,7 @@ VLO    lo     0      0
 * output common mode minus VCM).
 
 * ------------------------------------------------------------------ p2, differential
-IBP    ibp    0      10u
+IBP    ibp    0      {ibias1}
 VINP   inpp   vcm    dc 0 ac 1
 XP     sensep sump vcm out1pp out1np ibp inpp cmsp cmsp lo hi lo hi hi lo hi lo lo hi vdda 0 integrator1
 RSNP   sensep sxp    1k
@@ -42,7 +47,7 @@ LCMSP  cmsp   cmdcp  1G
 BCMSP  cmdcp  0      v = v(xp.vref) + (v(out1pp) + v(out1np))/2 - v(vcm)
 
 * ------------------------------------------------------------------ hold, differential
-IBH    ibh    0      10u
+IBH    ibh    0      {ibias1}
 VINH   inph   vcm    dc 0 ac 1
 XH     senseh sumh vcm out1ph out1nh ibh inph cmsh cmsh hi lo hi lo lo hi lo hi lo hi vdda 0 integrator1
 RSNH   senseh sxh    1k
@@ -57,7 +62,7 @@ LCMSH  cmsh   cmdch  1G
 BCMSH  cmdch  0      v = v(xh.vref) + (v(out1ph) + v(out1nh))/2 - v(vcm)
 
 * ------------------------------------------------------------------ reset, differential
-IBR    ibr    0      10u
+IBR    ibr    0      {ibias1}
 VINR   inpr   vcm    dc 0 ac 1
 XR     senser sumr vcm out1pr out1nr ibr inpr cmsr cmsr hi lo hi lo lo hi lo hi hi lo vdda 0 integrator1
 RSNR   senser sxr    1k
@@ -70,7 +75,7 @@ CWNR   out1nr 0      1p
 
 * ------------------------------------------------------------------ transconductance, hold
 * OUT1P is shorted to vcm at AC through 1 F, and the current is read in VAMG.
-IBG    ibg    0      10u
+IBG    ibg    0      {ibias1}
 VING   inpg   vcm    dc 0 ac 1
 XG     senseg sumg vcm out1pg out1ng ibg inpg cmsg cmsg hi lo hi lo lo hi lo hi lo hi vdda 0 integrator1
 CSUMG  sumg   0      1.5p
@@ -86,7 +91,7 @@ BCMSG  cmdcg  0      v = v(xg.vref) + (v(out1pg) + v(out1ng))/2 - v(vcm)
 * A source in series with the DC path holds SUM at OUT1P plus the swing, so
 * the loop sets OUT1P at VCM minus (XL) or plus (XU) the swing while both
 * inputs stay at VCM.
-IBL    ibl    0      10u
+IBL    ibl    0      {ibias1}
 VINL   inpl   vcm    dc 0 ac 1
 XL     sensel suml vcm out1pl out1nl ibl inpl cmsl cmsl hi lo hi lo lo hi lo hi lo hi vdda 0 integrator1
 CSUML  suml   0      1.5p
@@ -97,7 +102,7 @@ VSHL   shl    out1pl {swing}
 LCMSL  cmsl   cmdcl  1G
 BCMSL  cmdcl  0      v = v(xl.vref) + (v(out1pl) + v(out1nl))/2 - v(vcm)
 
-IBU    ibu    0      10u
+IBU    ibu    0      {ibias1}
 VINU   inpu   vcm    dc 0 ac 1
 XU     senseu sumu vcm out1pu out1nu ibu inpu cmsu cmsu hi lo hi lo lo hi lo hi lo hi vdda 0 integrator1
 CSUMU  sumu   0      1.5p
@@ -109,7 +114,7 @@ LCMSU  cmsu   cmdcu  1G
 BCMSU  cmdcu  0      v = v(xu.vref) + (v(out1pu) + v(out1nu))/2 - v(vcm)
 
 * ------------------------------------------------------------------ common mode, p2
-IBQP   ibqp   0      10u
+IBQP   ibqp   0      {ibias1}
 VBRKP  cmgp   cmsqp  dc 0 ac 1
 XQP    senseqp sumqp vcm oqpp oqpn ibqp vcm cmsqp cmgp lo hi lo hi hi lo hi lo lo hi vdda 0 integrator1
 RSNQP  senseqp sxqp  1k
@@ -122,7 +127,7 @@ LCMQP  cmsqp  cmdcqp 1G
 BCMQP  cmdcqp 0      v = v(xqp.vref) + (v(oqpp) + v(oqpn))/2 - v(vcm)
 
 * ------------------------------------------------------------------ common mode, hold
-IBQH   ibqh   0      10u
+IBQH   ibqh   0      {ibias1}
 VBRKH  cmgh   cmsqh  dc 0 ac 1
 XQH    senseqh sumqh vcm oqhp oqhn ibqh vcm cmsqh cmgh hi lo hi lo lo hi lo hi lo hi vdda 0 integrator1
 RSNQH  senseqh sxqh  1k

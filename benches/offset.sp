@@ -9,7 +9,12 @@ VDD    vdda   0      {vdd}
 VCMS   vcms   0      {vdd/2}
 RCM    vcms   vcm    5
 CCM    vcm    0      100n
-IB     ibias  0      10u
+
+* ------------------------------------------------------------------ bias
+* The bias block itself feeds ota1, so the offset is taken at the current
+* that the channel runs at, corner by corner.
+Xbias  ibias  ibias2 vdda   0 bias
+XMLD2  ibias2 ibias2 vdda   vdda sg13_hv_pmos w=10u l=2u                 ; ota2's diode as the IBIAS2 load
 
 * ------------------------------------------------------------------ phases
 * RESET high, p1 held, every edge 1 ns from the start.

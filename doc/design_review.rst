@@ -161,3 +161,60 @@ following table.
      - ``rtl/controller.sv`` and the conversion bench, which runs the
        controller (now); logic bench cases for an OSR change, a second
        start and a held start (later, listed in ``signoff/pending``)
+
+3. Review of the first cut
+==========================
+
+A reading of the first transistor-level channel against its own runs found
+four more cases, listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R16
+     - serious
+     - The steps that lower OUT1P settled to 0.73 % at the slow corner
+       (20 pF, code 63), against 0.1 %.
+     - SETTLING_FIX
+     - row settling at every corner on the extracted core (settling bench)
+   * - R17
+     - minor
+     - The loop benches rebuilt copies of each integrator's capacitors and
+       switches around its OTA and CMFB, so a change to a cell had to be
+       copied by hand and an extracted core would have been judged on a
+       schematic copy.
+     - Both integrators have the ports that a loop break needs (the OTA's
+       input apart from its network, the CMFB sense node apart from the
+       OTA's CMFB gate), joined in ``cells/channel.spice``, and the benches
+       instantiate the cells alone.
+     - rows phase_margin, cm_phase_margin, phase_margin2 and
+       cm_phase_margin2 (integrator1_loop, integrator2_loop), and
+       phase_margin on the drawn core alone (``signoff/integrator1.toml``)
+   * - R18
+     - minor
+     - The start-up bench set a negative settling time to zero, so the row
+       printed 0 us at the typical and fast corners, and ota1 with its CMFB
+       had no time of its own.
+     - Each of a 1 us and a 100 us ramp is timed from VDDA reaching 3.0 V to
+       the last entry of the bias current and of integrator1's supply
+       current into 5 % of their final values, and the worst is printed as
+       measured.
+     - row startup (startup bench)
+   * - R19
+     - serious
+     - ota1's open-loop gain is about 51 dB at VCM and 48 dB with OUT1P at
+       VCM plus or minus 1.0 V (45 dB at 85 C and 3.0 V), against the plan's
+       70 dB, and the INL row depends on it.
+     - No fix yet. By the loop's difference equations with the measured
+       gain curve, the virtual-ground error costs 3.9 to 4.4 fF of INL over
+       plus or minus 5 pF at OSR 256 (typical, slow and fast), against
+       0.8 fF with infinite gain and 1.2 fF at 70 dB, inside the 10 fF row.
+     - gain_db, gain_low_db and gain_high_db of integrator1_loop at every
+       corner and crossing; ``benches/gain_inl.py`` on those gains; row inl
+       through the model (later)
