@@ -229,3 +229,105 @@ inputs apart from their networks, the CMFB sense node apart from the OTA's
 CMFB gate), and ``cells/channel.spice`` joins them. The loop benches
 instantiate the cells alone. The margins are unchanged within 0.9 degrees
 (integrator1_loop and integrator2_loop, typical, schematic).
+
+20. DAC array slow to return to VCM at the slow corner
+======================================================
+
+Cause: the top-plate and VCM switches of the DAC array were mid-rail
+transmission gates sized for typical devices. At ss, 3.0 V and -40 C with
+wcs passives the array returned to VCM with a time constant of 36 ns in p1
+and reached VSS with 27 ns in p2, against the sensor's 21 ns. About 2.7 mV
+(80 fC) was left on the capacitors at the end of p1, which put 0.73 % on a
+full-scale step.
+
+Fix: top-plate gates four times wider in p1 and twice in p2, VCM gates
+twice as wide, and every series rppd at 0.8 of its length. The residue at
+the end of p1 is about 0.05 mV (settling bench, slow, schematic).
+
+21. ota1 short of current at the slow corner
+============================================
+
+Cause: the constant-gm reference gives 7.8 uA at the slow corner, against
+10.2 uA at typical. On the steps that raise OUT1P, ota1 slewed for about
+75 ns, OUT1N fell to 0.70 V and the CMFB sense node to 0.50 V, which cut off
+the CMFB sinks. SUM was still 7 mV above VCM late in p2, and the sensor and
+the DAC lagged its return, which cost 0.44 %.
+
+Fix: IBIAS1 is mirrored at 1.4:1 (11 uA at slow, 19 uA at fast). Settling
+at the slow corner is 0.054 % (settling bench, schematic).
+
+22. Settling bench counted leakage as settling error
+====================================================
+
+Cause: at the fast corner about 1 nA leaks into SUM at 85 C, so OUT1P
+drifts by about 0.03 mV/us. The long-phase reference held every phase ten
+times longer and read the drift of a whole long cycle (0.13 mV) as
+settling error.
+
+Fix: each step is read across its own p2 in both runs, from 10 ns before
+the preceding hold phase ends to a quarter period after the p2, and the
+reference phases are four times longer, still about 20 slow-corner time
+constants. The fast-corner figure went from 0.078 % to 0.024 %, and the
+slow one barely moved.
+
+23. Stretch settling row printed no figure
+==========================================
+
+Cause: at 10 pF with offset code 63 the input ratio is about -1.2, so the
+loop overloads, OUT1N reached 0.01 V and the two runs took different bits.
+
+Fix: the settling bench takes the offset code from the sensor, 63 at 20 pF
+and 32 at 10 pF, so every step is one full Cref charge. OUT1N stays above
+0.49 V in the stretch case at the slow corner.
+
+24. Capacitor bottom plates floating in the drawn core
+======================================================
+
+Cause: the Metal5 straps from the capacitor plates stopped at the near edge
+of their Metal4 spine, 0.11 um short of the Via4 landing.
+
+Fix: every strap runs across the whole width of its spine. The slip is kept
+as a planted fault that LVS catches.
+
+25. Input pair drawn at half width
+==================================
+
+Cause: the first interdigitation used 50 um units in the order A B B A A B
+B A, which gives 200 um a device, not 400 um.
+
+Fix: 100 um units of 10 fingers.
+
+26. Output capacitor over the MIM area rule
+===========================================
+
+Cause: one 100 um by 100 um MIM (10,000 um2) is past the kit's 5,625 um2 a
+MIM (MIM.g).
+
+Fix: XCCP is drawn as two 100 um by 50 um halves, which LVS merges. The
+extra perimeter adds about 8 fF, 0.05 % of 15 pF.
+
+27. Latch-up rule in the input-pair well
+========================================
+
+Cause: with a tap after every four units, fingers of the input pair were
+more than 20 um from an n-tap (LU.a).
+
+Fix: a tap after every second unit.
+
+28. Hold margin lost to the mirror-node wiring
+==============================================
+
+Cause: in the first drawing the loads and the output stage sat at the far
+end of the nmos row, 300 um from the input pair, every finger had its own
+drop, and the NA and NB tracks ran side by side at 0.5 um. Extraction put
+about 220 fF on each of NA and NB (48 fF between them) and 100 fF on PA and
+PB, which lowered the load mirror poles. The hold margin fell from 56.5 to
+46.5 degrees at typical and to 45.6 at the fast corner.
+
+Fix: the loads and the output sinks sit under the input pair, the output
+sources next to it, the mirror nets keep 3 um from their neighbours in the
+channels, and a mirror node's device gets one drop in the middle of its
+bar. NA and NB carry 135 fF each, PA and PB 67 fF, and the margin
+is 52.8 degrees at typical and 51.6 at the fast corner at the highest bias
+current (integrator1_loop,
+extracted).

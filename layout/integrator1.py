@@ -270,8 +270,8 @@ def row_nets(entries):
     nets = set()
     for entry in entries:
         nets.update(entry[1:2] if entry[0] == "tap" else entry[1:4])
-    # NA and NB at opposite ends of their channel, so they never run side by side
-    order = {"NA": "", "NB": "~"}
+    # mirror nets first after the wide ones, so that their drops stay short
+    order = {"NA": "", "NB": " ", "PA": "  ", "PB": "   "}
     return sorted(nets, key=lambda net: (net not in WIDE, order.get(net, net)))
 
 
