@@ -327,7 +327,6 @@ PB, which lowered the load mirror poles. The hold margin fell from 56.5 to
 Fix: the loads and the output sinks sit under the input pair, the output
 sources next to it, the mirror nets keep 3 um from their neighbours in the
 channels, and a mirror node's device gets one drop in the middle of its
-bar. NA and NB carry 135 fF each, PA and PB 67 fF, and the margin
-is 52.8 degrees at typical and 51.6 at the fast corner at the highest bias
-current (integrator1_loop,
-extracted).
+bar. NA and NB carry 135 fF each and PA and PB 67 fF. The margin is 52.8
+degrees at typical and 51.6 at the fast corner, at the highest bias current
+(integrator1_loop, extracted).
