@@ -46,10 +46,25 @@ Xb3 OFFSET3  r_k3    VDDL 0 sg13g2_buf_1
 Xb4 OFFSET4  r_k4    VDDL 0 sg13g2_buf_1
 Xb5 OFFSET5  r_k5    VDDL 0 sg13g2_buf_1
 
+* ------------------------------------------------------------------ step guide, not connected
+* Each corner of these pulses is a breakpoint, where ngspice lands a step and
+* cuts the next one to a tenth of the gap. Corners every 3 ns over the first
+* 24 ns after each clock edge, and 3 ns and 1 ns ahead of it, hold the step
+* near 1 ns wherever the phase generator switches, so the maximum step can be
+* 10 ns in the settled rest of each phase.
+Vguide_early guide_early 0 PULSE(0 1 3n 3n 3n 3n {period/2})
+Vguide_late  guide_late  0 PULSE(0 1 15n 3n 3n 3n {period/2})
+Vguide_ahead guide_ahead 0 PULSE(0 1 {period/2-3n} 2n 1n 1n {period/2})
+
+* Trapezoidal integration takes about a quarter fewer steps than Gear at the
+* phase generator's edges with the same tolerances, and KLU takes about a
+* third off the matrix time of Sparse. Both are set for this deck alone.
+.option klu method=trap
+
 .control
 save v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15)
 + v(VCM) v(VDDA) v(xch.sum) v(xch.out1p) v(xch.out1n) v(xch.out2p) v(xch.out2n) v(BIT_LV) i(Vdda)
-tran 1n 36u 0 1n uic
+tran 1n 36u 0 10n uic
 
 meas tran tvalid WHEN v(valid)=0.6 RISE=1
 let tread = tvalid + 100n
