@@ -138,7 +138,8 @@ instances. The transient stopped with a time step of 1.25e-20 s at 15 to
 26 us into the conversion.
 
 Fix: every channel-level transient limits its step to 1 ns, which costs
-about a quarter more steps. The settling bench uses the same limit in its
+about a quarter more steps. The conversion deck later moved to a 10 ns limit
+held near 1 ns around each clock edge by breakpoints (failure 29). The settling bench uses the same limit in its
 long-phase reference run, so both runs carry the same numerical error.
 
 13. Channel decks stopped in their first picosecond
@@ -330,3 +331,31 @@ channels, and a mirror node's device gets one drop in the middle of its
 bar. NA and NB carry 135 fF each and PA and PB 67 fF. The margin is 52.8
 degrees at typical and 51.6 at the fast corner, at the highest bias current
 (integrator1_loop, extracted).
+
+29. Conversion transient two to three times over its CPU budget
+================================================================
+
+Cause: the phase generator's edges set about 80 % of the time steps of a
+conversion (about 1770 of 2240 a cycle at typical), in bursts of 150 to 250
+steps of 1 to 10 ps at the phase drivers' predriver nodes and the level
+shifters. Every step evaluates the whole channel, about 3140 equations, and
+device evaluation is 82 % of the CPU time. The settled rest of each phase
+was crossed in 1 ns steps. One 64-cycle transient took 26.6 CPU-minutes at
+typical on a loaded machine (conversion_10pf, schematic).
+
+Fix, in the conversion deck alone: trapezoidal integration, KLU, and a
+10 ns step limit with breakpoints that hold the step near 1 ns over the
+24 ns after each clock edge and just before it. Newton iterations fell by
+27 % at typical and 26 % at slow with the codes unchanged (1088 and 977 at
+10 pF, schematic), and a transient takes about 20 CPU-minutes. That is
+still twice the budget of 10 minutes.
+
+30. Slow-corner conversion past the bench's time limit
+=======================================================
+
+Cause: on a loaded machine the slow-corner transient ran past the 30-minute
+limit of the conversion_10pf bench (stopped at 26.7 CPU-minutes, 32.4
+minutes when run without the limit).
+
+Fix: the shorter deck of failure 29, which ran the same transient in 25
+wall-minutes on the same machine. The margin is small.
