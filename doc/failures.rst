@@ -359,3 +359,15 @@ minutes when run without the limit).
 
 Fix: the shorter deck of failure 29, which ran the same transient in 25
 wall-minutes on the same machine. The margin is small.
+
+31. Looser relative tolerance stopped the conversion
+====================================================
+
+Cause: on the phase generator alone a relative tolerance of 1e-3 instead of
+1e-4 took 41 % fewer Newton iterations, so it was tried in the conversion
+deck. The transient stopped with a time step too small at 8.26 us at the
+typical corner (at node SENSE) and at 2.02 us at the slow corner, as the
+first channel runs did before the tolerance was tightened.
+
+Fix: none. The deck keeps 1e-4, and the conversion transient stays over its
+CPU budget (``signoff/pending``).
