@@ -181,7 +181,12 @@ four more cases, listed in the following table.
      - serious
      - The steps that lower OUT1P settled to 0.73 % at the slow corner
        (20 pF, code 63), against 0.1 %.
-     - SETTLING_FIX
+     - The DAC array's top-plate and VCM gates are two to four times wider
+       and its series rppd 0.8 of their length, so the array returns to VCM
+       at about the sensor's rate at the slow corner, and IBIAS1 is
+       mirrored at 1.4:1 so that ota1 slews less. The bench reads each step
+       across its own p2 against phases four times longer, so leakage at
+       85 C is not counted as settling. No block changed its topology.
      - row settling at every corner on the extracted core (settling bench)
    * - R17
      - minor
