@@ -213,13 +213,13 @@ four more cases, listed in the following table.
      - row startup (startup bench)
    * - R19
      - serious
-     - ota1's open-loop gain is about 51 dB at VCM and 48 dB with OUT1P at
-       VCM plus or minus 1.0 V (45 dB at 85 C and 3.0 V), against the plan's
-       70 dB, and the INL row depends on it.
+     - ota1's open-loop gain is about 50 dB at VCM and 45 to 47 dB with
+       OUT1P at VCM plus or minus 1.0 V (extracted core, typical, slow and
+       fast), against the plan's 70 dB, and the INL row depends on it.
      - No fix yet. By the loop's difference equations with the measured
-       gain curve, the virtual-ground error costs 3.9 to 4.4 fF of INL over
-       plus or minus 5 pF at OSR 256 (typical, slow and fast), against
-       0.8 fF with infinite gain and 1.2 fF at 70 dB, inside the 10 fF row.
+       gain curve, the virtual-ground error costs 4.6 to 4.8 fF of INL over
+       plus or minus 5 pF at OSR 256 at the three corners, against 0.8 fF
+       with infinite gain and 1.2 fF at 70 dB, inside the 10 fF row.
      - gain_db, gain_low_db and gain_high_db of integrator1_loop at every
        corner and crossing; ``benches/gain_inl.py`` on those gains; row inl
        through the model (later)
