@@ -60,8 +60,9 @@ following table.
      - 7 mS single-ended at the slow corner from a weak-inversion pair and a
        mirror gain near 3. CI1 has dummies at VCM and no load on OUT1N, and
        CMFB1 is at least as fast as the differential loop.
-     - row settling at every corner, the worst of four full-scale steps
-       after reset (now; missed at slow, pending); slow-hot crossing (later)
+     - row settling at every corner on the extracted core, the worst of
+       four full-scale steps after reset (now, see R16); settling at the
+       slow-hot crossing (``doc/crossings.rst``)
    * - R5
      - serious
      - At 3.0 V, 15 pF on code 32 with Cref to VSS, about 27 pC of on-chip
@@ -79,7 +80,8 @@ following table.
      - Offset is taken in reset. AC benches take their DC point from the
        reset state through bench-only inductors. CMFB sense capacitors are
        precharged in reset, and ota1 starts from zero in the start-up bench.
-     - rows offset, phase_margin and startup (now; start-up with ota1 later)
+     - rows offset, phase_margin and startup, the last with ota1 and its
+       CMFB timed too (now)
    * - R7
      - serious
      - The 60 fF budget does not close at 3.0 V. Offset costs 6.7 fF per mV
@@ -104,7 +106,8 @@ following table.
      - Once drawn, integrator1's layout goes into ``signoff/channel.toml`` so
        every row simulates the extracted core, and a configuration of kind
        analog holds its DRC, LVS and one row.
-     - sign-off report naming integrator1 as extracted (later)
+     - reports of ``signoff/channel.toml`` and ``signoff/integrator1.toml``
+       naming integrator1 as extracted (now)
    * - R10
      - serious
      - With a1 = 0.25, c1 = 0.5 and a2 = 0.25 the first integrator peaks at
@@ -129,8 +132,8 @@ following table.
        the bit path would add a cycle of loop delay.
      - SUM is a port of integrator1, the quantizer has RESET, and BIT and
        BITB go at 3.3 V straight to dac_array and integrator2.
-     - conversion bench (now); LVS of the drawn core with SUM labelled
-       (later)
+     - conversion bench and the LVS of the drawn core with SUM labelled
+       (now)
    * - R13
      - minor
      - A 64-cycle transient of the whole channel takes 4 to 8 minutes, and

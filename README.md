@@ -32,83 +32,125 @@ they close.
 
 ## 2. Results
 
-Each figure below is a schematic simulation with estimated wire loads and
-cap_cmim bottom-plate parasitics, from the sign-off run of
-``signoff/channel.toml`` recorded in section 5. No figure comes from the model
-or from an extracted layout yet. The corners are typical (tt, 3.3 V, 27 C),
-slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs).
+The first integrator is drawn (``layout/integrator1.py``) and every channel
+figure below simulates its extracted layout, with the other blocks as
+schematics with estimated wire loads and cap_cmim bottom-plate parasitics.
+The figures come from the sign-off run of ``signoff/channel.toml`` on this
+change, ``signoff run signoff/channel.toml``, started from ``make check``
+(run folder ``build/signoff/channel``). No figure comes from the model yet.
+The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives
+wcs) and fast (ff, 3.6 V, 85 C, passives bcs).
 
-| Row | Limit | Typical | Slow | Fast | Bench | Status |
-|---|---|---|---|---|---|---|
-| settling | at most 0.1 % | 0.091 % | 0.73 % | 0.064 % | settling | missed at slow, pending |
-| settling_4mhz (stretch) | at most 0.1 % | no figure | no figure | no figure | settling | missed, see below |
-| phase_margin | at least 50 deg | 57.4 deg | 57.4 deg | 56.4 deg | integrator1_loop | met |
-| cm_phase_margin | at least 45 deg | 92.5 deg | 91.7 deg | 94.1 deg | integrator1_loop | met |
-| offset (mean and 3 sigma, 30 samples) | +/- 4 mV | 3.66 mV | | | offset | met |
-| phase_margin2 | at least 45 deg | 77.2 deg | 77.2 deg | 77.0 deg | integrator2_loop | met |
-| cm_phase_margin2 | at least 45 deg | 80.2 deg | 80.1 deg | 80.4 deg | integrator2_loop | met |
-| startup | at most 10 us | 0 us | 0.018 us | 0 us | startup | met |
-| function_typical | at most 60 fF | 28.3 fF | | | conversion | met |
-| conversion | at most 60 fF | 28.3 fF | 31.1 fF | 32.7 fF | conversion | met |
-| shield | at most 5 mV | 0.66 mV | 1.65 mV | 0.75 mV | shield | met |
-| supply_current | at most 2.0 mA | 0.97 mA | | | supply | met |
-| model_agreement, noise, noise_stretch, inl | | | | | model | not built |
-| logic_bench, logic_reset | | | | | logic | not built |
-| flow_violations, flow_setup, flow_hold | | | | | flow | not built |
+The rows of the specification are listed in the next table.
 
-A settling figure is the worst of four full-scale steps after a reset, with
-a 20 pF sensor behind 1 kOhm at offset code 63, against the same steps held
-ten times longer. The stretch case at 4 MHz and 10 pF gives no figure,
-because the two runs take different bits once a step is left several
-percent unsettled. In that case OUT1N also reaches VSS, so the summing-node
-excursion holds only at 2 MHz, where SUM, OUT1P and OUT1N stay between
-0.41 V and VDDA - 1.0 V at every corner.
+| Row | Limit | Typical | Slow | Fast | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|
+| settling | at most 0.1 % | 0.010 % | 0.066 % | 0.022 % | settling | extracted core | met |
+| settling_4mhz (stretch) | at most 0.1 % | 0.65 % | 3.67 % | 0.19 % | settling | extracted core | missed, gates nothing |
+| phase_margin | at least 50 deg | 52.8 deg | 53.1 deg | 51.6 deg | integrator1_loop | extracted core | met |
+| cm_phase_margin | at least 45 deg | 93.4 deg | 93.1 deg | 94.4 deg | integrator1_loop | extracted core | met |
+| offset (mean and 3 sigma, 30 samples) | +/- 4 mV | -3.38 to 3.12 mV | | | offset | extracted core | met |
+| phase_margin2 | at least 45 deg | 77.2 deg | 77.2 deg | 77.0 deg | integrator2_loop | schematic | met |
+| cm_phase_margin2 | at least 45 deg | 80.2 deg | 80.1 deg | 80.4 deg | integrator2_loop | schematic | met |
+| startup | at most 10 us | 0.116 us | 0.049 us | 0.172 us | startup | extracted core | met |
+| function_typical | at most 60 fF | 35.6 fF | | | conversion | extracted core | met |
+| conversion | at most 60 fF | 35.6 fF | 30.5 fF | 39.2 fF | conversion | extracted core | met |
+| shield | at most 5 mV | 0.66 mV | 0.89 mV | 0.90 mV | shield | extracted core | met |
+| supply_current | at most 2.0 mA | 1.20 mA | | | supply | extracted core | met |
+| model_agreement, noise, noise_stretch, inl | | | | | model | | not built |
+| logic_bench, logic_reset | | | | | logic | | not built |
+| flow_violations, flow_setup, flow_hold | | | | | flow | | not built |
+
+The drawn core has its own sign-off, ``signoff run signoff/integrator1.toml``
+on this change. Its layout is clean in the kit's DRC deck, matches its
+schematic in LVS, and holds phase_margin on the extracted core alone at the
+three corners (52.8, 53.1 and 51.6 degrees). The core measures 456.9 um by
+315.1 um, 0.144 mm2, and extraction adds about 2.7 pF of wiring capacitance.
+Its two planted faults (a capacitor strap that stops short of its spine, and
+an output compensation capacitor left at half its value) are caught by LVS
+and by the phase margin.
+
+A settling figure is the worst of four full-scale steps after a reset, each
+read across its own p2 against the same steps with every phase four times
+longer. The sensor is 20 pF behind 1 kOhm at offset code 63, and 10 pF at
+code 32 in the stretch case. SUM, OUT1P and OUT1N stay between 0.40 V and
+VDDA - 1.0 V over the measured steps at the three corners, and the peak of
+OUT1 is 0.61 V from VCM.
 
 The conversion codes at 5, 10 and 15 pF with offset codes 16, 32 and 48 are
-1085, 1088 and 1094 at the typical corner, so the code rises with the
-sensor. The conversion error includes 18 to 22 fF from the first OTA's
-3-sigma offset (3.2 to 3.5 mV over 30 fixed-seed samples at each corner).
-VCM stays within 1 uV of VDDA/2 at the switches over a conversion.
+1109, 1114 and 1118 at the typical corner, against 1076, 1080 and 1086 from
+the loop's equations with that corner's capacitors. At the slow corner,
+where the offset capacitors grow with the wcs cap_cmim density faster than
+the sensor, both fall with the sensor (1052, 1000 and 947 against 1021, 968
+and 916), so the sign of the loop holds at every corner. After the one-point
+offset removal at 10 pF the codes land within 22 fF of the equations, and
+the error of the row adds 17.5 to 21.7 fF from the first OTA's 3-sigma
+offset (3.1 to 3.3 mV over 30 fixed-seed samples at each corner). VCM stays
+within 1 uV of VDDA/2 at the switches over a conversion. The code's transfer
+is D = (4 CODE - N(N+3))/(N(N-1)), with D = (Cs - Coff)/Cref, so its slope
+is (N-1)/(N+3) of full scale (0.940 at OSR 64 and 0.985 at OSR 256), not
+one.
+
+The loop bench feeds ota1 19 uA, the highest current that the bias block
+gives at any corner (11 uA slow, 14 uA typical), because the margin falls as
+the current rises. ota1's open-loop gain is about 50 dB at VCM and 45 to
+47 dB with OUT1P at VCM plus or minus 1.0 V, against the plan's 70 dB. By the
+loop's difference equations (``benches/gain_inl.py``) that gain costs 4.6 to
+4.8 fF of INL over plus or minus 5 pF at OSR 256.
+
+Each block's shortest bench was also run at the crossings of the
+specification's ranges, outside CI. The results, failures included, are in
+``doc/crossings.rst``.
 
 The rows noise, INL, model agreement, the controller's bench and reset test,
 and its flow have no bench yet. They stand in ``signoff/pending`` with the
-settling row, as do the drawn first-integrator core, the planted faults, the
-corner crossings and the datasheet.
+model, the remaining planted faults, the datasheet, the stretch settling
+row, the open crossing results and the CPU time of the conversion bench.
 
 ## 3. Tools
 
 The sign-off command `signoff` is a tool this project needs: it runs the
-benches of `signoff/channel.toml` at every corner and holds each figure to
-its limit. Only a run whose last line reads SIGNOFF PASS is signed off. A run
-that ends SIGNOFF OPEN has every failure listed in `signoff/pending`.
+benches of each configuration in `signoff/` at every corner, checks the drawn
+core's DRC, LVS and extraction, and holds each figure to its limit. Only a
+run whose last line reads SIGNOFF PASS is signed off. A run that ends
+SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
-The other tools are ngspice 45 with the IHP SG13G2 models (PDK_ROOT),
-Icarus Verilog, which runs the controller inside the ngspice transient
-through d_cosim, GNU make and Python 3 with pytest.
+The other tools are ngspice 45 with the IHP SG13G2 models (PDK_ROOT), Icarus
+Verilog, which runs the controller inside the ngspice transient through
+d_cosim, KLayout with the kit's PCells for the drawn core, Magic and netgen,
+which signoff runs for extraction and LVS, GNU make and Python 3 with
+pytest.
 
 ## 4. Commands
 
-A typical-corner conversion of a 10 pF sensor with offset code 32, which
-prints the code:
+The commands are listed in the next table.
 
-    make convert
-
-The tests, then `signoff run` on every configuration in `signoff/`:
-
-    make check
+| Command | What it does |
+|---|---|
+| `make layout` | draws the first-integrator core into build/gds/integrator1.gds |
+| `make convert` | one typical-corner conversion of a 10 pF sensor at offset code 32, which prints the code |
+| `make check` | the tests, then `signoff run` on every configuration in `signoff/` |
+| `make crossings` | each block's shortest bench at the slow corner and the crossings, outside CI |
+| `make doc/integrator1_layout.png` | the picture of the drawn core |
 
 ## 5. Continuous integration
 
-``.ci/run`` installs pytest, checks that ngspice, Icarus Verilog and signoff
-are present, and runs ``make check``. On this machine (8 cores) the whole run
-on a clean clone with an empty HOME took 9 to 24 minutes of wall-clock time
-and ended SIGNOFF OPEN, with every open item in ``signoff/pending``. The last
-run took 23 minutes 10 seconds. Most of the time is the conversion bench,
-whose nine 64-cycle transients of the whole channel with the controller
-(three sensors at three corners) take 7.1 to 8.0 minutes each on one core.
-A transient that meets a hard stretch of time steps takes longer: in the last
-run the fast corner at 5 pF took 21 minutes, past the budget of 8. A machine
-with 2 cores needs about three times as long.
+``.ci/run`` installs pytest, checks that ngspice, Icarus Verilog, KLayout,
+Magic, netgen and signoff are present, and runs ``make check``. The sign-off run of this change in the work tree
+on this machine (8 cores) took 60 minutes 32 seconds of wall-clock time and
+437 CPU-minutes, against the aim of 30 minutes. It ended SIGNOFF OPEN for the
+channel, with every open item in ``signoff/pending``, and SIGNOFF PASS for
+the drawn core.
+
+The conversion bench costs most of that time. Each of its nine 64-cycle
+transients of the whole channel with the controller (three sensors at three
+corners, three side by side at a corner) took about 35 CPU-minutes with the
+extracted core in that run, against a budget of 10. The phase generator's
+clock edges set about 80 % of the time steps, and every step evaluates the
+whole channel, so the transient costs about twice what the schematic core
+did once the core's fingers are extracted as devices of their own
+(``doc/failures.rst``, failures 29 to 31). A machine with 2 cores needs about
+three times as long.
 
 ## 6. Repository
 
@@ -117,9 +159,10 @@ The next table lists where each part of the design is kept.
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block, and ``channel.spice``, which connects them |
+| layout | the KLayout script of the drawn first integrator and its picture script |
 | rtl | the conversion controller in SystemVerilog |
-| benches | ngspice decks of every row, the conversion bench and its co-simulation wrapper |
+| benches | ngspice decks of every row, the conversion bench and its co-simulation wrapper, the crossings configuration and its table script |
 | jonquil | the loop's difference equations and the measurement code of the conversion bench |
-| tests | tests of the measurement code, with their inputs in ``tests/cases`` |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | the design review table and the design failures |
+| tests | tests of the measurement and loop code, with their inputs in ``tests/cases`` and the planted faults in ``tests/faults`` |
+| signoff | the sign-off configurations, the locked limits and the pending list |
+| doc | the design review table, the design failures, the crossing results and the layout picture |
