@@ -23,7 +23,7 @@ FIGURES = {
     "settling": ["error_pct", "sum_min_v", "out1n_min_v", "out1p_min_v"],
 }
 CORNERS = ["slow", "slow_hot", "fast_hot_low", "ss_bcs", "ff_wcs"]
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 
 def values(folder: Path, name: str) -> list[float]:
