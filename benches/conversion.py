@@ -23,6 +23,8 @@ REFERENCE = 10e-12
 OFFSET_SAMPLES = 30
 WORKERS = 3
 
+CONTROLLER_LINK = "controller.vvp"
+
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -37,7 +39,12 @@ def deck_body(path: Path, root: Path) -> str:
     """A bench deck without its title line and with project paths made absolute."""
     lines = path.read_text().splitlines()[1:]
     text = "\n".join(lines) + "\n"
-    text = text.replace("$ROOT", str(root))
+    # ngspice folds model parameters to lower case, so the controller's
+    # absolute path is reached through a link of a lower-case name in each
+    # run folder instead
+    text = text.replace("$ROOT/build/rtl/controller.vvp", CONTROLLER_LINK)
+    if "$ROOT" in text:
+        raise MeasurementError(f"{path.name} names $ROOT other than for the controller")
     return re.sub(r"^\.include\s+((?:cells|benches)/\S+)", lambda m: f".include {root / m.group(1)}", text,
                   flags=re.MULTILINE)
 
@@ -45,6 +52,9 @@ def deck_body(path: Path, root: Path) -> str:
 def run_ngspice(folder: Path, deck: str) -> str:
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
+    link = folder / CONTROLLER_LINK
+    if not link.is_symlink():
+        link.symlink_to(Path.cwd() / "build/rtl/controller.vvp")
     (folder / "run.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,

@@ -63,9 +63,10 @@ Every block works at every crossing: the integrators hold their loops, the
 quantizer decides every bit, the phase generator keeps a gap of at least
 8.2 ns, the shield follows the sensor within 1.3 mV, and the first
 integrator settles to 0.044 % or better at the four crossings (0.034 % at
-slow and hot), with the core extracted. The cases that miss
-a row or could not give a figure are listed in the next table. Each stands in
-``signoff/pending`` under the key crossings.
+slow and hot), with the core extracted. The cases that miss a row, give no
+usable figure or call for a remark are listed in the next table. Those that
+miss a row or give no figure stand in ``signoff/pending`` under the key
+crossings.
 
 .. list-table::
    :header-rows: 1
@@ -78,10 +79,11 @@ a row or could not give a figure are listed in the next table. Each stands in
      - phase_margin 49.4 degrees at the bench's 19 uA and 49.6 degrees at
        the 15 uA that the bias block gives there, against 50 (extracted
        core)
-     - The bcs capacitors make the 15 pF output capacitor 10 % smaller,
-       which raises the hold crossover while the ss load mirror poles stay
-       low. A larger output capacitor would cost settling at the slow corner,
-       which has 6 % of margin left, so no change was made.
+     - Not isolated by a run of its own. With bcs capacitors the output
+       capacitor is 10 % below its 15 pF, which likely raises the hold
+       crossover while the ss load mirror poles stay low. A larger output
+       capacitor would cost settling at the slow corner, which is 0.066 %
+       against the project's budget of 0.07 %, so no change was made.
    * - offset at ss_bcs and ff_wcs
      - -1.05 mV +/- 3.12 mV and 0.73 mV +/- 3.34 mV (mean and 3 sigma,
        30 samples), -4.17 and 4.07 mV at the edge against 4 mV (extracted

@@ -371,3 +371,15 @@ first channel runs did before the tolerance was tightened.
 
 Fix: none. The deck keeps 1e-4, and the conversion transient stays over its
 CPU budget (``signoff/pending``).
+
+32. Conversion hung in a folder with capital letters
+====================================================
+
+Cause: the conversion bench wrote the controller's absolute path into the
+d_cosim model line, and ngspice folds model parameters to lower case. In a
+clone under a folder with capital letters, Icarus could not open the
+folded path, and two of the three transients at the typical corner waited
+for the co-simulator for half an hour with no progress.
+
+Fix: each run folder holds a link of a lower-case name to the built
+controller, and the deck names the link.

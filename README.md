@@ -136,21 +136,23 @@ The commands are listed in the next table.
 ## 5. Continuous integration
 
 ``.ci/run`` installs pytest, checks that ngspice, Icarus Verilog, KLayout,
-Magic, netgen and signoff are present, and runs ``make check``. The sign-off run of this change in the work tree
-on this machine (8 cores) took 60 minutes 32 seconds of wall-clock time and
-437 CPU-minutes, against the aim of 30 minutes. It ended SIGNOFF OPEN for the
-channel, with every open item in ``signoff/pending``, and SIGNOFF PASS for
-the drawn core.
+Magic, netgen and signoff are present, and runs ``make check``. The sign-off
+run of the channel on this change, in the work tree on this machine (8
+cores), took 60 minutes 32 seconds of wall-clock time and 437 CPU-minutes,
+against the aim of 30 minutes, and ended SIGNOFF OPEN with every open item
+in ``signoff/pending``. The drawn core's run ends SIGNOFF PASS in about two
+minutes.
 
 The conversion bench costs most of that time. Each of its nine 64-cycle
 transients of the whole channel with the controller (three sensors at three
 corners, three side by side at a corner) took about 35 CPU-minutes with the
-extracted core in that run, against a budget of 10. The phase generator's
-clock edges set about 80 % of the time steps, and every step evaluates the
-whole channel, so the transient costs about twice what the schematic core
-did once the core's fingers are extracted as devices of their own
-(``doc/failures.rst``, failures 29 to 31). A machine with 2 cores needs about
-three times as long.
+extracted core in that run, against a budget of 10 and against about 20
+CPU-minutes with the schematic core, both on a loaded machine. The phase
+generator's clock edges set about 80 % of the time steps, and every step
+evaluates the whole channel, in which extraction gives each finger of the
+core a device of its own (``doc/failures.rst``, failures 29 to 31). A
+machine with 2 cores would need about three and a half hours, past CI's
+limit of two.
 
 ## 6. Repository
 
