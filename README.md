@@ -141,7 +141,9 @@ run of the channel on this change, in the work tree on this machine (8
 cores), took 60 minutes 32 seconds of wall-clock time and 437 CPU-minutes,
 against the aim of 30 minutes, and ended SIGNOFF OPEN with every open item
 in ``signoff/pending``. The drawn core's run ends SIGNOFF PASS in about two
-minutes.
+minutes. The final run of ``.ci/run`` on a clean clone of this change with
+an empty HOME took 53 minutes 17 seconds and 390 CPU-minutes on the same
+machine, passed its 39 tests and gave the same figures.
 
 The conversion bench costs most of that time. Each of its nine 64-cycle
 transients of the whole channel with the controller (three sensors at three
