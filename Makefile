@@ -20,12 +20,17 @@ build/rtl/controller.vvp: rtl/controller.sv benches/cosim/controller_cosim.sv
 # ------------------------------------------------------------------ layout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE   ?= python3
-export KLAYOUT_PATH
 
 layout: build/gds/integrator1.gds
 
+# The kit's PCell library writes its preprocessed modules under a fixed name
+# in the temporary folder and deletes them after loading, so two builds side by
+# side (the planted layout faults) each get a temporary folder of their own.
 build/gds/integrator1.gds: layout/integrator1.py
-	klayout -zz -r $<
+	@mkdir -p build/gds
+	tmp=$$(mktemp -d) && \
+	    KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$tmp klayout -zz -r $< ; \
+	    status=$$? ; rm -rf $$tmp ; exit $$status
 
 doc/integrator1_layout.png: build/gds/integrator1.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 900 $(KLAYOUT_PATH)/tech/sg13g2.lyp
@@ -34,23 +39,33 @@ doc/integrator1_layout.png: build/gds/integrator1.gds layout/plot.py
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration is signed off side by side; each run's report is
+# printed whole once all have ended, and any run that fails fails the target.
 signoff: rtl layout
+	@mkdir -p build/logs && rm -f build/logs/signoff-*.status
 	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > build/logs/signoff-$$name.log 2>&1; \
+	      echo $$? > build/logs/signoff-$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    cat build/logs/signoff-$$name.log; \
+	    test "$$(cat build/logs/signoff-$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; exit $$status
 
 check: test signoff
 
 # ------------------------------------------------------------------ one conversion
-convert: rtl
+convert: rtl layout
 	signoff sim signoff/channel.toml conversion_10pf --corner $(CORNER)
 
 # ------------------------------------------------------------------ crossings, outside CI
 CROSSING_BENCHES := integrator1_loop integrator2_loop startup offset quantizer dac_charge phase_generator shield settling
 CROSSING_CORNERS := slow slow_hot fast_hot_low ss_bcs ff_wcs
 
-crossings:
+crossings: rtl layout
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	    for corner in $(CROSSING_CORNERS); do \

@@ -49,7 +49,12 @@ def deck_body(path: Path, root: Path) -> str:
                   flags=re.MULTILINE)
 
 
-def run_ngspice(folder: Path, deck: str) -> str:
+def ngspice_ran(text: str) -> bool:
+    return not re.search(r"^\s*Error\b", text, re.MULTILINE | re.IGNORECASE) and not TOO_SMALL.search(text)
+
+
+def run_ngspice(folder: Path, deck: str, check: bool = True) -> tuple:
+    """Run one deck in its own folder; give back its log and the CPU seconds it took."""
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     link = folder / CONTROLLER_LINK
@@ -57,12 +62,42 @@ def run_ngspice(folder: Path, deck: str) -> str:
         link.symlink_to(Path.cwd() / "build/rtl/controller.vvp")
     (folder / "run.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     text = (folder / "run.log").read_text()
-    if result.returncode != 0 or re.search(r"^\s*Error\b", text, re.MULTILINE | re.IGNORECASE):
+    if check and (process.returncode != 0 or not ngspice_ran(text)):
+        raise MeasurementError(f"ngspice failed in {folder} (exit code {process.returncode})")
+    if not check and process.returncode != 0 and not TOO_SMALL.search(text):
+        raise MeasurementError(f"ngspice failed in {folder} (exit code {process.returncode})")
+    return text, usage.ru_utime + usage.ru_stime
+
+
+TRAPEZOIDAL = ".option klu method=trap"
+GEAR = ".option klu method=gear"
+TOO_SMALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+
+
+def run_conversion(folder: Path, deck: str) -> tuple:
+    """Run one conversion transient. One that stops with a time step too small
+    (doc/failures.rst, failure 37) is run once more in a folder of its own
+    with Gear integration, the method of every other channel deck, in place of
+    the trapezoidal rule; the first log is kept, and the notes say which
+    transient was run again. A second stop fails the bench."""
+    notes = []
+    text, seconds = run_ngspice(folder, deck, check=False)
+    stop = TOO_SMALL.search(text)
+    if stop:
+        if deck.count(TRAPEZOIDAL) != 1:
+            raise MeasurementError("conversion deck has no single trapezoidal option line")
+        notes.append(f"{folder.name}: time step too small at {float(stop.group(1)) * 1e6:.3f} us "
+                     f"with the trapezoidal rule, run again with Gear in {folder.name}/retry")
+        text, more = run_ngspice(folder / "retry", deck.replace(TRAPEZOIDAL, GEAR))
+        seconds += more
+    elif not ngspice_ran(text):
         raise MeasurementError(f"ngspice failed in {folder}")
-    return text
+    return text, seconds, notes
 
 
 def conversion_deck(template: str, header: Path, netlist: Path, sensor: float, code: int) -> str:
@@ -112,12 +147,15 @@ def main() -> int:
         for sensor, code in CENTRING_CODES.items():
             folder = work / f"conversion_{sensor * 1e12:.0f}pf"
             deck = conversion_deck(conversion_template, header, netlist, sensor, code)
-            jobs[("conversion", sensor)] = pool.submit(run_ngspice, folder, deck)
+            jobs[("conversion", sensor)] = pool.submit(run_conversion, folder, deck)
         for seed in range(1, OFFSET_SAMPLES + 1):
             folder = work / f"offset_{seed:02d}"
             deck = offset_deck(offset_template, header_text, netlist, seed, folder)
             jobs[("offset", seed)] = pool.submit(run_ngspice, folder, deck)
-        logs = {key: job.result() for key, job in jobs.items()}
+        results = {key: job.result() for key, job in jobs.items()}
+    logs = {key: result[0] for key, result in results.items()}
+    cpu = {key: result[1] for key, result in results.items()}
+    notes = [note for result in results.values() if len(result) > 2 for note in result[2]]
 
     measured = {}
     vcm_errors = []
@@ -140,6 +178,9 @@ def main() -> int:
     offset_errors = offset_term(offset_3sigma, summed, REFERENCE, vdd / 2.0)
     worst = worst_error(errors, offset_errors)
 
+    for note in notes:
+        print(f"note: {note}")
+    print(f"transients run again: {len(notes)} of {len(CENTRING_CODES)}")
     print("sensor_pf  code  expected  error_ff  offset_term_ff")
     for sensor in CENTRING_CODES:
         error = errors.get(sensor, 0.0) * 1e15
@@ -147,6 +188,8 @@ def main() -> int:
         print(f"{sensor * 1e12:9.0f}  {measured[sensor]:4d}  {expected[sensor]:8d}  {error:8.2f}  {term:14.2f}")
     for sensor in CENTRING_CODES:
         print(f"code_{sensor * 1e12:.0f}pf = {measured[sensor]}")
+    for sensor in CENTRING_CODES:
+        print(f"cpu_minutes_{sensor * 1e12:.0f}pf = {cpu[('conversion', sensor)] / 60.0:.2f}")
     print(f"offset_3sigma_mv = {offset_3sigma * 1e3:.4f}")
     print(f"vcm_error_mv = {max(vcm_errors, key=abs):.4f}")
     print(f"error_ff = {worst * 1e15:.3f}")

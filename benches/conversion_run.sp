@@ -1,7 +1,11 @@
 jonquil-touch channel, one 64-cycle conversion with the controller in the loop
 * ------------------------------------------------------------------ parameters
 .param csensor=10p code=32
-.param period=500n tstart=2.1u
+* The controller takes start on the clock edge at 1 us. By then the VCM and
+* shield reservoirs (1 Ohm, 100 nF) are within 0.01 % and the bias has run
+* for 0.8 us; the reset cycle that the controller opens clears both
+* integrators, so nothing earlier reaches the code.
+.param period=500n tstart=1.1u
 
 .include cells/channel.spice
 .include benches/channel_bench.spice
@@ -59,12 +63,14 @@ Vguide_ahead guide_ahead 0 PULSE(0 1 {period/2-3n} 2n 1n 1n {period/2})
 * Trapezoidal integration takes about a quarter fewer steps than Gear at the
 * phase generator's edges with the same tolerances, and KLU takes about a
 * third off the matrix time of Sparse. Both are set for this deck alone.
+* The conversion bench runs a transient that stops with a time step too
+* small once more with method=gear on this line (failure 37).
 .option klu method=trap
 
 .control
 save v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15)
 + v(VCM) v(VDDA) v(xch.sum) v(xch.out1p) v(xch.out1n) v(xch.out2p) v(xch.out2n) v(BIT_LV) i(Vdda)
-tran 1n 36u 0 10n uic
+tran 1n 34u 0 10n uic
 
 meas tran tvalid WHEN v(valid)=0.6 RISE=1
 let tread = tvalid + 100n
@@ -77,8 +83,8 @@ foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 echo "code = $&code"
 
-meas tran vcm_mean AVG v(VCM) FROM=3u TO=34u
-meas tran vdda_mean AVG v(VDDA) FROM=3u TO=34u
+meas tran vcm_mean AVG v(VCM) FROM=2u TO=33.5u
+meas tran vdda_mean AVG v(VDDA) FROM=2u TO=33.5u
 let vcm_error = (vcm_mean - vdda_mean/2) * 1000
 echo "vcm_error_mv = $&vcm_error"
 .endc

@@ -8,7 +8,7 @@
 VDD    vdda   0      {vdd}
 VCMS   vcms   0      {vdd/2}
 RCM    vcms   vcm    5
-CCM    vcm    0      100n
+CCM    vcm    0      100n   ic={vdd/2}
 
 * ------------------------------------------------------------------ bias
 * The bias block itself feeds ota1, so the offset is taken at the current
@@ -39,8 +39,11 @@ CS2N   out1n  vcm    1.25p
 CWP    out1p  0      1p
 CWN    out1n  0      1p
 
+* Start from zero with VCM preset, as the channel powers up. A self-biased
+* core need not give an operating point, and one mismatch draw gave none
+* (doc/failures.rst, failure 35). The offset is read over the last 0.2 us.
 .control
-tran 1n 2u
+tran 1n 2u 0 10n uic
 let vdiff = v(sum) - v(vcm)
 meas tran vos_v avg vdiff from=1.8u to=2u
 let vos_mv = vos_v*1000

@@ -383,3 +383,85 @@ for the co-simulator for half an hour with no progress.
 
 Fix: each run folder holds a link of a lower-case name to the built
 controller, and the deck names the link.
+
+33. Planted layout fault failed to build in CI
+==============================================
+
+Cause: the kit's PCell library writes each preprocessed module to a fixed
+name in the system's temporary folder, loads it and deletes it. The fault
+check builds its two planted layout faults side by side, and in the CI run
+of the last change one build deleted ``bondpad_code_pre.py`` while the other
+was loading it. The half_output_capacitor fault then had no layout, which
+the fault check counts as no catch, and CI failed.
+
+Fix: ``make layout`` gives each KLayout run a temporary folder of its own
+(``TMPDIR``) and sets KLAYOUT_PATH for that command alone.
+
+34. Folded extracted fingers moved the offset
+=============================================
+
+Cause: Magic extracts each finger of a drawn transistor as a device of its
+own, so the first integrator's 45 schematic transistors come back as 238
+PSP instances. On the first 6 us of a conversion at typical (10 pF, one
+idle core) the extracted core took 361 s against 250 s for the schematic.
+A script that folded the fingers sharing all four nets, model, length and
+finger width into one device of ng fingers, with the layout's junctions
+summed, brought the same 6 us to 181 s and left the conversion codes at
+typical and fast unchanged. It also moved the offset: over 200 mismatch
+samples at typical, ota1's offset sigma was 1.31 mV with the folded core
+against 1.01 mV with Magic's netlist, and the 30-sample row (mean and 3
+sigma) read 4.22 mV against its 4 mV limit. The kit's mismatch models draw
+the threshold and mobility terms scaled by the device's whole area, but
+their width and length terms are absolute (3 nm) for each instance. Magic's
+netlist draws the length once for each finger and averages it over the
+fingers, while a folded device draws it once, so the short-channel terms
+of a folded device carry the whole of their spread.
+
+Fix: not taken. The channel simulates Magic's netlist as before, and the
+conversion's CPU time stays over its budget (``signoff/pending``).
+
+35. Offset sample with no operating point
+=========================================
+
+Cause: with the folded core of failure 34, sample 9 of the offset deck at
+the fast corner found no operating point: gmin stepping, source stepping
+and the transient operating point all failed, with the bias block's
+start-up node swinging between -1.3 and -0.5 V from one iteration to the
+next. The deck leaned on an operating point that a self-biased circuit
+need not give.
+
+Fix: the offset deck starts from zero with VCM preset to VDDA/2 and every
+supply at its value, as the channel powers up, and reads the offset over
+its last 0.2 us as before. On ten other samples at the fast corner the two
+ways agree within 0.03 mV, and the failing sample gives 2.24 mV.
+
+36. SPICE's own trtol stopped most conversions
+==============================================
+
+Cause: ngspice cuts trtol to 1 in any deck with XSPICE devices, and setting
+it back to 7 (``set xtrtol=7``) took 40 % of the steps off the first 6 us of
+a conversion. Over whole conversions at the three corners (folded core), 9
+of 9 transients without the step guide and 5 of 9 with it stopped with a
+time step too small, between 0.76 and 19 us, most often during the phase
+generator's late-tap edge. The four that finished gave the codes of the
+sign-off run (1109 at typical and 1182, 1253 and 1326 at fast).
+
+Fix: none; the conversion deck keeps trtol = 1 with the step guide.
+
+37. Conversion transients that stop at random with a time step too small
+========================================================================
+
+Cause: with the folded core of failure 34, one of nine conversion
+transients (slow, 15 pF) stopped at 33 ns, during the supply ramp, with a
+time step too small at node SENSE. Where such stops fall moves with any
+change of the step sequence: the same transient with a 9 ns step limit
+stopped at the same instant, while with Sparse in place of KLU, with Gear,
+with a damping of the trapezoidal rule or without the step guide it ran
+past that point. The stops seen (failure 36 as well) sit mostly where the
+phase generator's late RC tap drives its inverter through the threshold; no
+cause in the circuit was found. Gear, which every other channel deck uses,
+costs 31 % more CPU time than the trapezoidal rule.
+
+Fix: the conversion bench runs a transient that stops this way once more,
+in a folder of its own, with Gear in place of the trapezoidal rule, and
+prints which transient it ran again; a second stop fails the bench.
