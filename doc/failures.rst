@@ -430,10 +430,16 @@ start-up node swinging between -1.3 and -0.5 V from one iteration to the
 next. The deck leaned on an operating point that a self-biased circuit
 need not give.
 
-Fix: the offset deck starts from zero with VCM preset to VDDA/2 and every
-supply at its value, as the channel powers up, and reads the offset over
-its last 0.2 us as before. On ten other samples at the fast corner the two
-ways agree within 0.03 mV, and the failing sample gives 2.24 mV.
+Fix: the offset deck starts from zero with VCM's reservoir preset to
+VDDA/2, and reads the offset over its last 0.2 us as before. On ten other
+samples at the fast corner this agreed with the operating point within
+0.03 mV, and the failing sample gave 2.24 mV. In the first CI run of that
+fix the supplies and phases still stepped to their values at zero, and all
+30 samples of the conversion bench stopped at the slow corner with a time
+step too small at 10 ps, in the bias block. The supplies, RESET and the
+held phases now rise together over 20 ns, as in the channel decks. Over
+30 samples at each corner (Magic's netlist) this runs at all three, and at
+typical and fast it agrees with the stepped start within 6 uV.
 
 36. SPICE's own trtol stopped most conversions
 ==============================================
