@@ -35,9 +35,9 @@ they close.
 The first integrator is drawn (``layout/integrator1.py``) and every channel
 figure below simulates its extracted layout, with the other blocks as
 schematics with estimated wire loads and cap_cmim bottom-plate parasitics.
-The figures come from the sign-off run of ``signoff/channel.toml`` on this
-change, ``signoff run signoff/channel.toml``, started from ``make check``
-(run folder ``build/signoff/channel``). No figure comes from the model yet.
+The figures come from the sign-off run of ``signoff/channel.toml`` in the
+final CI run of this change (``.ci/run`` on a clean clone, which runs
+``make check``; run folder ``build/signoff/channel``). No figure comes from the model yet.
 The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives
 wcs) and fast (ff, 3.6 V, 85 C, passives bcs).
 
@@ -49,7 +49,7 @@ The rows of the specification are listed in the next table.
 | settling_4mhz (stretch) | at most 0.1 % | 0.65 % | 3.67 % | 0.19 % | settling | extracted core | missed, gates nothing |
 | phase_margin | at least 50 deg | 52.8 deg | 53.1 deg | 51.6 deg | integrator1_loop | extracted core | met |
 | cm_phase_margin | at least 45 deg | 93.4 deg | 93.1 deg | 94.4 deg | integrator1_loop | extracted core | met |
-| offset (mean and 3 sigma, 30 samples) | +/- 4 mV | -3.38 to 3.12 mV | | | offset | extracted core | met |
+| offset (mean and 3 sigma, 30 samples) | +/- 4 mV | -3.39 to 3.11 mV | | | offset | extracted core | met |
 | phase_margin2 | at least 45 deg | 77.2 deg | 77.2 deg | 77.0 deg | integrator2_loop | schematic | met |
 | cm_phase_margin2 | at least 45 deg | 80.2 deg | 80.1 deg | 80.4 deg | integrator2_loop | schematic | met |
 | startup | at most 10 us | 0.116 us | 0.049 us | 0.172 us | startup | extracted core | met |
@@ -62,7 +62,7 @@ The rows of the specification are listed in the next table.
 | flow_violations, flow_setup, flow_hold | | | | | flow | | not built |
 
 The drawn core has its own sign-off, ``signoff run signoff/integrator1.toml``
-on this change. Its layout is clean in the kit's DRC deck, matches its
+in the same CI run, which ended SIGNOFF PASS. Its layout is clean in the kit's DRC deck, matches its
 schematic in LVS, and holds phase_margin on the extracted core alone at the
 three corners (52.8, 53.1 and 51.6 degrees). The core measures 456.9 um by
 315.1 um, 0.144 mm2, and extraction adds about 2.7 pF of wiring capacitance.
@@ -136,25 +136,26 @@ The commands are listed in the next table.
 ## 5. Continuous integration
 
 ``.ci/run`` installs pytest, checks that ngspice, Icarus Verilog, KLayout,
-Magic, netgen and signoff are present, and runs ``make check``. The sign-off
-run of the channel on this change, in the work tree on this machine (8
-cores), took 60 minutes 32 seconds of wall-clock time and 437 CPU-minutes,
-against the aim of 30 minutes, and ended SIGNOFF OPEN with every open item
-in ``signoff/pending``. The drawn core's run ends SIGNOFF PASS in about two
-minutes. The final run of ``.ci/run`` on a clean clone of this change with
-an empty HOME took 53 minutes 17 seconds and 390 CPU-minutes on the same
-machine, passed its 39 tests and gave the same figures.
+Magic, netgen and signoff are present, and runs ``make check``. That runs
+the 42 tests, builds the controller and the drawn core, and signs off both
+configurations side by side. Each report is printed whole once both have
+ended. The final run of ``.ci/run`` on a clean clone of this change with an
+empty HOME took 40 minutes 22 seconds on this machine (8 cores), against the
+aim of 30 minutes. The channel's run ended SIGNOFF OPEN with every open item
+in ``signoff/pending``, and the drawn core's run ended SIGNOFF PASS in about
+two minutes.
 
-The conversion bench costs most of that time. Each of its nine 64-cycle
-transients of the whole channel with the controller (three sensors at three
-corners, three side by side at a corner) took about 35 CPU-minutes with the
-extracted core in that run, against a budget of 10 and against about 20
-CPU-minutes with the schematic core, both on a loaded machine. The phase
-generator's clock edges set about 80 % of the time steps, and every step
-evaluates the whole channel, in which extraction gives each finger of the
-core a device of its own (``doc/failures.rst``, failures 29 to 31). A
-machine with 2 cores would need about three and a half hours, past CI's
-limit of two.
+The conversion bench costs most of that time. Its nine 64-cycle transients
+of the whole channel with the controller (three sensors at each of three
+corners, three side by side at a corner) took 23.3 to 25.0 CPU-minutes each
+in that run, against a budget of 10, and none had to be run again. The
+conversion bench prints each transient's CPU time. The phase generator's
+clock edges set about 80 % of the time steps, and every step evaluates the
+whole channel, in which extraction gives each finger of the core a device of
+its own (``doc/failures.rst``, failures 29 to 31 and 34). A transient that
+stops with a time step too small is run once more with Gear integration
+(failure 37). A machine with 2 cores would need about two and a half hours,
+past CI's limit of two.
 
 ## 6. Repository
 
