@@ -39,21 +39,11 @@ doc/integrator1_layout.png: build/gds/integrator1.gds layout/plot.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration is signed off side by side; each run's report is
-# printed whole once all have ended, and any run that fails fails the target.
 signoff: rtl layout
-	@mkdir -p build/logs && rm -f build/logs/signoff-*.status
 	@for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    ( signoff run $$config > build/logs/signoff-$$name.log 2>&1; \
-	      echo $$? > build/logs/signoff-$$name.status ) & \
-	done; wait
-	@status=0; for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config"; \
-	    cat build/logs/signoff-$$name.log; \
-	    test "$$(cat build/logs/signoff-$$name.status 2>/dev/null)" = 0 || status=1; \
-	done; exit $$status
+	    signoff run $$config || exit 1; \
+	done
 
 check: test signoff
 

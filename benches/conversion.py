@@ -27,6 +27,10 @@ CONTROLLER_LINK = "controller.vvp"
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
+TRAPEZOIDAL = ".option klu method=trap"
+GEAR = ".option klu method=gear"
+TOO_SMALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+
 
 def spiceinit(folder: Path) -> None:
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -53,8 +57,8 @@ def ngspice_ran(text: str) -> bool:
     return not re.search(r"^\s*Error\b", text, re.MULTILINE | re.IGNORECASE) and not TOO_SMALL.search(text)
 
 
-def run_ngspice(folder: Path, deck: str, check: bool = True) -> tuple:
-    """Run one deck in its own folder; give back its log and the CPU seconds it took."""
+def run_ngspice(folder: Path, deck: str) -> tuple:
+    """Run one deck in its own folder; give back its log, exit code and CPU seconds."""
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     link = folder / CONTROLLER_LINK
@@ -66,37 +70,25 @@ def run_ngspice(folder: Path, deck: str, check: bool = True) -> tuple:
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-    text = (folder / "run.log").read_text()
-    if check and (process.returncode != 0 or not ngspice_ran(text)):
-        raise MeasurementError(f"ngspice failed in {folder} (exit code {process.returncode})")
-    if not check and process.returncode != 0 and not TOO_SMALL.search(text):
-        raise MeasurementError(f"ngspice failed in {folder} (exit code {process.returncode})")
-    return text, usage.ru_utime + usage.ru_stime
+    return (folder / "run.log").read_text(), process.returncode, usage.ru_utime + usage.ru_stime
 
 
-TRAPEZOIDAL = ".option klu method=trap"
-GEAR = ".option klu method=gear"
-TOO_SMALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
-
-
-def run_conversion(folder: Path, deck: str) -> tuple:
-    """Run one conversion transient. One that stops with a time step too small
-    (doc/failures.rst, failure 37) is run once more in a folder of its own
-    with Gear integration, the method of every other channel deck, in place of
-    the trapezoidal rule; the first log is kept, and the notes say which
-    transient was run again. A second stop fails the bench."""
+def run_deck(folder: Path, deck: str) -> tuple:
+    """Run one deck; give back its log, CPU seconds and notes. A deck with the
+    trapezoidal rule that stops with a time step too small (doc/failures.rst,
+    failure 37) is run once more in folder/retry with Gear, the method of every
+    other channel deck. Any other failure, or a second stop, fails the bench."""
     notes = []
-    text, seconds = run_ngspice(folder, deck, check=False)
+    text, status, seconds = run_ngspice(folder, deck)
     stop = TOO_SMALL.search(text)
-    if stop:
-        if deck.count(TRAPEZOIDAL) != 1:
-            raise MeasurementError("conversion deck has no single trapezoidal option line")
+    if stop and deck.count(TRAPEZOIDAL) == 1:
         notes.append(f"{folder.name}: time step too small at {float(stop.group(1)) * 1e6:.3f} us "
                      f"with the trapezoidal rule, run again with Gear in {folder.name}/retry")
-        text, more = run_ngspice(folder / "retry", deck.replace(TRAPEZOIDAL, GEAR))
+        folder = folder / "retry"
+        text, status, more = run_ngspice(folder, deck.replace(TRAPEZOIDAL, GEAR))
         seconds += more
-    elif not ngspice_ran(text):
-        raise MeasurementError(f"ngspice failed in {folder}")
+    if status != 0 or not ngspice_ran(text):
+        raise MeasurementError(f"ngspice failed in {folder} (exit code {status})")
     return text, seconds, notes
 
 
@@ -147,15 +139,15 @@ def main() -> int:
         for sensor, code in CENTRING_CODES.items():
             folder = work / f"conversion_{sensor * 1e12:.0f}pf"
             deck = conversion_deck(conversion_template, header, netlist, sensor, code)
-            jobs[("conversion", sensor)] = pool.submit(run_conversion, folder, deck)
+            jobs[("conversion", sensor)] = pool.submit(run_deck, folder, deck)
         for seed in range(1, OFFSET_SAMPLES + 1):
             folder = work / f"offset_{seed:02d}"
             deck = offset_deck(offset_template, header_text, netlist, seed, folder)
-            jobs[("offset", seed)] = pool.submit(run_ngspice, folder, deck)
+            jobs[("offset", seed)] = pool.submit(run_deck, folder, deck)
         results = {key: job.result() for key, job in jobs.items()}
     logs = {key: result[0] for key, result in results.items()}
     cpu = {key: result[1] for key, result in results.items()}
-    notes = [note for result in results.values() if len(result) > 2 for note in result[2]]
+    notes = [note for result in results.values() for note in result[2]]
 
     measured = {}
     vcm_errors = []

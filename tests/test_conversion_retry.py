@@ -13,37 +13,38 @@ FINISHED = "code = 947\n"
 DECK = ".option klu method=trap\ntran 1n 34u 0 10n uic\n"
 
 
-def fake_runs(logs):
+def fake_runs(monkeypatch, logs):
     calls = []
 
-    def run(folder, deck, check=True):
+    def run(folder, deck):
         calls.append((Path(folder).name, deck))
-        text = logs[len(calls) - 1]
-        if check and not conversion.ngspice_ran(text):
-            raise MeasurementError("failed")
-        return text, 60.0
-    return run, calls
+        return logs[len(calls) - 1], 0, 60.0
+    monkeypatch.setattr(conversion, "run_ngspice", run)
+    return calls
 
 
 def test_a_finished_transient_runs_once(monkeypatch):
-    run, calls = fake_runs([FINISHED])
-    monkeypatch.setattr(conversion, "run_ngspice", run)
-    text, seconds, notes = conversion.run_conversion(Path("conversion_15pf"), DECK)
-    assert (text, seconds, notes) == (FINISHED, 60.0, [])
+    calls = fake_runs(monkeypatch, [FINISHED])
+    assert conversion.run_deck(Path("conversion_15pf"), DECK) == (FINISHED, 60.0, [])
     assert len(calls) == 1
 
 
 def test_a_stopped_transient_runs_again_with_gear(monkeypatch):
-    run, calls = fake_runs([STOPPED, FINISHED])
-    monkeypatch.setattr(conversion, "run_ngspice", run)
-    text, seconds, notes = conversion.run_conversion(Path("conversion_15pf"), DECK)
+    calls = fake_runs(monkeypatch, [STOPPED, FINISHED])
+    text, seconds, notes = conversion.run_deck(Path("conversion_15pf"), DECK)
     assert text == FINISHED and seconds == 120.0
     assert calls[1] == ("retry", ".option klu method=gear\ntran 1n 34u 0 10n uic\n")
     assert notes and "0.033 us" in notes[0]
 
 
 def test_a_second_stop_fails_the_bench(monkeypatch):
-    run, _ = fake_runs([STOPPED, STOPPED])
-    monkeypatch.setattr(conversion, "run_ngspice", run)
+    fake_runs(monkeypatch, [STOPPED, STOPPED])
     with pytest.raises(MeasurementError):
-        conversion.run_conversion(Path("conversion_15pf"), DECK)
+        conversion.run_deck(Path("conversion_15pf"), DECK)
+
+
+def test_a_stop_without_the_trapezoidal_rule_fails_at_once(monkeypatch):
+    calls = fake_runs(monkeypatch, [STOPPED, FINISHED])
+    with pytest.raises(MeasurementError):
+        conversion.run_deck(Path("offset_01"), "tran 1n 2u 0 10n uic\n")
+    assert len(calls) == 1

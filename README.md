@@ -137,9 +137,8 @@ The commands are listed in the next table.
 
 ``.ci/run`` installs pytest, checks that ngspice, Icarus Verilog, KLayout,
 Magic, netgen and signoff are present, and runs ``make check``. That runs
-the 42 tests, builds the controller and the drawn core, and signs off both
-configurations side by side. Each report is printed whole once both have
-ended. The final run of ``.ci/run`` on a clean clone of this change with an
+the 43 tests, builds the controller and the drawn core, and signs off the
+channel, then the drawn core. The final run of ``.ci/run`` on a clean clone of this change with an
 empty HOME took 40 minutes 22 seconds on this machine (8 cores), against the
 aim of 30 minutes. The channel's run ended SIGNOFF OPEN with every open item
 in ``signoff/pending``, and the drawn core's run ended SIGNOFF PASS in about
