@@ -41,9 +41,9 @@ CWN    out1n  0      1p
 
 * Start from zero with the supplies ramped over 20 ns, as the channel powers
 * up, and VCM's reservoir preset. A self-biased core need not give an
-* operating point, and one mismatch draw gave none, while a supply stepped
-* at zero stopped another (doc/failures.rst, failure 35). The offset is read
-* over the last 0.2 us.
+* operating point, and one mismatch draw gave none. Supplies stepped at zero
+* stopped every sample at the slow corner (doc/failures.rst, failure 35).
+* The offset is read over the last 0.2 us.
 .control
 tran 1n 2u 0 10n uic
 let vdiff = v(sum) - v(vcm)

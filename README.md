@@ -138,16 +138,19 @@ The commands are listed in the next table.
 ``.ci/run`` installs pytest, checks that ngspice, Icarus Verilog, KLayout,
 Magic, netgen and signoff are present, and runs ``make check``. That runs
 the 43 tests, builds the controller and the drawn core, and signs off the
-channel, then the drawn core. The final run of ``.ci/run`` on a clean clone of this change with an
-empty HOME took 40 minutes 22 seconds on this machine (8 cores), against the
-aim of 30 minutes. The channel's run ended SIGNOFF OPEN with every open item
+channel, then the drawn core. The final run of ``.ci/run`` on a fresh clone
+of this change, with an empty HOME and nothing beside the clone, took 46
+minutes 53 seconds on this machine (8 cores), against the aim of 30 minutes.
+The run before it, of the same benches, took 40 minutes 22 seconds, and the
+figures of both are the same. The channel's run ended SIGNOFF OPEN with every open item
 in ``signoff/pending``, and the drawn core's run ended SIGNOFF PASS in about
-two minutes.
+two minutes. With no lock folder beside the clone, both report the lock
+check as not applicable.
 
 The conversion bench costs most of that time. Its nine 64-cycle transients
 of the whole channel with the controller (three sensors at each of three
-corners, three side by side at a corner) took 23.3 to 25.0 CPU-minutes each
-in that run, against a budget of 10, and none had to be run again. The
+corners, three side by side at a corner) took 27.2 to 28.8 CPU-minutes each
+in the final run (23.3 to 25.0 in the run before it), against a budget of 10, and none had to be run again. The
 conversion bench prints each transient's CPU time. The phase generator's
 clock edges set about 80 % of the time steps, and every step evaluates the
 whole channel, in which extraction gives each finger of the core a device of
