@@ -17,6 +17,12 @@ build/rtl/controller.vvp: rtl/controller.sv benches/cosim/controller_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+# ------------------------------------------------------------------ logic bench
+.PHONY: logic
+
+logic:
+	$(PYTHON) benches/logic.py
+
 # ------------------------------------------------------------------ layout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE   ?= python3
@@ -64,6 +70,19 @@ crossings: rtl layout
 	            --out build/crossings/$$bench-$$corner 2>&1 | tee build/crossings/$$bench-$$corner.log; \
 	    done; \
 	done
+
+# ------------------------------------------------------------------ controller through ORFS
+.PHONY: flow
+
+flow:
+	$(PYTHON) flow/flow.py
+
+# ------------------------------------------------------------------ datasheet curves
+# matplotlib comes from requirements-doc.txt; CI does not draw the curves.
+.PHONY: plots
+
+plots: rtl layout doc/integrator1_layout.png
+	$(PYTHON) doc/plots.py build/plots
 
 clean:
 	rm -rf build

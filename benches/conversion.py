@@ -5,7 +5,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,81 +15,16 @@ from jonquil.loop import Capacitors, code_slope, expected_code  # noqa: E402
 from jonquil.measure import (MeasurementError, conversion_errors, mim_between,  # noqa: E402
                              mismatch_header, offset_term, read_figures, three_sigma,
                              worst_error)
+from jonquil.model import (Job, build_model, charge_parameters, codes_per_farad, gain_parameters,  # noqa: E402
+                           netlist_capacitors, run_records)
+from jonquil.spice import block_deck, deck_body, run_deck  # noqa: E402
 
 CYCLES = 64
 CENTRING_CODES = {5e-12: 16, 10e-12: 32, 15e-12: 48}
 REFERENCE = 10e-12
 OFFSET_SAMPLES = 30
-WORKERS = 3
-
-CONTROLLER_LINK = "controller.vvp"
-
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-
-TRAPEZOIDAL = ".option klu method=trap"
-GEAR = ".option klu method=gear"
-TOO_SMALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
-
-
-def spiceinit(folder: Path) -> None:
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def deck_body(path: Path, root: Path) -> str:
-    """A bench deck without its title line and with project paths made absolute."""
-    lines = path.read_text().splitlines()[1:]
-    text = "\n".join(lines) + "\n"
-    # ngspice folds model parameters to lower case, so the controller's
-    # absolute path is reached through a link of a lower-case name in each
-    # run folder instead
-    text = text.replace("$ROOT/build/rtl/controller.vvp", CONTROLLER_LINK)
-    if "$ROOT" in text:
-        raise MeasurementError(f"{path.name} names $ROOT other than for the controller")
-    return re.sub(r"^\.include\s+((?:cells|benches)/\S+)", lambda m: f".include {root / m.group(1)}", text,
-                  flags=re.MULTILINE)
-
-
-def ngspice_ran(text: str) -> bool:
-    return not re.search(r"^\s*Error\b", text, re.MULTILINE | re.IGNORECASE) and not TOO_SMALL.search(text)
-
-
-def run_ngspice(folder: Path, deck: str) -> tuple:
-    """Run one deck in its own folder; give back its log, exit code and CPU seconds."""
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    link = folder / CONTROLLER_LINK
-    if not link.is_symlink():
-        link.symlink_to(Path.cwd() / "build/rtl/controller.vvp")
-    (folder / "run.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    return (folder / "run.log").read_text(), process.returncode, usage.ru_utime + usage.ru_stime
-
-
-def run_deck(folder: Path, deck: str) -> tuple:
-    """Run one deck; give back its log, CPU seconds and notes. A deck with the
-    trapezoidal rule that stops with a time step too small (doc/failures.rst,
-    failure 37) is run once more in folder/retry with Gear, the method of every
-    other channel deck. Any other failure, or a second stop, fails the bench."""
-    notes = []
-    text, status, seconds = run_ngspice(folder, deck)
-    stop = TOO_SMALL.search(text)
-    if stop and deck.count(TRAPEZOIDAL) == 1:
-        notes.append(f"{folder.name}: time step too small at {float(stop.group(1)) * 1e6:.3f} us "
-                     f"with the trapezoidal rule, run again with Gear in {folder.name}/retry")
-        folder = folder / "retry"
-        text, status, more = run_ngspice(folder, deck.replace(TRAPEZOIDAL, GEAR))
-        seconds += more
-    if status != 0 or not ngspice_ran(text):
-        raise MeasurementError(f"ngspice failed in {folder} (exit code {status})")
-    return text, seconds, notes
-
+WORKERS = 4
+MODEL_BENCHES = ("charge", "gains")
 
 def conversion_deck(template: str, header: Path, netlist: Path, sensor: float, code: int) -> str:
     body, count = re.subn(r"^\.param csensor=\S+ code=\S+", f".param csensor={sensor:.6e} code={code}",
@@ -133,13 +67,16 @@ def main() -> int:
     offset_template = deck_body(root / "benches/offset.sp", root)
     header_text = header.read_text()
 
-    # three conversions side by side, then the offset samples
+    # three conversions side by side, the model's block benches and the offset
+    # samples beside them
     jobs = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for sensor, code in CENTRING_CODES.items():
             folder = work / f"conversion_{sensor * 1e12:.0f}pf"
             deck = conversion_deck(conversion_template, header, netlist, sensor, code)
             jobs[("conversion", sensor)] = pool.submit(run_deck, folder, deck)
+        for bench in MODEL_BENCHES:
+            jobs[("model", bench)] = pool.submit(run_deck, work / bench, block_deck(root, bench, header, netlist))
         for seed in range(1, OFFSET_SAMPLES + 1):
             folder = work / f"offset_{seed:02d}"
             deck = offset_deck(offset_template, header_text, netlist, seed, folder)
@@ -165,6 +102,16 @@ def main() -> int:
     expected = {sensor: expected_code(caps[sensor], CYCLES) for sensor in CENTRING_CODES}
     slope = code_slope(caps[REFERENCE], CYCLES)
 
+    # noiseless model with this corner's block benches
+    parameters = netlist_capacitors(netlist_text, corner)
+    parameters.update(charge_parameters(logs[("model", "charge")], parameters))
+    parameters.update(gain_parameters(logs[("model", "gains")]))
+    program = build_model(work / "model", root)
+    model_jobs = [Job(sensor, code, False) for sensor, code in CENTRING_CODES.items()]
+    modelled = dict(zip(CENTRING_CODES, run_records(program, work / "model", parameters, model_jobs)))
+    model_slope = codes_per_farad(CYCLES, parameters["cref"])
+    gaps = {sensor: abs(modelled[sensor] - measured[sensor]) / model_slope for sensor in CENTRING_CODES}
+
     errors = conversion_errors(measured, expected, slope, REFERENCE)
     summed = {sensor: c.sensor + c.offset + c.reference for sensor, c in caps.items()}
     offset_errors = offset_term(offset_3sigma, summed, REFERENCE, vdd / 2.0)
@@ -173,11 +120,12 @@ def main() -> int:
     for note in notes:
         print(f"note: {note}")
     print(f"transients run again: {len(notes)} of {len(CENTRING_CODES)}")
-    print("sensor_pf  code  expected  error_ff  offset_term_ff")
+    print("sensor_pf  code  expected  model  error_ff  offset_term_ff  model_gap_ff")
     for sensor in CENTRING_CODES:
         error = errors.get(sensor, 0.0) * 1e15
         term = offset_errors.get(sensor, 0.0) * 1e15
-        print(f"{sensor * 1e12:9.0f}  {measured[sensor]:4d}  {expected[sensor]:8d}  {error:8.2f}  {term:14.2f}")
+        print(f"{sensor * 1e12:9.0f}  {measured[sensor]:4d}  {expected[sensor]:8d}  {modelled[sensor]:5d}"
+              f"  {error:8.2f}  {term:14.2f}  {gaps[sensor] * 1e15:12.2f}")
     for sensor in CENTRING_CODES:
         print(f"code_{sensor * 1e12:.0f}pf = {measured[sensor]}")
     for sensor in CENTRING_CODES:
@@ -185,6 +133,7 @@ def main() -> int:
     print(f"offset_3sigma_mv = {offset_3sigma * 1e3:.4f}")
     print(f"vcm_error_mv = {max(vcm_errors, key=abs):.4f}")
     print(f"error_ff = {worst * 1e15:.3f}")
+    print(f"model_gap_ff = {max(gaps.values()) * 1e15:.3f}")
     return 0
 
 

@@ -37,6 +37,8 @@ let tstop = 7.3 * per
 let tfrom = 3.5 * per
 let tto = 7 * per
 tran 1n $&tstop 0 1n uic
+* waveform for the datasheet's settling curve (make plots), in the run folder only
+wrdata settling_waveform.txt v(xch.out1p) v(xch.sum) v(VCM)
 let k = 1
 while k le 4
   let t_start = (2.5 + k) * per - 10n

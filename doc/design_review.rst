@@ -8,9 +8,8 @@ jonquil-touch design review
 The channel plan was reviewed by reading, before any circuit existed. Each
 fault below was shown with a concrete failing case, worked by hand or with
 small difference-equation calculations, and the plan was changed before
-sizing started. A run that exists today is named by its bench in
-``signoff/channel.toml``. A run marked *later* belongs to work that has not
-been built yet and stands in ``signoff/pending``.
+sizing started. Every run is named by its bench in
+``signoff/channel.toml``.
 
 2. Findings
 ===========
@@ -35,7 +34,7 @@ following table.
        into SUM lowers OUT1P, BIT = 1 follows net positive charge and steers
        Cref to VSS, so the count of ones rises with Cs.
      - integrator1_loop margins; conversion codes at 5, 10 and 15 pF, which
-       must rise with Cs (now)
+       must rise with Cs
    * - R2
      - serious
      - The 30 pF guard returns 49.5 pC a cycle into VCM. Through 50 Ohm VCM
@@ -43,7 +42,7 @@ following table.
        10 pF.
      - The guard's p2 level has its own pin, VSHIELD. VCM carries no DC load
        and every bench drives it through at most 5 Ohm with 100 nF.
-     - shield and conversion benches, which print VCM minus VDDA/2 (now)
+     - shield and conversion benches, which print VCM minus VDDA/2
    * - R3
      - serious
      - In hold the feedback factor is about 0.95 and in reset 1, with only
@@ -51,7 +50,7 @@ following table.
        degrees when CS2 samples OUT1.
      - The loop bench reports the lowest margin of p2 (0 and 20 pF), hold
        with CS2 connected, and reset.
-     - integrator1_loop, rows phase_margin and cm_phase_margin (now)
+     - integrator1_loop, rows phase_margin and cm_phase_margin
    * - R4
      - serious
      - At the slow corner with 20 pF on code 63 the sensor RC and the loop
@@ -61,7 +60,7 @@ following table.
        mirror gain near 3. CI1 has dummies at VCM and no load on OUT1N, and
        CMFB1 is at least as fast as the differential loop.
      - row settling at every corner on the extracted core, the worst of
-       four full-scale steps after reset (now, see R16); settling at the
+       four full-scale steps after reset (see R16); settling at the
        slow-hot crossing (``doc/crossings.rst``)
    * - R5
      - serious
@@ -70,7 +69,7 @@ following table.
      - Coff and Cref are four-switch cells whose bottom plates move through
        series rppd at about the sensor's 20 ns.
      - settling prints the lowest SUM, OUT1P and OUT1N over p2 at every
-       corner (now)
+       corner
    * - R6
      - serious
      - With switches on in p2, SUM and the CMFB sense nodes carry only
@@ -81,7 +80,7 @@ following table.
        reset state through bench-only inductors. CMFB sense capacitors are
        precharged in reset, and ota1 starts from zero in the start-up bench.
      - rows offset, phase_margin and startup, the last with ota1 and its
-       CMFB timed too (now)
+       CMFB timed too
    * - R7
      - serious
      - The 60 fF budget does not close at 3.0 V. Offset costs 6.7 fF per mV
@@ -89,7 +88,7 @@ following table.
        SUM.
      - Four-switch cells with top plates held at VCM and SUM. Budget at
        3.0 V with ota1 designed for 3 mV at 3 sigma.
-     - row conversion at the slow corner (now)
+     - row conversion at the slow corner
    * - R8
      - serious
      - A model that omits the constant charges of the transistors (SENSE
@@ -98,7 +97,10 @@ following table.
      - The model takes the charge per cycle of SENSE, of each Coff bit and of
        Cref in both states, and the systematic offset, from a short
        transient at each corner.
-     - row model_agreement (later)
+     - the charge bench (``benches/charge.sp``) inside the model and
+       conversion benches at every corner; row model_agreement, which
+       compares the model's 64-cycle codes with the transistors' (conversion
+       bench)
    * - R9
      - serious
      - The binding rows hold with the core extracted, but every row was
@@ -107,7 +109,7 @@ following table.
        every row simulates the extracted core, and a configuration of kind
        analog holds its DRC, LVS and one row.
      - reports of ``signoff/channel.toml`` and ``signoff/integrator1.toml``
-       naming integrator1 as extracted (now)
+       naming integrator1 as extracted
    * - R10
      - serious
      - With a1 = 0.25, c1 = 0.5 and a2 = 0.25 the first integrator peaks at
@@ -115,7 +117,10 @@ following table.
        holds.
      - a1 = 0.2 (CI1 = 40 pF), c1 = 0.625, a2 = 0.25, peak about 0.87 V.
        The model clips at the measured swing.
-     - settling prints the OUT1 peak (now); row inl (later)
+     - settling prints the OUT1 peak; the gains bench (``benches/gains.sp``)
+       gives the model ota1's gain from VCM - 1.4 V to VCM + 1.4 V and the
+       swing where it falls to a tenth, where the model clips; row inl
+       (model bench)
    * - R11
      - minor
      - With two delaying integrators the plain cascade of accumulators
@@ -123,8 +128,9 @@ following table.
        the points.
      - The code is the second accumulator plus the first, which weights bit
        k by N - k + 2. Expected codes use the same formula.
-     - loop tests in ``tests/test_loop.py`` and the conversion bench (now);
-       logic bench known-answer cases (later)
+     - loop tests in ``tests/test_loop.py``, the conversion bench, and the
+       logic bench's ten known-answer codes, which the model and the
+       controller must give exactly (row logic_bench)
    * - R12
      - minor
      - The summing node was internal to integrator1 although dac_array
@@ -133,13 +139,13 @@ following table.
      - SUM is a port of integrator1, the quantizer has RESET, and BIT and
        BITB go at 3.3 V straight to dac_array and integrator2.
      - conversion bench and the LVS of the drawn core with SUM labelled
-       (now)
+      
    * - R13
      - minor
      - A 64-cycle transient of the whole channel takes 4 to 8 minutes, and
        three in series per corner reach the run limit.
      - The conversion bench runs its three transients side by side.
-     - CI time recorded in the README (now)
+     - CI time recorded in the README
    * - R14
      - minor
      - The plan claimed the code's gain within 0.1 % of one. Summed from
@@ -149,8 +155,8 @@ following table.
      - One transfer, D = (4 CODE - N(N+3))/(N(N-1)) with D = (Cs - Coff)/Cref,
        for the benches, the model and the datasheet.
      - ``input_from_code`` and its tests at both ratios in
-       ``tests/test_loop.py`` (now); logic bench known-answer cases and the
-       datasheet's transfer (later)
+       ``tests/test_loop.py``; the logic bench's known-answer codes at OSR 64
+       and 256; the transfer section of the datasheet
    * - R15
      - serious
      - A start or an OSR change during a conversion. With osr_256
@@ -161,9 +167,9 @@ following table.
        the idle state, start is ignored while a conversion runs, a held
        start gives back-to-back conversions, and the busy output is high
        from an accepted start until VALID.
-     - ``rtl/controller.sv`` and the conversion bench, which runs the
-       controller (now); logic bench cases for an OSR change, a second
-       start and a held start (later, listed in ``signoff/pending``)
+     - the logic bench's cases back_to_back, held_start, start_while_busy,
+       osr_change, offset_change and timing (row logic_bench), and the
+       planted controller fault first_accumulator_kept
 
 3. Review of the first cut
 ==========================
@@ -225,4 +231,4 @@ four more cases, listed in the following table.
        with infinite gain and 1.2 fF at 70 dB, inside the 10 fF row.
      - gain_db, gain_low_db and gain_high_db of integrator1_loop at every
        corner and crossing; ``benches/gain_inl.py`` on those gains; row inl
-       through the model (later)
+       through the model with the gain curve of the gains bench

@@ -471,3 +471,45 @@ costs 31 % more CPU time than the trapezoidal rule.
 Fix: the conversion bench runs a transient that stops this way once more,
 in a folder of its own, with Gear in place of the trapezoidal rule, and
 prints which transient it ran again; a second stop fails the bench.
+
+38. Offset bits read in the first cycle after a code change
+===========================================================
+
+Cause: the first charge deck of the model switched each offset bit on for
+one cycle. The node between a bit's series switch pair holds its old level
+into the next p2 and shares its charge with the bottom plate, so the charge
+read for a bit, and for the cycle after it, belonged to the code change and
+not to a conversion, where the code is static.
+
+Fix: each code is held for two cycles in ``benches/charge.sp`` and read in
+the second; the cycles just after a change are left out of the base
+charges.
+
+39. Model codes rose with the sensor faster than the transistors' codes
+=======================================================================
+
+Cause: with the charges of the charge deck, the model gave 1114, 1120 and
+1130 at 5, 10 and 15 pF (typical) against 1109, 1114 and 1118 from the
+transistors. A one-off deck with a 10 pF sensor on code 32 showed every
+cycle about 0.55 % short of the charge that the capacitors give, so the
+shortfall scaled with the charge, not with a bit. The charge on CI1 was
+taken as the cap_cmim value times V(SUM) - V(OUT1P), but the extracted core
+adds 155 fF of wiring from SUM to OUT1P and 49 fF from SENSE to OUT1P,
+which joins SUM in every p2. Both sit in the feedback path, so every charge
+read was 0.5 % low, and the Coff bits took it as a constant charge of their
+own.
+
+Fix: the model's CI1 is the cap_cmim value plus the extracted wiring of
+both paths. The model then gives 1109, 1114 and 1119 at typical.
+
+40. A figure line split by ngspice's notes
+==========================================
+
+Cause: the first model bench at typical stopped with gain1_value_23 missing.
+The command benches sent ngspice's stdout and stderr into one file, and
+ngspice writes its notes (here the gmin stepping of one operating point)
+unbuffered to stderr while its figures wait in the stdout buffer, so a note
+landed inside the figure's line.
+
+Fix: stdout and stderr go to files of their own in each run folder, and the
+log that the benches read is stdout followed by stderr.

@@ -155,6 +155,25 @@ def mim_between(netlist: str, subckt: str, node_a: str, node_b: str, corner: str
     return total
 
 
+def wiring_between(netlist: str, subckt: str, node_a: str, node_b: str) -> float:
+    """Plain capacitors between two nets of one subcircuit (extracted wiring), in farads."""
+    total = 0.0
+    for line in subckt_body(netlist, subckt):
+        words = line.split()
+        if len(words) < 4 or not words[0].upper().startswith("C") or {words[1], words[2]} != {node_a, node_b}:
+            continue
+        total += _farads(words[3])
+    return total
+
+
+def _farads(text: str) -> float:
+    match = re.fullmatch(r"([0-9.eE+-]+)([fpnu]?)", text.strip().lower())
+    if not match:
+        raise MeasurementError(f"cannot read the capacitance '{text}'")
+    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
 # ------------------------------------------------------------------ mismatch header
 
 def mismatch_header(header: str, seed: int) -> str:

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import conversion
+from jonquil import spice
 from jonquil.measure import MeasurementError
 
 STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 3.33582e-08, timestep = 1.25e-20: trouble\n" \
@@ -19,19 +19,19 @@ def fake_runs(monkeypatch, logs):
     def run(folder, deck):
         calls.append((Path(folder).name, deck))
         return logs[len(calls) - 1], 0, 60.0
-    monkeypatch.setattr(conversion, "run_ngspice", run)
+    monkeypatch.setattr(spice, "run_ngspice", run)
     return calls
 
 
 def test_a_finished_transient_runs_once(monkeypatch):
     calls = fake_runs(monkeypatch, [FINISHED])
-    assert conversion.run_deck(Path("conversion_15pf"), DECK) == (FINISHED, 60.0, [])
+    assert spice.run_deck(Path("conversion_15pf"), DECK) == (FINISHED, 60.0, [])
     assert len(calls) == 1
 
 
 def test_a_stopped_transient_runs_again_with_gear(monkeypatch):
     calls = fake_runs(monkeypatch, [STOPPED, FINISHED])
-    text, seconds, notes = conversion.run_deck(Path("conversion_15pf"), DECK)
+    text, seconds, notes = spice.run_deck(Path("conversion_15pf"), DECK)
     assert text == FINISHED and seconds == 120.0
     assert calls[1] == ("retry", ".option klu method=gear\ntran 1n 34u 0 10n uic\n")
     assert notes and "0.033 us" in notes[0]
@@ -40,11 +40,11 @@ def test_a_stopped_transient_runs_again_with_gear(monkeypatch):
 def test_a_second_stop_fails_the_bench(monkeypatch):
     fake_runs(monkeypatch, [STOPPED, STOPPED])
     with pytest.raises(MeasurementError):
-        conversion.run_deck(Path("conversion_15pf"), DECK)
+        spice.run_deck(Path("conversion_15pf"), DECK)
 
 
 def test_a_stop_without_the_trapezoidal_rule_fails_at_once(monkeypatch):
     calls = fake_runs(monkeypatch, [STOPPED, FINISHED])
     with pytest.raises(MeasurementError):
-        conversion.run_deck(Path("offset_01"), "tran 1n 2u 0 10n uic\n")
+        spice.run_deck(Path("offset_01"), "tran 1n 2u 0 10n uic\n")
     assert len(calls) == 1

@@ -1,0 +1,548 @@
+==================================================
+jonquil-touch capacitance-to-digital converter IP
+==================================================
+
+1. Description
+==============
+
+jonquil-touch converts the capacitance of one single-electrode touch or
+proximity sensor of 0 to 20 pF into a 16-bit code at a 2 MHz sample clock.
+It is a second-order, 1-bit, incremental CIFB switched-capacitor modulator
+on IHP SG13G2 in which the off-chip sensor is the sampling capacitor of the
+first integrator. In phase 1 the sensor is charged to VDDA, and in phase 2
+it is dumped into the virtual ground of the first integrator at VCM. A 6-bit
+binary offset capacitor array, whose bottom plates move from VCM to VSS,
+removes the baseline charge in the same phase, and the 1-bit reference
+capacitor Cref closes the loop. A shield driver follows the sensor's levels
+on the guard of the sensor trace from a pin of its own, VSHIELD. The
+conversion controller resets both integrators, counts 64 or 256 cycles and
+decimates the bit stream with a cascade of two accumulators.
+
+The signal path is shown below. Switches are named by the phase in which
+they close.
+
+.. code-block:: text
+
+     off-chip            integrator1                         integrator2          quantizer
+     Cs --1k-- SENSE --p1-- VDDA
+                     --p2--+
+     dac_array             |        +----- CI1 -----+
+      Coff, Cref top p2 ---+- SUM --+--(-)          |
+      bottoms via rppd              OTA1 + CMFB1    +- OUT1P -+          +- OUT2P -+
+                             VCM ---(+)             +- OUT1N -+-- CS2 ---+  OTA2   +-- StrongARM -- SR -- BIT
+                                                                         +- OUT2N -+                  |
+                                                             CFB2 <-- BIT               controller <-- BIT_LV
+     guard -- SHIELD --p1-- VDDA, --p2-- VSHIELD   (shield)                                  |
+     CLK -- phase_generator -- P1, P1D, P2, P2D, LATCH, RESET                                +-- CODE[15:0], VALID
+
+The first integrator is drawn (0.144 mm2, 456.9 um by 315.1 um). Every
+other block is a schematic with estimated wire loads and cap_cmim
+bottom-plate parasitics. The controller is mapped to sg13g2_stdcell.
+
+.. image:: integrator1_layout.png
+   :width: 60 %
+
+2. Pins
+=======
+
+The pins of the IP are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 64
+
+   * - Pin
+     - Direction
+     - Width
+     - Function
+   * - VDDA
+     - supply
+     - 1
+     - analog supply, 3.0 to 3.6 V
+   * - VDDL
+     - supply
+     - 1
+     - logic supply, 1.08 to 1.32 V
+   * - VSS
+     - supply
+     - 1
+     - ground
+   * - VCM
+     - in
+     - 1
+     - VDDA/2 from the system, through at most 5 Ohm with 100 nF to VSS;
+       carries no DC load
+   * - VSHIELD
+     - in
+     - 1
+     - VDDA/2 from the system, a source of its own; takes the guard's
+       current (99 uA at 30 pF, 3.3 V, 2 MHz)
+   * - SENSE
+     - inout
+     - 1
+     - sensor electrode, 0 to 20 pF to ground behind about 1 kOhm
+   * - SHIELD
+     - out
+     - 1
+     - guard of the sensor trace, up to 30 pF
+   * - clk
+     - in
+     - 1
+     - sample clock, 2 MHz, 1.2 V
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - start
+     - in
+     - 1
+     - starts a conversion when idle
+   * - osr_256
+     - in
+     - 1
+     - 0 selects 64 cycles, 1 selects 256
+   * - offset_code
+     - in
+     - 6
+     - offset capacitor code
+   * - code
+     - out
+     - 16
+     - conversion result
+   * - valid
+     - out
+     - 1
+     - high for one cycle when code is new
+   * - busy
+     - out
+     - 1
+     - high from an accepted start until valid
+
+3. Operating conditions
+=======================
+
+Every figure of section 5 is taken at the three corners of the next table.
+The guard is loaded with 30 pF in every bench that drives it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 28
+
+   * - Corner
+     - Process
+     - VDDA
+     - VDDL
+     - Temperature
+     - Resistors, capacitors, bipolars
+   * - typical
+     - tt
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - fast
+     - ff
+     - 3.6 V
+     - 1.32 V
+     - 85 C
+     - bcs
+
+4. Transfer
+===========
+
+A conversion of N cycles gives
+
+.. code-block:: text
+
+   CODE = N(N+3)/4 + D N(N-1)/4        D = (Cs - Coff) / Cref
+
+so the sensor is
+
+.. code-block:: text
+
+   Cs = Coff + Cref (4 CODE - N(N+3)) / (N(N-1))
+
+where Coff is the offset capacitance of offset_code (0.310 pF a unit at
+typical, 19.55 pF at code 63) and Cref is 8.07 pF at typical. D runs from
+-1 to 1, so the code spans N(N+3)/4 plus or minus N(N-1)/4 (for example
+1072 plus or minus 1008 at N = 64). The slope is (N-1)/(N+3) of the code's
+full scale N(N+3)/2, 0.940 at N = 64 and 0.985 at N = 256, so a code must
+not be scaled by its maximum. One code step is Cref 4/(N(N-1)), 8.0 fF at
+N = 64 and 0.49 fF at N = 256. Because the first bit of a conversion is
+always 0, an input past full scale gives N(N+3)/2 - (N+1) at most (2079 at
+N = 64). The code holds the constant charges of the switches and ota1's
+offset, about 250 fF of sensor at typical, which a one-point calibration
+at the baseline removes.
+
+The model's code against the sensor at offset code 32 is shown below, at
+both ratios. It comes from the model at typical with the parameters of the
+model bench's own block benches (``make plots``).
+
+.. image:: transfer.png
+   :width: 70 %
+
+5. Electrical characteristics
+=============================
+
+The rows of the specification are listed in the next table. A figure comes
+from the transistors with the first integrator's extracted layout
+(extracted), from the schematic alone (schematic), or from the real-number
+model with parameters from block benches of the extracted core at the same
+corner (model). Noise is an estimate: ngspice has no periodic noise
+analysis, so the model adds seeded noise sized from .noise of kT/C and
+ota1's noise (``benches/integrator1_noise.sp``). Every figure comes from
+the sign-off run of ``signoff/channel.toml`` in the final CI run of this
+release (``.ci/run`` on a clean clone, run folder ``build/signoff/channel``),
+except where the Run column names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 11 11 11 13 13 13
+
+   * - Row
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Bench
+     - Source
+     - Run
+   * - settling
+     - at most 0.1 %
+     - 0.010 %
+     - 0.066 %
+     - 0.022 %
+     - settling
+     - extracted
+     - CI
+   * - settling_4mhz (stretch)
+     - at most 0.1 %
+     - 0.65 %
+     - 3.67 %
+     - 0.19 %
+     - settling
+     - extracted
+     - CI
+   * - phase_margin
+     - at least 50 deg
+     - 52.8 deg
+     - 53.1 deg
+     - 51.6 deg
+     - integrator1_loop
+     - extracted
+     - CI
+   * - cm_phase_margin
+     - at least 45 deg
+     - 93.4 deg
+     - 93.1 deg
+     - 94.4 deg
+     - integrator1_loop
+     - extracted
+     - CI
+   * - offset, mean and 3 sigma of 30 samples
+     - +/- 4 mV
+     - -3.39 to 3.11 mV
+     -
+     -
+     - offset
+     - extracted
+     - CI
+   * - phase_margin2
+     - at least 45 deg
+     - 77.2 deg
+     - 77.2 deg
+     - 77.0 deg
+     - integrator2_loop
+     - schematic
+     - CI
+   * - cm_phase_margin2
+     - at least 45 deg
+     - 80.2 deg
+     - 80.1 deg
+     - 80.4 deg
+     - integrator2_loop
+     - schematic
+     - CI
+   * - startup
+     - at most 10 us
+     - 0.116 us
+     - 0.049 us
+     - 0.172 us
+     - startup
+     - extracted
+     - CI
+   * - function_typical
+     - at most 60 fF
+     - 35.6 fF
+     -
+     -
+     - conversion
+     - extracted
+     - CI
+   * - conversion
+     - at most 60 fF
+     - 35.6 fF
+     - 30.5 fF
+     - 39.2 fF
+     - conversion
+     - extracted
+     - CI
+   * - model_agreement
+     - at most 20 fF
+     - 8.0 fF
+     - 44.0 fF (missed)
+     - 28.8 fF (missed)
+     - conversion
+     - model and extracted
+     - CI
+   * - shield
+     - at most 5 mV
+     - 0.66 mV
+     - 0.89 mV
+     - 0.90 mV
+     - shield
+     - extracted
+     - CI
+   * - supply_current
+     - at most 2.0 mA
+     - 1.20 mA
+     -
+     -
+     - supply
+     - extracted
+     - CI
+   * - noise
+     - at most 0.5 fF
+     - 0.444 fF
+     - 0.291 fF
+     - 0.302 fF
+     - model
+     - model
+     - CI
+   * - noise_stretch (stretch)
+     - at most 0.25 fF
+     - 0.444 fF
+     - 0.291 fF
+     - 0.302 fF
+     - model
+     - model
+     - CI
+   * - inl
+     - at most 10 fF
+     - 4.18 fF
+     - 3.27 fF
+     - 7.94 fF
+     - model
+     - model
+     - CI
+   * - logic_bench
+     - 0 failures
+     - 0
+     -
+     -
+     - logic
+     - RTL and model
+     - CI
+   * - logic_reset
+     - 0 unknown outputs
+     - 0
+     -
+     -
+     - logic
+     - RTL
+     - CI
+   * - flow_violations
+     - 0
+     - 0
+     -
+     -
+     - flow
+     - routed controller
+     - CI
+   * - flow_setup
+     - at least 0 ns
+     -
+     - 194.06 ns
+     - 197.39 ns
+     - flow
+     - routed controller
+     - CI
+   * - flow_hold
+     - at least 0 ns
+     -
+     - 0.547 ns
+     - 0.188 ns
+     - flow
+     - routed controller
+     - CI
+
+The conversion error is taken after a one-point offset removal at 10 pF and
+adds the sensor-equivalent of ota1's 3-sigma offset at that corner (3.1 to
+3.3 mV over 30 fixed-seed samples inside the conversion bench). The codes
+at 5, 10 and 15 pF with offset codes 16, 32 and 48 are listed in the next
+table, with the model's codes on the same inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Sensor
+     - Transistors
+     - Model
+     - Loop equations, ideal
+   * - typical
+     - 5 / 10 / 15 pF
+     - 1109 / 1114 / 1118
+     - 1109 / 1114 / 1119
+     - 1076 / 1080 / 1086
+   * - slow
+     - 5 / 10 / 15 pF
+     - 1052 / 1000 / 947
+     - 1052 / 1003 / 952
+     - 1021 / 968 / 916
+   * - fast
+     - 5 / 10 / 15 pF
+     - 1182 / 1253 / 1326
+     - 1178 / 1253 / 1325
+     - 1145 / 1219 / 1292
+
+The INL over 41 sensors from 5 to 15 pF at offset code 32 and OSR 256 is
+shown below (model, typical). It is set by ota1's open-loop gain, about
+50 dB at VCM and falling to a tenth of that about 1.3 to 1.4 V from VCM,
+which leaks charge from CI1 in proportion to OUT1.
+
+.. image:: inl.png
+   :width: 70 %
+
+The spread of 200 seeded conversions of a 10 pF sensor at offset code 32
+and OSR 256 is shown below (model, typical). The code step there is
+0.49 fF, so the histogram holds a few codes. The model draws kT/C noise of
+the sampling phase (3.9e-16 C rms a cycle at typical) and the integrating
+phase with ota1's noise over its loop bandwidth (7.9e-16 C) fresh every
+cycle, and ota1's input noise from 1 Hz to 1 MHz (15 uV rms at typical) once
+a conversion. Noise between the conversion rate and 1 MHz is partly
+averaged by the decimator, so holding it for a whole conversion overstates
+the figure.
+
+.. image:: noise_histogram.png
+   :width: 70 %
+
+The first integrator at the slow corner with a 20 pF sensor at offset code
+63 is shown below over the four full-scale steps that the settling row
+reads (extracted core). SUM returns to VCM within each p2 and OUT1P steps by
+Cref VDDA/2 over CI1.
+
+.. image:: settling_slow.png
+   :width: 70 %
+
+6. Conversion timing
+====================
+
+A conversion starts on the rising clock edge at which start is high and the
+controller is idle. offset_code and osr_256 are registered on that edge,
+so later changes act on the next conversion. The timing in clock cycles is
+listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Event
+     - OSR 64
+     - OSR 256
+   * - integrator reset
+     - 1 cycle
+     - 1 cycle
+   * - integrating cycles
+     - 64
+     - 256
+   * - start to valid
+     - 65 cycles, 32.5 us
+     - 257 cycles, 128.5 us
+   * - busy high
+     - 65 cycles
+     - 257 cycles
+   * - period with start held high
+     - 66 cycles, 33 us
+     - 258 cycles, 129 us
+
+start is ignored while busy is high. With start held high, a new
+conversion begins on the edge after valid. rst_n clears every output
+without a clock edge.
+
+7. Controller
+=============
+
+The controller is synthesisable SystemVerilog (``rtl/controller.sv``). Its
+registers are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Register
+     - Width
+     - Function
+   * - state
+     - 2
+     - idle, integrator reset, convert
+   * - remaining
+     - 9
+     - cycles left in the conversion, loaded with 64 or 256 at start
+   * - first_sum
+     - 9
+     - first accumulator, the count of ones
+   * - second_sum
+     - 16
+     - second accumulator
+   * - dac_code
+     - 6
+     - offset code registered at start, to the DAC level shifters
+   * - code
+     - 16
+     - second accumulator plus first at the last cycle
+   * - integrator_reset, valid, busy
+     - 1 each
+     - outputs
+
+Through the kit's stock OpenROAD flow at a 4 MHz clock, which covers the
+2 MHz product clock and the stretch rate, the controller has 693 cells
+(fill cells excluded) in 10210 um2 of cells on a core of 25833 um2 (die
+39299 um2), routed with no DRC, antenna or unrouted-net violation (flow
+bench, ``flow/flow.py``).
+
+8. Known limitations
+====================
+
+The following are open and listed in ``signoff/pending``:
+
+- The model and the transistors agree within 8 fF at typical but differ
+  by 44 fF at the slow corner (15 pF) and 29 fF at the fast corner (5 pF),
+  against 20 fF. At the slow corner the gap grows with the sensor by about
+  0.44 % of its charge, and none of the model's measured terms (settling,
+  offset bits, ota1's gain and offset) accounts for it when each is set to
+  zero in turn. The INL and noise rows rest on the same model.
+- The stretch rows are missed. Settling at 4 MHz with 10 pF reaches 3.67 %
+  at the slow corner, because the 125 ns phase leaves ota1 too little time
+  after slewing. Noise is 0.29 to 0.44 fF against the stretch 0.25 fF,
+  set mostly by ota1's flicker noise, which the decimator does not average.
+- At the crossings of the specification's ranges, outside CI, the phase
+  margin is 49.4 degrees at ss_bcs, and ota1's offset is -4.17 mV and
+  4.07 mV at ss_bcs and ff_wcs (``doc/crossings.rst``).
+- ota1's open-loop gain is about 50 dB, against the plan's 70 dB. INL is
+  inside its row because of the loop's own equations, not because of gain.
+- One 64-cycle conversion transient of the whole channel takes about
+  27 CPU-minutes, against a budget of 10, and CI takes longer than its
+  aim of 30 minutes.
+- The quantizer's offset enters the model as zero. The quantizer bench
+  resolves plus and minus 1 mV at every corner, and an offset there is
+  divided by both integrators' gain before it reaches the input.
+- The second integrator's settling error enters the model as zero. It is
+  not measured by a bench of its own.

@@ -1,0 +1,247 @@
+# ==============================================================================
+# model.py  model parameters from block benches, model runs
+# ==============================================================================
+"""Parameters of the real-number modulator (model/modulator.sv) from the
+logs of the block benches, and conversions of the model in Icarus."""
+
+import math
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from jonquil.measure import MeasurementError, mim_between, read_figures, wiring_between
+
+GAIN_FALL = 0.1
+
+# code and bit of each cycle of benches/charge.sp
+CHARGE_TABLE = {1: (0, 0), 2: (0, 1), 3: (0, 0), 4: (0, 1), 5: (15, 0), 6: (15, 0), 7: (0, 1), 8: (16, 0),
+                9: (16, 0), 10: (0, 1), 11: (32, 0), 12: (32, 0), 13: (0, 0), 14: (0, 1), 15: (0, 0)}
+BASE_ZERO = (3, 15)
+BASE_ONE = (4, 14)
+LONG, NORMAL = 2, 4
+LOW_BITS, BIT4, BIT5 = 6, 9, 12
+
+MODEL_SOURCES = ("rtl/controller.sv", "model/modulator.sv", "model/converter.sv", "model/records.sv")
+RECORD = re.compile(r"^record (\d+) (\d+)$")
+
+
+@dataclass(frozen=True)
+class Job:
+    sensor: float
+    offset_code: int
+    osr_256: bool
+
+
+# ------------------------------------------------------------------ capacitors
+
+def netlist_capacitors(netlist: str, corner: str) -> dict[str, float]:
+    """The model's capacitors, drawn from the netlist at the corner's density.
+
+    CI1 also takes the extracted wiring from SUM to OUT1P, and from SENSE to
+    OUT1P, which joins SUM in every p2. Both are in the feedback path, so
+    leaving them out scales every charge read from the charge bench by about
+    0.5 % (failure 39).
+    """
+    values = {f"coff{bit}": mim_between(netlist, "dac_array", "TOP", f"BOT{bit}", corner) for bit in range(6)}
+    values.update(
+        cref=mim_between(netlist, "dac_array", "TOP", "BOTREF", corner),
+        ci1=mim_between(netlist, "integrator1", "SUM", "OUT1P", corner)
+        + wiring_between(netlist, "integrator1", "SUM", "OUT1P")
+        + wiring_between(netlist, "integrator1", "SENSE", "OUT1P"),
+        cs2=mim_between(netlist, "integrator2", "TOPP", "SBOTP", corner),
+        ci2=mim_between(netlist, "integrator2", "SUMN", "OUT2P", corner),
+        cfb2=mim_between(netlist, "integrator2", "TOPP", "FBOTP", corner),
+    )
+    return values
+
+
+def offset_capacitance(capacitors: dict[str, float], code: int) -> float:
+    return sum(capacitors[f"coff{bit}"] for bit in range(6) if code >> bit & 1)
+
+
+# ------------------------------------------------------------------ constant charges
+
+def charge_parameters(text: str, capacitors: dict[str, float]) -> dict[str, float]:
+    """Charges a cycle beyond the ideal capacitors, from benches/charge.sp.
+
+    The charge on CI1 after each p2 is CI1 (V(SUM) - V(OUT1P)). What each
+    cycle adds, less what its capacitors give at the measured SUM level, is
+    the constant charge of that code and bit. The long p2 of cycle 2 against
+    cycle 4 gives the share of the capacitor charge still missing at the end
+    of a normal p2; the constant charges are stated without that share,
+    because the model applies it again.
+    """
+    names = ["vos1_v", "vdda_v", "vcm_v"]
+    names += [f"across_{k}" for k in CHARGE_TABLE] + [f"virtual_ground_{k}" for k in CHARGE_TABLE]
+    figures = read_figures(text, names)
+    vdda = figures["vdda_v"]
+    ci1 = capacitors["ci1"]
+    cref = capacitors["cref"]
+
+    ideal = {}
+    extra = {}
+    held = 0.0
+    for cycle, (code, bit) in sorted(CHARGE_TABLE.items()):
+        level = figures["vcm_v"] + figures[f"virtual_ground_{cycle}"]
+        charge = ci1 * figures[f"across_{cycle}"]
+        ideal[cycle] = -offset_capacitance(capacitors, code) * level + (-cref * level if bit else cref * (vdda - level))
+        extra[cycle] = charge - held - ideal[cycle]
+        held = charge
+
+    settle = (extra[LONG] - extra[NORMAL]) / ideal[NORMAL]
+    if not 0.0 <= abs(settle) < 0.05:
+        raise MeasurementError(f"settling share {settle:.4g} is outside 0 to 5 %")
+    fixed = {cycle: extra[cycle] + settle * ideal[cycle] for cycle in CHARGE_TABLE}
+
+    base_zero = sum(fixed[c] for c in BASE_ZERO) / len(BASE_ZERO)
+    base_one = sum(fixed[c] for c in BASE_ONE) / len(BASE_ONE)
+    low = fixed[LOW_BITS] - base_zero
+    low_capacitance = sum(capacitors[f"coff{bit}"] for bit in range(4))
+    parameters = {f"q_bit{bit}": low * capacitors[f"coff{bit}"] / low_capacitance for bit in range(4)}
+    parameters.update(
+        q_bit4=fixed[BIT4] - base_zero,
+        q_bit5=fixed[BIT5] - base_zero,
+        q_base_zero=base_zero,
+        q_base_one=base_one,
+        q_reset=fixed[1] - base_zero,
+        vos1=figures["vos1_v"],
+        settle1=settle,
+        vdda=vdda,
+    )
+    return parameters
+
+
+# ------------------------------------------------------------------ gain and swing
+
+def _curve(figures: dict[str, float], stage: int, points: int) -> list[tuple[float, float]]:
+    curve = sorted((figures[f"gain{stage}_level_{k}"], figures[f"gain{stage}_value_{k}"]) for k in range(points))
+    if any(value <= 0.0 for _, value in curve):
+        raise MeasurementError(f"ota{stage} gain is not positive at every level")
+    return curve
+
+
+def swing(curve: list[tuple[float, float]]) -> tuple[float, float]:
+    """Output levels where the gain has fallen to GAIN_FALL of its value at
+    the centre, interpolated; the outermost level measured if it never does."""
+    centre = min(curve, key=lambda point: abs(point[0]))
+    floor = GAIN_FALL * centre[1]
+    edges = []
+    for side in (-1.0, 1.0):
+        side_points = sorted((p for p in curve if p[0] * side >= 0.0), key=lambda p: abs(p[0]))
+        edge = side_points[-1][0]
+        for inner, outer in zip(side_points, side_points[1:]):
+            if outer[1] < floor <= inner[1]:
+                edge = inner[0] + (outer[0] - inner[0]) * (inner[1] - floor) / (inner[1] - outer[1])
+                break
+        edges.append(edge)
+    if not edges[0] < centre[0] < edges[1]:
+        raise MeasurementError("the gain curve does not span its centre")
+    return edges[0], edges[1]
+
+
+def gain_parameters(text: str) -> dict[str, float]:
+    points = int(read_figures(text, ["gain_points"])["gain_points"])
+    if points < 5:
+        raise MeasurementError(f"only {points} gain points")
+    names = [f"gain{stage}_{kind}_{k}" for stage in (1, 2) for kind in ("level", "value") for k in range(points)]
+    figures = read_figures(text, names)
+    first = _curve(figures, 1, points)
+    second = _curve(figures, 2, points)
+
+    low1, high1 = swing(first)
+    low2, high2 = swing(second)
+    parameters = {"gain1_count": float(points), "swing1_low": low1, "swing1_high": high1,
+                  "swing2": min(-low2, high2),
+                  "gain2": min(second, key=lambda point: abs(point[0]))[1]}
+    for k, (level, value) in enumerate(first):
+        parameters[f"gain1_level{k}"] = level
+        parameters[f"gain1_value{k}"] = value
+    return parameters
+
+
+# ------------------------------------------------------------------ noise
+
+def noise_parameters(text: str) -> dict[str, float]:
+    """Noise per cycle and per conversion from benches/integrator1_noise.sp.
+
+    ota1's noise from the rate of a conversion up to half the sample rate is
+    neither white from cycle to cycle nor constant over a conversion. It is
+    held for the whole conversion with the flicker below it, which
+    overstates it.
+    """
+    figures = read_figures(text, ["noise_p1_c", "noise_p2_c", "noise_slow_v", "noise_gap_v"])
+    if min(figures.values()) <= 0.0:
+        raise MeasurementError("a noise figure is not positive")
+    return {"noise_p1": figures["noise_p1_c"], "noise_p2": figures["noise_p2_c"],
+            "noise_slow": math.hypot(figures["noise_slow_v"], figures["noise_gap_v"])}
+
+
+# ------------------------------------------------------------------ model runs
+
+def plusargs(parameters: dict[str, float]) -> list[str]:
+    return [f"+{name}={value:.12e}" for name, value in sorted(parameters.items())]
+
+
+def build_model(folder: Path, root: Path) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / "records.vvp"
+    sources = [str(root / source) for source in MODEL_SOURCES]
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(program), *sources],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or result.stderr.strip():
+        raise MeasurementError(f"iverilog failed on the model: {result.stderr.strip()}")
+    return program
+
+
+def run_records(program: Path, folder: Path, parameters: dict[str, float], jobs: list[Job],
+                seed: int = 1, name: str = "records") -> list[int]:
+    """Codes of the model and controller for each job, in order."""
+    folder = folder.resolve()
+    listing = folder / f"{name}.txt"
+    listing.write_text("".join(f"{job.sensor:.9e} {job.offset_code} {int(job.osr_256)}\n" for job in jobs))
+    arguments = ["vvp", "-n", str(program.resolve()), f"+list={listing}", f"+seed={seed}", *plusargs(parameters)]
+    result = subprocess.run(arguments, capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasurementError(f"the model failed in {folder} (exit code {result.returncode})")
+    return read_records(result.stdout, len(jobs))
+
+
+def read_records(text: str, count: int) -> list[int]:
+    codes = {}
+    for line in text.splitlines():
+        match = RECORD.match(line.strip())
+        if match:
+            index = int(match.group(1))
+            if index in codes:
+                raise MeasurementError(f"record {index} appears twice")
+            codes[index] = int(match.group(2))
+    if sorted(codes) != list(range(count)):
+        raise MeasurementError(f"expected {count} records, found {len(codes)}")
+    return [codes[index] for index in range(count)]
+
+
+# ------------------------------------------------------------------ figures
+
+def codes_per_farad(cycles: int, reference: float) -> float:
+    """Slope of D = (4 CODE - N(N+3)) / (N(N-1)) with D = (Cs - Coff) / Cref."""
+    return cycles * (cycles - 1) / (4.0 * reference)
+
+
+def end_point_inl(sensors: list[float], codes: list[int]) -> float:
+    """Largest distance from the line through the end points, in farads."""
+    if len(sensors) != len(codes) or len(sensors) < 3:
+        raise MeasurementError("INL needs at least three points")
+    slope = (codes[-1] - codes[0]) / (sensors[-1] - sensors[0])
+    if slope <= 0.0:
+        raise MeasurementError("codes do not rise with the sensor")
+    return max(abs(code - codes[0] - slope * (sensor - sensors[0])) / slope
+               for sensor, code in zip(sensors, codes))
+
+
+def rms(values: list[float]) -> float:
+    if len(values) < 2:
+        raise MeasurementError("rms needs at least two values")
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))

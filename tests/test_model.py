@@ -1,0 +1,137 @@
+# ==============================================================================
+# test_model.py  model parameters and figures
+# ==============================================================================
+
+import pytest
+
+from jonquil.measure import MeasurementError
+from jonquil.model import (CHARGE_TABLE, charge_parameters, end_point_inl, gain_parameters, noise_parameters,
+                           read_records, rms, swing)
+
+CAPACITORS = {**{f"coff{bit}": 0.31e-12 * 2 ** bit for bit in range(6)}, "cref": 8.0e-12, "ci1": 40.0e-12}
+VDDA = 3.3
+VCM = 1.65
+
+
+def charge_log(base_zero, base_one, bits, reset=0.0, long_extra=0.0, offset=-2e-4):
+    """A charge.sp log whose cycles carry the given constant charges."""
+    lines = [f"vos1_v = {offset}", f"vdda_v = {VDDA}", f"vcm_v = {VCM}"]
+    held = 0.0
+    for cycle, (code, bit) in sorted(CHARGE_TABLE.items()):
+        virtual = 1e-4 * cycle
+        level = VCM + virtual
+        ideal = -sum(CAPACITORS[f"coff{b}"] for b in range(6) if code >> b & 1) * level
+        ideal += -CAPACITORS["cref"] * level if bit else CAPACITORS["cref"] * (VDDA - level)
+        fixed = base_one if bit else base_zero
+        fixed += sum(bits[b] for b in range(6) if code >> b & 1)
+        if cycle == 1:
+            fixed += reset
+        if cycle == 2:
+            fixed += long_extra
+        held += ideal + fixed
+        lines += [f"across_{cycle} = {held / CAPACITORS['ci1']:.12e}", f"virtual_ground_{cycle} = {virtual}"]
+    return "\n".join(lines) + "\n"
+
+
+BITS = [1e-15, 2e-15, 4e-15, 8e-15, 30e-15, 70e-15]
+
+
+def test_constant_charges_come_back():
+    found = charge_parameters(charge_log(1e-13, 3e-13, BITS, reset=-5e-14), CAPACITORS)
+    assert found["q_base_zero"] == pytest.approx(1e-13, abs=1e-18)
+    assert found["q_base_one"] == pytest.approx(3e-13, abs=1e-18)
+    assert found["q_bit5"] == pytest.approx(70e-15, abs=1e-18)
+    assert found["q_bit4"] == pytest.approx(30e-15, abs=1e-18)
+    assert found["q_reset"] == pytest.approx(-5e-14, abs=1e-18)
+    assert found["vos1"] == pytest.approx(-2e-4)
+    assert found["settle1"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_base_charges_follow_their_bit():
+    found = charge_parameters(charge_log(3e-13, 1e-13, BITS), CAPACITORS)
+    assert found["q_base_zero"] == pytest.approx(3e-13, abs=1e-18)
+    assert found["q_base_one"] == pytest.approx(1e-13, abs=1e-18)
+
+
+def test_low_bits_share_their_charge_by_weight():
+    found = charge_parameters(charge_log(0.0, 0.0, BITS), CAPACITORS)
+    low = sum(BITS[:4])
+    assert found["q_bit3"] == pytest.approx(low * 8 / 15, abs=1e-18)
+    assert found["q_bit0"] == pytest.approx(low / 15, abs=1e-18)
+
+
+def test_longer_phase_gives_the_settling_share():
+    # the long p2 takes 0.1 % more of Cref's charge than the normal one
+    cref_charge = -CAPACITORS["cref"] * (VCM + 2e-4)
+    found = charge_parameters(charge_log(0.0, 0.0, BITS, long_extra=1e-3 * cref_charge), CAPACITORS)
+    assert found["settle1"] == pytest.approx(1e-3, rel=0.05)
+
+
+def test_a_missing_cycle_fails():
+    text = "\n".join(line for line in charge_log(0.0, 0.0, BITS).splitlines() if not line.startswith("across_7 "))
+    with pytest.raises(MeasurementError):
+        charge_parameters(text, CAPACITORS)
+
+
+def gain_log(centre1, centre2, points=9):
+    lines = [f"gain_points = {points}"]
+    for k in range(points):
+        level = -1.2 + 2.4 * k / (points - 1)
+        lines += [f"gain1_level_{k} = {level}", f"gain1_value_{k} = {centre1 * (1.0 - 0.6 * level * level)}",
+                  f"gain2_level_{k} = {2 * level}", f"gain2_value_{k} = {centre2 * (1.0 - 0.6 * level * level)}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_swing_is_where_the_gain_falls_to_a_tenth():
+    # 1 - 0.6 x^2 = 0.1 at x = 1.2247, beyond the last point, so the edge is the last level
+    assert swing([(-1.2, 10.0), (0.0, 100.0), (1.2, 10.0)]) == (-1.2, 1.2)
+    low, high = swing([(-1.0, 5.0), (-0.5, 50.0), (0.0, 100.0), (0.5, 80.0), (1.0, 20.0)])
+    assert low == pytest.approx(-0.5 - 0.5 * 40.0 / 45.0)
+    assert high == 1.0
+
+
+def test_gain_curve_and_second_gain():
+    found = gain_parameters(gain_log(300.0, 2500.0))
+    assert found["gain2"] == pytest.approx(2500.0)
+    assert found["gain1_count"] == 9
+    assert found["gain1_value4"] == pytest.approx(300.0)
+    assert found["gain1_level0"] < found["gain1_level8"]
+
+
+def test_a_negative_gain_fails():
+    with pytest.raises(MeasurementError):
+        gain_parameters(gain_log(-300.0, 2500.0))
+
+
+def test_end_point_inl_of_a_bowed_line():
+    sensors = [5e-12, 7.5e-12, 10e-12, 12.5e-12, 15e-12]
+    codes = [1000, 1260, 1510, 1750, 2000]
+    # slope 100 codes per pF; the middle point sits 10 codes, 0.1 pF, above the line
+    assert end_point_inl(sensors, codes) == pytest.approx(0.1e-12)
+    assert end_point_inl(sensors, [1000, 1250, 1490, 1750, 2000]) == pytest.approx(0.1e-12)
+
+
+def test_codes_falling_with_the_sensor_fail():
+    with pytest.raises(MeasurementError):
+        end_point_inl([5e-12, 10e-12, 15e-12], [2000, 1500, 1000])
+
+
+def test_records_in_order_and_garbled():
+    assert read_records("record 1 20\nrecord 0 10\nrecords = 2\n", 2) == [10, 20]
+    with pytest.raises(MeasurementError):
+        read_records("record 0 10\nrecord 0 11\n", 1)
+    with pytest.raises(MeasurementError):
+        read_records("record 0 10\n", 2)
+
+
+def test_rms_of_two_levels():
+    assert rms([1.0, 3.0, 1.0, 3.0]) == pytest.approx(1.1547, rel=1e-4)
+    with pytest.raises(MeasurementError):
+        rms([1.0])
+
+
+def test_slow_noise_holds_the_gap_band_too():
+    found = noise_parameters("noise_p1_c = 4e-16\nnoise_p2_c = 8e-16\nnoise_slow_v = 3e-6\nnoise_gap_v = 4e-6\n")
+    assert found == {"noise_p1": 4e-16, "noise_p2": 8e-16, "noise_slow": pytest.approx(5e-6)}
+    with pytest.raises(MeasurementError):
+        noise_parameters("noise_p1_c = 4e-16\nnoise_p2_c = 8e-16\nnoise_slow_v = 3e-6\n")

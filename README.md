@@ -37,7 +37,8 @@ figure below simulates its extracted layout, with the other blocks as
 schematics with estimated wire loads and cap_cmim bottom-plate parasitics.
 The figures come from the sign-off run of ``signoff/channel.toml`` in the
 final CI run of this change (``.ci/run`` on a clean clone, which runs
-``make check``; run folder ``build/signoff/channel``). No figure comes from the model yet.
+``make check``; run folder ``build/signoff/channel``). The datasheet
+(``doc/datasheet.rst``) holds the same table with its curves.
 The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives
 wcs) and fast (ff, 3.6 V, 85 C, passives bcs).
 
@@ -57,9 +58,15 @@ The rows of the specification are listed in the next table.
 | conversion | at most 60 fF | 35.6 fF | 30.5 fF | 39.2 fF | conversion | extracted core | met |
 | shield | at most 5 mV | 0.66 mV | 0.89 mV | 0.90 mV | shield | extracted core | met |
 | supply_current | at most 2.0 mA | 1.20 mA | | | supply | extracted core | met |
-| model_agreement, noise, noise_stretch, inl | | | | | model | | not built |
-| logic_bench, logic_reset | | | | | logic | | not built |
-| flow_violations, flow_setup, flow_hold | | | | | flow | | not built |
+| model_agreement | at most 20 fF | 8.0 fF | 44.0 fF | 28.8 fF | conversion | model against extracted core | missed at slow and fast, pending |
+| noise | at most 0.5 fF | 0.444 fF | 0.291 fF | 0.302 fF | model | model (.noise estimate) | met |
+| noise_stretch (stretch) | at most 0.25 fF | 0.444 fF | 0.291 fF | 0.302 fF | model | model (.noise estimate) | missed, gates nothing |
+| inl | at most 10 fF | 4.18 fF | 3.27 fF | 7.94 fF | model | model | met |
+| logic_bench | 0 failures | 0 | | | logic | RTL and model | met |
+| logic_reset | 0 unknown outputs | 0 | | | logic | RTL | met |
+| flow_violations | 0 | 0 | | | flow | routed controller | met |
+| flow_setup (slow, fast) | at least 0 ns | | 194.06 ns | 197.39 ns | flow | routed controller | met |
+| flow_hold (slow, fast) | at least 0 ns | | 0.547 ns | 0.188 ns | flow | routed controller | met |
 
 The drawn core has its own sign-off, ``signoff run signoff/integrator1.toml``
 in the same CI run, which ended SIGNOFF PASS. Its layout is clean in the kit's DRC deck, matches its
@@ -102,10 +109,33 @@ Each block's shortest bench was also run at the crossings of the
 specification's ranges, outside CI. The results, failures included, are in
 ``doc/crossings.rst``.
 
-The rows noise, INL, model agreement, the controller's bench and reset test,
-and its flow have no bench yet. They stand in ``signoff/pending`` with the
-model, the remaining planted faults, the datasheet, the stretch settling
-row, the open crossing results and the CPU time of the conversion bench.
+The real-number model (``model/modulator.sv``) runs the controller RTL
+itself in Icarus. It takes its capacitors from the netlist at the corner's
+density and its other terms from three block benches of the same corner:
+the charge per cycle of SENSE, each offset bit and Cref in both states with
+ota1's offset (``benches/charge.sp``), ota1's and ota2's gain against output
+level (``benches/gains.sp``), and .noise of the first integrator in each
+phase (``benches/integrator1_noise.sp``). The model bench runs all three,
+then 41 noiseless conversions at OSR 256 for the INL and 200 seeded ones for
+the noise. The conversion bench runs its own charge and gain benches and
+the model on its three inputs. The model and the transistors agree within
+8 fF at typical but not at the slow and fast corners, which stands in
+``signoff/pending`` with its three attempts.
+
+The controller's logic bench (``benches/logic.py``) runs ten known-answer
+conversions from the loop's equations and the cases of a held start, a
+second start while busy, OSR and offset-code changes during a conversion,
+a reset in mid-conversion and an over-range sensor, and an Icarus reset
+test counts unknown output bits. The flow bench (``flow/flow.py``) takes the
+controller through the kit's stock OpenROAD flow at 4 MHz and times the
+routed result at the slow and fast corners with a 5 % derate. The channel
+has two planted faults of its own: a reference capacitor drawn with 16
+units, which the INL row catches through the model, and a first
+accumulator that the reset cycle does not clear, which the logic bench
+catches.
+
+``signoff/pending`` also holds the stretch rows, the open crossing results
+and the CPU time of the conversion bench.
 
 ## 3. Tools
 
@@ -118,8 +148,10 @@ SIGNOFF OPEN has every failure listed in `signoff/pending`.
 The other tools are ngspice 45 with the IHP SG13G2 models (PDK_ROOT), Icarus
 Verilog, which runs the controller inside the ngspice transient through
 d_cosim, KLayout with the kit's PCells for the drawn core, Magic and netgen,
-which signoff runs for extraction and LVS, GNU make and Python 3 with
-pytest.
+which signoff runs for extraction and LVS, OpenROAD-flow-scripts with
+Yosys and OpenROAD for the controller's flow, GNU make and Python 3 with
+pytest. ``make plots`` also needs matplotlib (``requirements-doc.txt``),
+which CI does not install.
 
 ## 4. Commands
 
@@ -131,6 +163,9 @@ The commands are listed in the next table.
 | `make convert` | one typical-corner conversion of a 10 pF sensor at offset code 32, which prints the code |
 | `make check` | the tests, then `signoff run` on every configuration in `signoff/` |
 | `make crossings` | each block's shortest bench at the slow corner and the crossings, outside CI |
+| `make logic` | the controller's logic bench and reset test |
+| `make flow` | the controller through the stock OpenROAD flow, with its violations and slack |
+| `make plots` | the datasheet's curves from the model at typical and the settling bench at slow |
 | `make doc/integrator1_layout.png` | the picture of the drawn core |
 
 ## 5. Continuous integration
@@ -168,8 +203,10 @@ The next table lists where each part of the design is kept.
 | cells | one SPICE subcircuit a block, and ``channel.spice``, which connects them |
 | layout | the KLayout script of the drawn first integrator and its picture script |
 | rtl | the conversion controller in SystemVerilog |
-| benches | ngspice decks of every row, the conversion bench and its co-simulation wrapper, the crossings configuration and its table script |
-| jonquil | the loop's difference equations and the measurement code of the conversion bench |
-| tests | tests of the measurement and loop code, with their inputs in ``tests/cases`` and the planted faults in ``tests/faults`` |
+| benches | ngspice decks of every row and of the model's block benches, the conversion, model and logic benches, the co-simulation wrapper, the crossings configuration and its table script |
+| model | the real-number modulator, the converter that joins it to the controller, and the top that runs a list of conversions |
+| flow | the controller's OpenROAD configuration, constraints and flow script |
+| jonquil | the loop's difference equations, the measurement code, the model's parameter extraction and the ngspice runs of the command benches |
+| tests | tests of the measurement, loop, model and logic-bench code, with their inputs in ``tests/cases`` and the planted faults in ``tests/faults`` |
 | signoff | the sign-off configurations, the locked limits and the pending list |
-| doc | the design review table, the design failures, the crossing results and the layout picture |
+| doc | the datasheet with its curves and their script, the design review table, the design failures, the crossing results and the layout picture |
