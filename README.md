@@ -171,28 +171,36 @@ The commands are listed in the next table.
 ## 5. Continuous integration
 
 ``.ci/run`` installs pytest, checks that ngspice, Icarus Verilog, KLayout,
-Magic, netgen and signoff are present, and runs ``make check``. That runs
-the 43 tests, builds the controller and the drawn core, and signs off the
-channel, then the drawn core. The final run of ``.ci/run`` on a fresh clone
-of this change, with an empty HOME and nothing beside the clone, took 46
-minutes 53 seconds on this machine (8 cores), against the aim of 30 minutes.
-The run before it, of the same benches, took 40 minutes 22 seconds, and the
-figures of both are the same. The channel's run ended SIGNOFF OPEN with every open item
-in ``signoff/pending``, and the drawn core's run ended SIGNOFF PASS in about
-two minutes. With no lock folder beside the clone, both report the lock
-check as not applicable.
+Magic, netgen, OpenROAD, Yosys and signoff are present and that PDK_ROOT and
+FLOW_HOME name folders, and runs ``make check``. That runs the 71 tests,
+builds the controller and the drawn core, and signs off the channel, then
+the drawn core. The final run of ``.ci/run`` on a fresh clone of this
+change, with an empty HOME and nothing beside the clone, passed in 54
+minutes 57 seconds on this machine (8 cores, 390 CPU-minutes), against the
+aim of 30 minutes. The channel's run ended SIGNOFF OPEN, with
+model_agreement at the slow and fast corners as its one failed item, which
+``signoff/pending`` holds. Its two planted faults were caught in 284 s. The
+drawn core's run ended SIGNOFF PASS in about two minutes. With no lock
+folder beside the clone, both report the lock check as not applicable.
 
 The conversion bench costs most of that time. Its nine 64-cycle transients
 of the whole channel with the controller (three sensors at each of three
-corners, three side by side at a corner) took 27.2 to 28.8 CPU-minutes each
-in the final run (23.3 to 25.0 in the run before it), against a budget of 10, and none had to be run again. The
-conversion bench prints each transient's CPU time. The phase generator's
-clock edges set about 80 % of the time steps, and every step evaluates the
-whole channel, in which extraction gives each finger of the core a device of
-its own (``doc/failures.rst``, failures 29 to 31 and 34). A transient that
-stops with a time step too small is run once more with Gear integration
-(failure 37). A machine with 2 cores would need about two and a half hours,
-past CI's limit of two.
+corners, three side by side at a corner) took 24.4 to 27.7 CPU-minutes
+each, about 235 of the run's 390 CPU-minutes, against a budget of 10, and
+none had to be run again. Its own charge and gain benches and the 30 offset
+samples run beside the transients. The model bench takes about 5
+CPU-minutes at a corner, most of it in the charge transient, the flow about
+2 minutes on two cores, and the logic bench under a second. The conversion
+rows are binding on transistors at every corner, so the conversion bench
+stays in CI, and the model's long records (INL over 41 sensors and 200
+noisy conversions at OSR 256) already run in the model. The conversion
+bench prints each transient's CPU time. The phase generator's clock edges
+set about 80 % of the time steps, and every step evaluates the whole
+channel, in which extraction gives each finger of the core a device of its
+own (``doc/failures.rst``, failures 29 to 31 and 34). A transient that stops
+with a time step too small is run once more with Gear integration (failure
+37). A machine with 2 cores would need over three hours, past CI's limit of
+two.
 
 ## 6. Repository
 
