@@ -12,11 +12,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jonquil.loop import Capacitors, code_slope, expected_code  # noqa: E402
-from jonquil.measure import (MeasurementError, conversion_errors, mim_between,  # noqa: E402
+from jonquil.measure import (MeasurementError, conversion_errors,  # noqa: E402
                              mismatch_header, offset_term, read_figures, three_sigma,
                              worst_error)
 from jonquil.model import (Job, build_model, charge_parameters, codes_per_farad, gain_parameters,  # noqa: E402
-                           netlist_capacitors, run_records)
+                           netlist_capacitors, offset_capacitance, run_records)
 from jonquil.spice import block_deck, deck_body, run_deck  # noqa: E402
 
 CYCLES = 64
@@ -40,18 +40,10 @@ def offset_deck(template: str, header_text: str, netlist: Path, seed: int, folde
     return f"first OTA offset, sample {seed}\n.include {folder / 'header.spice'}\n.include {netlist}\n{template}"
 
 
-def channel_capacitors(netlist_text: str, corner: str, sensor: float, code: int) -> Capacitors:
-    offset = sum(mim_between(netlist_text, "dac_array", "TOP", f"BOT{bit}", corner)
-                 for bit in range(6) if code >> bit & 1)
-    return Capacitors(
-        sensor=sensor,
-        offset=offset,
-        reference=mim_between(netlist_text, "dac_array", "TOP", "BOTREF", corner),
-        integrating1=mim_between(netlist_text, "integrator1", "SUM", "OUT1P", corner),
-        sampling2=mim_between(netlist_text, "integrator2", "TOPP", "SBOTP", corner),
-        integrating2=mim_between(netlist_text, "integrator2", "SUMN", "OUT2P", corner),
-        feedback2=mim_between(netlist_text, "integrator2", "TOPP", "FBOTP", corner),
-    )
+def channel_capacitors(capacitors: dict[str, float], sensor: float, code: int) -> Capacitors:
+    return Capacitors(sensor=sensor, offset=offset_capacitance(capacitors, code), reference=capacitors["cref"],
+                      integrating1=capacitors["ci1"], sampling2=capacitors["cs2"], integrating2=capacitors["ci2"],
+                      feedback2=capacitors["cfb2"])
 
 
 def main() -> int:
@@ -97,13 +89,14 @@ def main() -> int:
                   for seed in range(1, OFFSET_SAMPLES + 1)]
     offset_3sigma = three_sigma(offsets_mv) * 1e-3
 
-    caps = {sensor: channel_capacitors(netlist_text, corner, sensor, code)
+    capacitors = netlist_capacitors(netlist_text, corner)
+    caps = {sensor: channel_capacitors(capacitors, sensor, code)
             for sensor, code in CENTRING_CODES.items()}
     expected = {sensor: expected_code(caps[sensor], CYCLES) for sensor in CENTRING_CODES}
     slope = code_slope(caps[REFERENCE], CYCLES)
 
     # noiseless model with this corner's block benches
-    parameters = netlist_capacitors(netlist_text, corner)
+    parameters = dict(capacitors)
     parameters.update(charge_parameters(logs[("model", "charge")], parameters))
     parameters.update(gain_parameters(logs[("model", "gains")]))
     program = build_model(work / "model", root)

@@ -30,7 +30,7 @@ BTEMP  tempc  0      v = temper
 VNIN   nin    0      dc 0 ac 1
 
 * CI1 unit, read at the corner
-XCI1U  vcm    0      cap_cmim w=25.79u l=25.79u
+XCI1U  vcm    0      cap_cmim w=25.79u l=25.79u                  ; one CI1 unit, gives CI1 at the corner
 
 * Every copy is the cell itself with its switches held and its own bias block.
 * SUM and CMSENSE hold only capacitors outside reset, and take their DC point
@@ -41,7 +41,7 @@ XCI1U  vcm    0      cap_cmim w=25.79u l=25.79u
 
 * ------------------------------------------------------------------ p1, integrator holding
 Xbias1 ib1    ib1b   vdda   0 bias
-XMLD1  ib1b   ib1b   vdda   vdda sg13_hv_pmos w=10u l=2u
+XMLD1  ib1b   ib1b   vdda   vdda sg13_hv_pmos w=10u l=2u            ; ota2's diode as the IBIAS2 load
 VIB1   ib1    ibs    0
 XS     senses sums vcm out1ps out1ns ibs vcm cmss cmss hi lo hi lo lo hi lo hi lo hi vdda 0 integrator1
 XDACS  sums   vcm    lo lo lo lo lo code hi hi lo hi lo lo hi lo hi vdda vddl 0 dac_array
@@ -67,7 +67,7 @@ BPLATE qplate 0      v = v(qidle) + 32*(v(xdacs.top) - v(xdacs.bot5))
 
 * ------------------------------------------------------------------ p2, sensor dumped
 Xbias2 ib2    ib2b   vdda   0 bias
-XMLD2  ib2b   ib2b   vdda   vdda sg13_hv_pmos w=10u l=2u
+XMLD2  ib2b   ib2b   vdda   vdda sg13_hv_pmos w=10u l=2u            ; ota2's diode as the IBIAS2 load
 VIB2   ib2    ibd    0
 XD     sensed sumd vcm out1pd out1nd ibd vcm cmsd cmsd lo hi lo hi hi lo hi lo lo hi vdda 0 integrator1
 XDACD  sumd   vcm    lo lo lo lo lo code hi lo hi lo hi hi lo hi lo vdda vddl 0 dac_array
@@ -81,7 +81,7 @@ BCMSD  cmdcd  0      v = v(xd.vref) + (v(out1pd) + v(out1nd))/2 - v(vcm)
 
 * ------------------------------------------------------------------ reset, p1 held
 Xbias3 ib3    ib3b   vdda   0 bias
-XMLD3  ib3b   ib3b   vdda   vdda sg13_hv_pmos w=10u l=2u
+XMLD3  ib3b   ib3b   vdda   vdda sg13_hv_pmos w=10u l=2u            ; ota2's diode as the IBIAS2 load
 VIB3   ib3    ibr    0
 XR     senser sumr vcm out1pr out1nr ibr vcm cmsr cmsr hi lo hi lo lo hi lo hi hi lo vdda 0 integrator1
 RSNR   senser sxr    1k

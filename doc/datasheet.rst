@@ -35,7 +35,8 @@ they close.
      guard -- SHIELD --p1-- VDDA, --p2-- VSHIELD   (shield)                                  |
      CLK -- phase_generator -- P1, P1D, P2, P2D, LATCH, RESET                                +-- CODE[15:0], VALID
 
-The first integrator is drawn (0.144 mm2, 456.9 um by 315.1 um). Every
+The first integrator is drawn (0.144 mm2, 456.9 um by 315.1 um, from the
+layout build of the final CI run). Every
 other block is a schematic with estimated wire loads and cap_cmim
 bottom-plate parasitics. The controller is mapped to sg13g2_stdcell.
 
@@ -177,7 +178,8 @@ not be scaled by its maximum. One code step is Cref 4/(N(N-1)), 8.0 fF at
 N = 64 and 0.49 fF at N = 256. Because the first bit of a conversion is
 always 0, an input past full scale gives N(N+3)/2 - (N+1) at most (2079 at
 N = 64). The code holds the constant charges of the switches and ota1's
-offset, about 250 fF of sensor at typical, which a one-point calibration
+offset, about 250 fF of sensor at typical (charge bench inside the model
+bench of the final CI run, extracted core), which a one-point calibration
 at the baseline removes.
 
 The model's code against the sensor at offset code 32 is shown below, at
@@ -415,7 +417,8 @@ table, with the model's codes on the same inputs.
 
 The INL over 41 sensors from 5 to 15 pF at offset code 32 and OSR 256 is
 shown below (model, typical). It is set by ota1's open-loop gain, about
-50 dB at VCM and falling to a tenth of that about 1.3 to 1.4 V from VCM,
+50 dB at VCM and falling to a tenth of that about 1.3 to 1.4 V from VCM
+(gains bench inside the model bench, extracted core),
 which leaks charge from CI1 in proportion to OUT1.
 
 .. image:: inl.png
@@ -427,7 +430,8 @@ and OSR 256 is shown below (model, typical). The code step there is
 the sampling phase (3.9e-16 C rms a cycle at typical) and the integrating
 phase with ota1's noise over its loop bandwidth (7.9e-16 C) fresh every
 cycle, and ota1's input noise from 1 Hz to 1 MHz (15 uV rms at typical) once
-a conversion. Noise between the conversion rate and 1 MHz is partly
+a conversion. These come from .noise of the extracted core
+(``benches/integrator1_noise.sp``, run inside the model bench at typical). Noise between the conversion rate and 1 MHz is partly
 averaged by the decimator, so holding it for a whole conversion overstates
 the figure.
 
@@ -516,7 +520,7 @@ Through the kit's stock OpenROAD flow at a 4 MHz clock, which covers the
 2 MHz product clock and the stretch rate, the controller has 693 cells
 (fill cells excluded) in 10210 um2 of cells on a core of 25833 um2 (die
 39299 um2), routed with no DRC, antenna or unrouted-net violation (flow
-bench, ``flow/flow.py``).
+bench, ``flow/flow.py``, in the sign-off run of the final CI run).
 
 8. Known limitations
 ====================

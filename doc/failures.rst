@@ -513,3 +513,36 @@ landed inside the figure's line.
 
 Fix: stdout and stderr go to files of their own in each run folder, and the
 log that the benches read is stdout followed by stderr.
+
+41. Traps of the first integrator's noise bench
+===============================================
+
+Cause: four runs of ``benches/integrator1_noise.sp`` gave no usable figure.
+.noise stopped when its input source had no AC value; with KLU, ngspice
+refused .noise; a charge-noise density in coulombs fell below ngspice's
+floor of 1e-38 for noise densities and read as zero; and the integrated
+per-device totals of the noise2 plot came out near 1e5 V while the
+per-device spectra were correct.
+
+Fix: the deck has an input source of its own (ac 1) that drives nothing,
+pins the Sparse solver, takes every charge as a voltage times a capacitance
+after integration, and reads device shares from the spectra, not from the
+totals.
+
+42. An array element as a task output in Icarus
+===============================================
+
+Cause: in the first logic bench, the held-start case passed an element of
+an array indexed by a loop variable as a task's output argument, and
+Icarus 13 returned X for it, so the case failed on a correct controller.
+
+Fix: the case uses constant indices for the three results.
+
+43. Model runs from a relative folder
+=====================================
+
+Cause: the first ``make plots`` stopped because the model was run in its
+own folder with the path of its program relative to the project's root.
+
+Fix: ``run_records`` resolves the program and its folder before it runs
+vvp.
