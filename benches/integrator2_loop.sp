@@ -5,7 +5,12 @@
 
 .param vcm    = {vdd/2}
 .param lbig   = 1e12
-.param cbig   = 1
+
+* The loop gains are read against the injected node's own voltage, so the
+* injection capacitors need not be ideal. Keep them near 1 nF, because a 1 F
+* capacitor's admittance (1e10 S at 2 GHz) sits 22 decades above rshunt and
+* left the p2 common-mode loop gain numerically noisy at ss and -40 C.
+.param cbig   = 1n
 
 * ------------------------------------------------------------------ supplies
 Vdda   vdda   0      {vdd}
@@ -65,47 +70,32 @@ Vinjc  injc   0      dc 0 ac 0
 
 .control
 save v(out2p) v(out2n) v(netp) v(netn) v(inp2) v(inn2) v(cmfb) v(cmfbg) v(vcm)
+
+* ------------------------------------------------------------------ operating point
 op
 let vocm = (v(out2p)+v(out2n))/2
-let vod = v(out2p)-v(out2n)
+let vod = 1000*(v(out2p)-v(out2n))
 echo "out_cm_v = $&vocm"
 echo "out_diff_mv = $&vod"
+let vsupply = @vdda[dc]
+set vs = $&vsupply
 
-* ------------------------------------------------------------------ p2, differential
+* ------------------------------------------------------------------ p2
 ac dec 40 10 2g
-let loopd = -(v(netp)-v(netn))/(v(inp2)-v(inn2))
-let loopd_db = db(loopd)
-let loopd_ph = 180/pi*cph(loopd)
-let ota_db = db((v(out2p)-v(out2n))/(v(inp2)-v(inn2)))
-meas ac ugf_d when loopd_db=0
-meas ac ph_d find loopd_ph at=ugf_d
-meas ac gain_dc find ota_db at=100
-let pm_d = 180+ph_d
-let ugf_d_mhz = ugf_d/1e6
-set pm_p2 = $&pm_d
-set ugf_p2 = $&ugf_d_mhz
-set gain_p2 = $&gain_dc
+let loop = -(v(netp)-v(netn))/(v(inp2)-v(inn2))
+let ota = (v(out2p)-v(out2n))/(v(inp2)-v(inn2))
+set p2_diff = $curplot
 
-* ------------------------------------------------------------------ p2, common mode
 alter vinjp ac = 0
 alter vinjn ac = 0
 alter vinjc ac = 1
 ac dec 40 10 2g
-let loopc = -v(cmfb)/v(cmfbg)
-let loopc_db = db(loopc)
-let loopc_ph = 180/pi*cph(loopc)
-meas ac ugf_c when loopc_db=0
-meas ac ph_c find loopc_ph at=ugf_c
-let pm_c = 180+ph_c
-let ugf_c_mhz = ugf_c/1e6
-set cm_pm_p2 = $&pm_c
-set cm_ugf_p2 = $&ugf_c_mhz
+let loop = -v(cmfb)/v(cmfbg)
+set p2_cm = $curplot
 
-* ------------------------------------------------------------------ p1, common mode
+* ------------------------------------------------------------------ p1
 * In p1 the OTA holds on CI2 alone and the refresh capacitors join the
 * CMFB node, so both loops are checked there too.
-let vsupply = @vdda[dc]
-set vs = $&vsupply
 alter vp1 dc = $vs
 alter vp1b dc = 0
 alter vp1d dc = $vs
@@ -115,51 +105,71 @@ alter vp2b dc = $vs
 alter vp2d dc = 0
 alter vp2db dc = $vs
 ac dec 40 10 2g
-let loopc = -v(cmfb)/v(cmfbg)
-let loopc_db = db(loopc)
-let loopc_ph = 180/pi*cph(loopc)
-meas ac ugf_c when loopc_db=0
-meas ac ph_c find loopc_ph at=ugf_c
-let pm_c = 180+ph_c
-let ugf_c_mhz = ugf_c/1e6
-set cm_pm_p1 = $&pm_c
-set cm_ugf_p1 = $&ugf_c_mhz
+let loop = -v(cmfb)/v(cmfbg)
+set p1_cm = $curplot
 
-* ------------------------------------------------------------------ p1, differential
 alter vinjp ac = 0.5
 alter vinjn ac = -0.5
 alter vinjc ac = 0
 ac dec 40 10 2g
-let loopd = -(v(netp)-v(netn))/(v(inp2)-v(inn2))
-let loopd_db = db(loopd)
-let loopd_ph = 180/pi*cph(loopd)
-let ota_db = db((v(out2p)-v(out2n))/(v(inp2)-v(inn2)))
-meas ac ugf_d when loopd_db=0
-meas ac ph_d find loopd_ph at=ugf_d
+let loop = -(v(netp)-v(netn))/(v(inp2)-v(inn2))
+set p1_diff = $curplot
+
+* ------------------------------------------------------------------ crossovers
+* A margin is read only where the gain crosses 0 dB exactly once and the
+* phase moves less than 10 degrees a point (40 points a decade) within a
+* decade of the crossover. Otherwise nothing is printed under its name.
+* Each state has its own meas names, because a failed meas keeps an older
+* value.
+let ota_db = db({$p2_diff}.ota)
 meas ac gain_dc find ota_db at=100
-let pm_d = 180+ph_d
-let ugf_d_mhz = ugf_d/1e6
-set pm_p1 = $&pm_d
-set ugf_p1 = $&ugf_d_mhz
+let loop_p2_diff = {$p2_diff}.loop
+let loop_p2_cm = {$p2_cm}.loop
+let loop_p1_cm = {$p1_cm}.loop
+let loop_p1_diff = {$p1_diff}.loop
+let npoints = length(frequency)
+let freq = real(frequency)
+foreach state p2_diff p2_cm p1_diff p1_cm
+  let loop_db = db(loop_$state)
+  let loop_ph = 180/pi*cph(loop_$state)
+  let above = loop_db gt 0
+  let crossings = mean(abs(above[1,npoints-1]-above[0,npoints-2]))*(npoints-1)
+  set read_$state = 0
+  if (crossings eq 1)*(above[0] eq 1)
+    meas ac ugf_$state when loop_db=0
+    meas ac phase_$state find loop_ph at=ugf_$state
+    let ugf = ugf_$state
+    let near = (freq[0,npoints-2] gt ugf/10)*(freq[0,npoints-2] lt ugf*10)
+    let step = vecmax(abs(loop_ph[1,npoints-1]-loop_ph[0,npoints-2])*near)
+    if step lt 10
+      let pm = 180+phase_$state
+      let ugf_mhz = ugf/1e6
+      set read_$state = 1
+      set pm_$state = $&pm
+      echo "margin_deg_$state = $&pm"
+      echo "crossover_mhz_$state = $&ugf_mhz"
+    else
+      echo "$state loop gain unreadable: phase steps of $&step degrees near $&ugf Hz"
+    end
+  else
+    echo "$state loop gain unreadable: $&crossings crossings of 0 dB"
+  end
+end
 
 * ------------------------------------------------------------------ figures
-let pm_a = $pm_p2
-let pm_b = $pm_p1
-let cm_a = $cm_pm_p2
-let cm_b = $cm_pm_p1
-let pm_low = pm_a*(pm_a le pm_b) + pm_b*(pm_a gt pm_b)
-let cm_low = cm_a*(cm_a le cm_b) + cm_b*(cm_a gt cm_b)
-echo "phase_margin_deg = $&pm_low"
-echo "cm_phase_margin_deg = $&cm_low"
-echo "p2_phase_margin = $pm_p2"
-echo "p1_phase_margin = $pm_p1"
-echo "p2_cm_phase_margin = $cm_pm_p2"
-echo "p1_cm_phase_margin = $cm_pm_p1"
-echo "ugf_mhz = $ugf_p2"
-echo "p1_ugf_mhz = $ugf_p1"
-echo "cm_ugf_mhz = $cm_ugf_p2"
-echo "p1_cm_ugf_mhz = $cm_ugf_p1"
-echo "gain_db = $gain_p2"
+if $read_p2_diff * $read_p1_diff
+  let pm_a = $pm_p2_diff
+  let pm_b = $pm_p1_diff
+  let pm_low = pm_a*(pm_a le pm_b) + pm_b*(pm_a gt pm_b)
+  echo "phase_margin_deg = $&pm_low"
+end
+if $read_p2_cm * $read_p1_cm
+  let cm_a = $pm_p2_cm
+  let cm_b = $pm_p1_cm
+  let cm_low = cm_a*(cm_a le cm_b) + cm_b*(cm_a gt cm_b)
+  echo "cm_phase_margin_deg = $&cm_low"
+end
+echo "gain_db = $&gain_dc"
 .endc
 
 .end
