@@ -8,7 +8,7 @@
 .subckt integrator1 SENSE SUM VCM OUT1P OUT1N IBIAS1 INP CMSENSE CMGATE P1 P1B P1D P1DB P2 P2B P2D P2DB RESET RESETB VDDA VSS
 
 * ------------------------------------------------------------------ amplifier and CMFB
-XOTA   SUM INP OUT1P OUT1N CMGATE VREF IBIAS1 VDDA VSS ota1
+XOTA   SUM INP OUT1P OUT1N CMGATE VREF IBIAS1 VCM VDDA VSS ota1
 XCMFB  OUT1P OUT1N CMSENSE VREF VCM P1 P1B P2 P2B VDDA VSS cmfb1
 
 * ------------------------------------------------------------------ sensor switches
@@ -25,10 +25,13 @@ XRCN   CMSENSE RESET VREF  VSS   sg13_hv_nmos w=1u  l=0.45u ng=1     ; capacitiv
 XRCP   CMSENSE RESETB VREF  VDDA  sg13_hv_pmos w=2u  l=0.4u  ng=1  ; pmos half of the gate, minimum size
 
 * ------------------------------------------------------------------ output compensation
-* 15 pF on OUT1P keeps the hold and reset crossover near 30 MHz, below the
-* load mirror poles. OUT1N is outside the differential loop, and 7.4 pF there
-* keeps its p2 excursion above VSS + 0.2 V without slowing the CMFB much.
-XCCP   OUT1P VSS cap_cmim w=100u l=100u                          ; 15 pF, hold and reset crossover near 30 MHz
+* 15 pF on OUT1P keeps the hold and reset crossover near 40 MHz, below the
+* load mirror poles, and XRZ puts a zero just above it against the mirror
+* poles' phase. A larger XCCP would cost settling at the slow corner. OUT1N is
+* outside the differential loop, and 7.4 pF there keeps its p2 excursion
+* above VSS + 0.2 V without slowing the CMFB much.
+XCCP   ZP    VSS cap_cmim w=100u l=100u                          ; 15 pF, hold and reset crossover near 40 MHz
+XRZ    OUT1P ZP  VSS rppd w=4u l=2.8u                            ; 200 Ohm, zero near 53 MHz
 XCCN   OUT1N VSS cap_cmim w=70u  l=70u                           ; 7.4 pF, keeps OUT1N above VSS + 0.2 V in p2
 
 * ------------------------------------------------------------------ CI1 array, 40 x 1 pF

@@ -162,7 +162,8 @@ def tap(kind, row, x, y, net):
 PMOS_ROW = [
     ("tap", "VDDA"),
     ("XMB", "IBIAS1", "IBIAS1", "VDDA", 20, 1, 2),
-    ("XMR", "VREF", "IBIAS1", "VDDA", 40, 1, 4),
+    ("XMR", "RC", "IBIAS1", "VDDA", 31.2, 1, 3),
+    ("XMRC", "VREF", "VCM", "RC", 10, 0.5, 1),
     ("tap", "VDDA"),
     ("XSC", "SENSE", "P1B", "VDDA", 80, 0.4, 8),
     ("XSDP", "SENSE", "P2B", "SUM", 100, 0.4, 10),
@@ -201,14 +202,19 @@ INPUT_B = ("XM2", "NB", "INP", "TAIL", 100, 1, 10)
 PAIR_ROW = [("tap", "TAIL"), INPUT_A, INPUT_B, ("tap", "TAIL"), INPUT_B, INPUT_A, ("tap", "TAIL"),
             INPUT_A, INPUT_B, ("tap", "TAIL"), INPUT_B, INPUT_A, ("tap", "TAIL")]
 
-# Loads as single fingers in the order A B C D A D B C B C D A, which puts
-# XM3 and XM4 on one centroid and XM5 and XM6 on another.
-LOAD = {"A": ("XM3", "NA", "NA", "VSS", 5, 1.5, 1), "B": ("XM4", "NB", "NB", "VSS", 5, 1.5, 1),
-        "C": ("XM5", "NA", "NB", "VSS", 3, 1.5, 1), "D": ("XM6", "NB", "NA", "VSS", 3, 1.5, 1)}
+# Loads as single fingers in the order A B C D D C B A twice, which puts XM3,
+# XM4, XM5 and XM6 on one centroid. The output devices stand as halves in
+# mirror order on both sides of the loads, so that each pair shares that
+# centroid too and a gradient along the row moves OUT1P and OUT1N alike.
+LOAD = {"A": ("XM3", "NA", "NA", "VSS", 5, 2, 1), "B": ("XM4", "NB", "NB", "VSS", 5, 2, 1),
+        "C": ("XM5", "NA", "NB", "VSS", 3, 2, 1), "D": ("XM6", "NB", "NA", "VSS", 3, 2, 1)}
+SINK_HALVES = [("XM9", "OUT1P", "CMGATE", "VSS", 20, 1, 4), ("XM10", "OUT1N", "CMGATE", "VSS", 20, 1, 4), ("tap", "VSS"),
+               ("XM7", "OUT1P", "NB", "VSS", 10, 2, 2), ("XM8", "OUT1N", "NA", "VSS", 10, 2, 2),
+               ("XM11", "PA", "NA", "VSS", 5, 2, 1), ("XM12", "PB", "NB", "VSS", 5, 2, 1), ("tap", "VSS")]
 
 NMOS_ROW = [
     ("tap", "VSS"),
-    ("XMRN", "VREF", "VREF", "VSS", 12.6, 1, 2),
+    ("XMRN", "VREF", "VREF", "VSS", 9.6, 1, 2),
     ("tap", "VSS"),
     ("XSDN", "SENSE", "P2", "SUM", 50, 0.45, 5),
     ("XRIN", "SUM", "RESET", "OUT1P", 40, 0.45, 4),
@@ -225,19 +231,17 @@ NMOS_ROW = [
     ("XN7", "BOTP", "P2", "VCM", 1, 0.45, 1),
     ("XN8", "BOTN", "P2", "VCM", 1, 0.45, 1),
     ("tap", "VSS"),
-    # loads and output sinks under the input pair, so that NA, NB, PA and PB
+    # loads and output devices under the input pair, so that NA, NB, PA and PB
     # stay short: their wiring sets the mirror poles and the hold margin
-    ("XM9", "OUT1P", "CMGATE", "VSS", 40, 1, 8),
-    ("XM7", "OUT1P", "NB", "VSS", 10, 1, 2),
-    ("XM11", "PA", "NA", "VSS", 7.5, 1.5, 1),
+    *SINK_HALVES,
+    *[LOAD[unit] for unit in "ABCD"],
     ("tap", "VSS"),
-    *[LOAD[unit] for unit in "ABCDADBC"],
+    *[LOAD[unit] for unit in "DCBA"],
     ("tap", "VSS"),
-    *[LOAD[unit] for unit in "BCDA"],
+    *[LOAD[unit] for unit in "ABCD"],
     ("tap", "VSS"),
-    ("XM12", "PB", "NB", "VSS", 7.5, 1.5, 1),
-    ("XM8", "OUT1N", "NA", "VSS", 10, 1, 2),
-    ("XM10", "OUT1N", "CMGATE", "VSS", 40, 1, 8),
+    *[LOAD[unit] for unit in "DCBA"],
+    *SINK_HALVES[::-1],
     ("tap", "VSS"),
 ]
 
@@ -310,7 +314,7 @@ box("ThickGateOx", pmos_left - 1.5, pmos_y - 0.8, pair_right + 1.5, pmos_top)
 box("ThickGateOx", nmos_left - 1.5, nmos_y - 0.8, nmos_right + 1.5, nmos_top)
 
 # ------------------------------------------------------------------ spines
-CAP_NETS = ["OUT1P", "SUM", "VCM", "VSS", "OUT1N", "CMSENSE", "TOPP", "BOTP", "TOPN", "BOTN"]
+CAP_NETS = ["OUT1P", "ZP", "SUM", "VCM", "VSS", "OUT1N", "CMSENSE", "TOPP", "BOTP", "TOPN", "BOTN"]
 shared = sorted(set(nmos_tracks) & set(pmos_tracks) - set(CAP_NETS))
 spine_x, x = {}, max(ARRAY_WIDTH, nmos_right, pair_right) + 3.0
 for net in CAP_NETS + shared:
@@ -415,9 +419,21 @@ to_spine("VCM", "Metal5", corner(COLUMNS - 1, VCM_ROW)[0] + UNIT, VCM_ROW * PITC
 cap_x, cap_y = spine_right + 3.0, pmos_top
 for w, l, top_net, bottom_net in ((12.85, 12.85, "TOPP", "BOTP"), (12.85, 12.85, "TOPN", "BOTN"),
                                   (18.2, 18.2, "CMSENSE", "OUT1P"), (18.2, 18.2, "CMSENSE", "OUT1N"),
-                                  (70, 70, "OUT1N", "VSS"), (100, 50, "OUT1P", "VSS"), (100, 50, "OUT1P", "VSS")):
+                                  (70, 70, "OUT1N", "VSS"), (100, 50, "ZP", "VSS"), (100, 50, "ZP", "VSS")):
     cap_y -= l + 4.0
     cap(cap_x, cap_y, w, l, top_net, bottom_net)
+
+# ------------------------------------------------------------------ zero resistor
+# XRZ stands under the output capacitor, its ends widened on Metal1 and
+# stacked up to Metal5 straps: OUT1P on the lower end, ZP on the upper.
+RZ_W, RZ_L = 4.0, 2.8
+rz_x, rz_y = cap_x + 2.0, cap_y - 12.0
+place("rppd", {"w": f"{RZ_W}u", "l": f"{RZ_L}u", "b": 0}, rz_x, rz_y)
+for net, pad_bottom, pad_top in (("OUT1P", rz_y - 2.0, rz_y - 0.13), ("ZP", rz_y + RZ_L + 0.13, rz_y + RZ_L + 2.0)):
+    box("Metal1", rz_x + 0.02, pad_bottom, rz_x + RZ_W - 0.02, pad_top)
+    for via in ("Via1", "Via2", "Via3", "Via4"):
+        via_array(via, rz_x + 0.02, pad_bottom, rz_x + RZ_W - 0.02, pad_top)
+    to_spine(net, "Metal5", rz_x + RZ_W - 0.5, (pad_bottom + pad_top) / 2, 1.5)
 
 # ------------------------------------------------------------------ spine metal
 for net, (left, right) in spine_x.items():
