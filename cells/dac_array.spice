@@ -151,46 +151,48 @@ XRref BOTREF SWREF VSS rppd w=2u   l=14.8u                   ; 1.95k with 8.07 p
 * bottom-plate switches, offset bits
 * An unused bit keeps its bottom plate at VCM in both phases. Switch widths
 * follow the bit weight. The VCM gates are sized for ss, 3.0 V and -40 C,
-* where a gate at mid-rail has the least drive.
+* where a gate at mid-rail has the least drive. The idle hold is as wide as
+* the p1 return because the top plate follows SUM in p2, and the dip of SUM
+* pulls the idle bottom plate along, which must return within the phase.
 XMv0  SW0 P1D  VCM VSS  sg13_hv_nmos w=2u  l=0.45u ng=2        ; p1 return to VCM
 XMvp0 SW0 P1DB VCM VDDA sg13_hv_pmos w=4u  l=0.4u  ng=2        ; pmos half of the gate, twice the nmos width
-XMi0  SW0 OFF0 VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; idle hold at VCM, carries no charge
-XMip0 SW0 ON0  VCM VDDA sg13_hv_pmos w=2u  l=0.4u                ; as XMvp0
+XMi0  SW0 OFF0 VCM VSS  sg13_hv_nmos w=2u  l=0.45u ng=2        ; idle hold, as XMv0
+XMip0 SW0 ON0  VCM VDDA sg13_hv_pmos w=4u  l=0.4u  ng=2        ; as XMvp0
 XMg0  SW0 P2D  G0  VSS  sg13_hv_nmos w=1u  l=0.45u             ; series pair to VSS, scaled with the bit weight
-XMe0  G0  ON0  VSS VSS  sg13_hv_nmos w=1u  l=0.45u               ; as XMv0
+XMe0  G0  ON0  VSS VSS  sg13_hv_nmos w=1u  l=0.45u               ; as XMg0
 
 XMv1  SW1 P1D  VCM VSS  sg13_hv_nmos w=2u  l=0.45u ng=2        ; p1 return to VCM
 XMvp1 SW1 P1DB VCM VDDA sg13_hv_pmos w=4u  l=0.4u  ng=2        ; as XMvp0
-XMi1  SW1 OFF1 VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; idle hold at VCM, carries no charge
-XMip1 SW1 ON1  VCM VDDA sg13_hv_pmos w=2u  l=0.4u                ; as XMvp0
+XMi1  SW1 OFF1 VCM VSS  sg13_hv_nmos w=2u  l=0.45u ng=2        ; idle hold, as XMv1
+XMip1 SW1 ON1  VCM VDDA sg13_hv_pmos w=4u  l=0.4u  ng=2        ; as XMvp1
 XMg1  SW1 P2D  G1  VSS  sg13_hv_nmos w=2u  l=0.45u             ; series pair to VSS, scaled with the bit weight
 XMe1  G1  ON1  VSS VSS  sg13_hv_nmos w=2u  l=0.45u               ; as XMg1
 
 XMv2  SW2 P1D  VCM VSS  sg13_hv_nmos w=4u  l=0.45u ng=2        ; p1 return to VCM
 XMvp2 SW2 P1DB VCM VDDA sg13_hv_pmos w=8u  l=0.4u  ng=2        ; pmos half of the gate, twice the nmos width
-XMi2  SW2 OFF2 VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; idle hold at VCM, carries no charge
-XMip2 SW2 ON2  VCM VDDA sg13_hv_pmos w=2u  l=0.4u                ; as XMvp0
+XMi2  SW2 OFF2 VCM VSS  sg13_hv_nmos w=4u  l=0.45u ng=2        ; idle hold, as XMv2
+XMip2 SW2 ON2  VCM VDDA sg13_hv_pmos w=8u  l=0.4u  ng=2        ; as XMvp2
 XMg2  SW2 P2D  G2  VSS  sg13_hv_nmos w=4u  l=0.45u             ; series pair to VSS, scaled with the bit weight
 XMe2  G2  ON2  VSS VSS  sg13_hv_nmos w=4u  l=0.45u               ; as XMg2
 
 XMv3  SW3 P1D  VCM VSS  sg13_hv_nmos w=8u  l=0.45u ng=2        ; p1 return to VCM
 XMvp3 SW3 P1DB VCM VDDA sg13_hv_pmos w=16u l=0.4u  ng=4        ; pmos half of the gate, twice the nmos width
-XMi3  SW3 OFF3 VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; idle hold at VCM, carries no charge
-XMip3 SW3 ON3  VCM VDDA sg13_hv_pmos w=2u  l=0.4u                ; as XMvp0
+XMi3  SW3 OFF3 VCM VSS  sg13_hv_nmos w=8u  l=0.45u ng=2        ; idle hold, as XMv3
+XMip3 SW3 ON3  VCM VDDA sg13_hv_pmos w=16u l=0.4u  ng=4        ; as XMvp3
 XMg3  SW3 P2D  G3  VSS  sg13_hv_nmos w=8u  l=0.45u ng=2        ; series pair to VSS, scaled with the bit weight
 XMe3  G3  ON3  VSS VSS  sg13_hv_nmos w=8u  l=0.45u ng=2          ; as XMg3
 
 XMv4  SW4 P1D  VCM VSS  sg13_hv_nmos w=16u l=0.45u ng=4        ; p1 return to VCM
 XMvp4 SW4 P1DB VCM VDDA sg13_hv_pmos w=32u l=0.4u  ng=8        ; pmos half of the gate, twice the nmos width
-XMi4  SW4 OFF4 VCM VSS  sg13_hv_nmos w=1u  l=0.45u             ; idle hold at VCM, carries no charge
-XMip4 SW4 ON4  VCM VDDA sg13_hv_pmos w=2u  l=0.4u                ; as XMvp0
+XMi4  SW4 OFF4 VCM VSS  sg13_hv_nmos w=16u l=0.45u ng=4        ; idle hold, as XMv4
+XMip4 SW4 ON4  VCM VDDA sg13_hv_pmos w=32u l=0.4u  ng=8        ; as XMvp4
 XMg4  SW4 P2D  G4  VSS  sg13_hv_nmos w=15u l=0.45u ng=3        ; series pair to VSS, scaled with the bit weight
 XMe4  G4  ON4  VSS VSS  sg13_hv_nmos w=15u l=0.45u ng=3          ; as XMg4
 
 XMv5  SW5 P1D  VCM VSS  sg13_hv_nmos w=32u l=0.45u ng=8        ; p1 return to VCM
 XMvp5 SW5 P1DB VCM VDDA sg13_hv_pmos w=64u l=0.4u  ng=16       ; pmos half of the gate, twice the nmos width
-XMi5  SW5 OFF5 VCM VSS  sg13_hv_nmos w=1u  l=0.45u               ; as XMv0
-XMip5 SW5 ON5  VCM VDDA sg13_hv_pmos w=2u  l=0.4u                ; as XMvp0
+XMi5  SW5 OFF5 VCM VSS  sg13_hv_nmos w=32u l=0.45u ng=8        ; idle hold, as XMv5
+XMip5 SW5 ON5  VCM VDDA sg13_hv_pmos w=64u l=0.4u  ng=16       ; as XMvp5
 XMg5  SW5 P2D  G5  VSS  sg13_hv_nmos w=30u l=0.45u ng=6       ; two in series, 200 ohm against 1.99k
 XMe5  G5  ON5  VSS VSS  sg13_hv_nmos w=30u l=0.45u ng=6          ; as XMg5
 
