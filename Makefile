@@ -58,18 +58,19 @@ convert: rtl layout
 	signoff sim signoff/channel.toml conversion_10pf --corner $(CORNER)
 
 # ------------------------------------------------------------------ crossings, outside CI
-CROSSING_BENCHES := integrator1_loop integrator2_loop startup offset quantizer dac_charge phase_generator shield settling
-CROSSING_CORNERS := slow slow_hot fast_hot_low ss_bcs ff_wcs
+# One log a bench and corner, so that `make -j4 crossings` runs them side by
+# side, each in a run folder of its own.
+CROSSING_BENCHES := integrator1_loop integrator2_loop startup offset quantizer dac_charge phase_generator shield settling integrator2_step
+CROSSING_CORNERS := slow slow_hot fast_hot_low ss_bcs ff_wcs slow_high_supply
+CROSSING_LOGS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)@$(corner).log))
 
 crossings: rtl layout
+	@$(MAKE) --no-print-directory -k $(CROSSING_LOGS)
+
+build/crossings/%.log:
 	@mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do \
-	    for corner in $(CROSSING_CORNERS); do \
-	        echo "== $$bench at $$corner"; \
-	        signoff sim benches/crossings.toml $$bench --corner $$corner \
-	            --out build/crossings/$$bench-$$corner 2>&1 | tee build/crossings/$$bench-$$corner.log; \
-	    done; \
-	done
+	signoff sim benches/crossings.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) \
+	    --out build/crossings/$* > $@.part 2>&1 ; status=$$? ; mv $@.part $@ ; exit $$status
 
 # ------------------------------------------------------------------ controller through ORFS
 .PHONY: flow

@@ -15,14 +15,14 @@ FIGURES = {
     "integrator2_loop": ["phase_margin_deg", "cm_phase_margin_deg"],
     "integrator2_step": ["c1", "a2", "settling_pct"],
     "startup": ["settle_us"],
-    "offset": ["vos_mv"],
+    "offset": ["vos_mv", "vos_reset_mv", "vos_hold_mv"],
     "quantizer": ["errors", "delay_ns", "bitlv_max_v"],
     "dac_charge": ["charge_pc"],
     "phase_generator": ["gap_ns", "p1_ns", "p2_ns"],
     "shield": ["difference_mv"],
     "settling": ["error_pct", "sum_min_v", "out1n_min_v", "out1p_min_v"],
 }
-CORNERS = ["slow", "slow_hot", "fast_hot_low", "ss_bcs", "ff_wcs"]
+CORNERS = ["slow", "slow_hot", "fast_hot_low", "ss_bcs", "ff_wcs", "slow_high_supply"]
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 
@@ -54,7 +54,7 @@ def main(root: Path) -> int:
     for bench, names in FIGURES.items():
         rows = []
         for corner in CORNERS:
-            folder = root / f"{bench}-{corner}"
+            folder = root / f"{bench}@{corner}"
             if not folder.is_dir():
                 continue
             rows.append([corner] + [cell(values(folder, name), bench == "offset") for name in names])

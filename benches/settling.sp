@@ -31,10 +31,10 @@ Cbit BIT_LV 0 10f
 * sample-rate run, which the comparison took for settling error. Four times
 * is still 20 slow-corner time constants longer than the phase.
 *
-* The steps are taken with the row's sensor and again with half and a quarter
-* of it, each at its own code (63, 32 and 16 from 20 pF). Below code 63 some
-* offset bits are idle, and their bottom plates follow the dip of SUM in p2.
-* The figure is the worst step of all three sensors, and the waveform is
+* Below code 63 some offset bits are idle, and their bottom plates follow the
+* dip of SUM in p2. Where the row's own code is 63 the steps are taken again
+* with half and a quarter of its sensor, each at its own code (32 and 16 from
+* 20 pF). The figure is the worst step of all sensors, and the waveform is
 * written for the row's sensor alone.
 .control
 save v(xch.out1p) v(xch.out1n) v(xch.sum) v(VCM)
@@ -57,8 +57,12 @@ set out1n_min = 100
 set out1p_max = -100
 set out1n_max = -100
 set peak_max = 0
+set divisors = ( 1 )
+if offset_code ge 63
+  set divisors = ( 1 2 4 )
+end
 
-foreach divisor 1 2 4
+foreach divisor $divisors
   let sensor_value = $row_sensor / $divisor
   alterparam csensor = $&sensor_value
 

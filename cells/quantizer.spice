@@ -25,13 +25,15 @@ XMpcn   xn    LATCH VDDA VDDA sg13_hv_pmos w=1u l=0.4u           ; as XMpcs
 * Set and reset pulses
 * ------------------------------------------------------------------------------
 * Both StrongARM outputs see one NOR input of the same size, so the loads stay
-* matched. The reset side has its second input tied to VSS.
-XMsp1   sa    setn  VDDA VDDA sg13_hv_pmos w=2u   l=0.4u         ; stacked pmos, twice the nmos width
-XMsp2   set   RESET sa   VDDA sg13_hv_pmos w=2u   l=0.4u         ; as XMsp1
+* matched. The reset side has its second input tied to VSS. The input that
+* stays on sits at VDDA in both stacks, so the node between the two pmos
+* holds VDDA and the latch never sees a load that depends on past decisions.
+XMsp2   sa    RESET VDDA VDDA sg13_hv_pmos w=2u   l=0.4u         ; stacked pmos, twice the nmos width
+XMsp1   set   setn  sa   VDDA sg13_hv_pmos w=2u   l=0.4u         ; as XMsp2
 XMsn1   set   setn  VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u        ; near minimum, light load on the latch outputs
 XMsn2   set   RESET VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u        ; as XMsn1
-XMrp1   ra    rstn  VDDA VDDA sg13_hv_pmos w=2u   l=0.4u         ; as XMsp1
-XMrp2   clr   VSS   ra   VDDA sg13_hv_pmos w=2u   l=0.4u         ; as XMsp1
+XMrp2   ra    VSS   VDDA VDDA sg13_hv_pmos w=2u   l=0.4u         ; as XMsp2
+XMrp1   clr   rstn  ra   VDDA sg13_hv_pmos w=2u   l=0.4u         ; as XMsp2
 XMrn1   clr   rstn  VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u        ; as XMsn1
 XMrn2   clr   VSS   VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u        ; as XMsn1
 

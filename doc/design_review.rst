@@ -232,3 +232,63 @@ four more cases, listed in the following table.
      - gain_db, gain_low_db and gain_high_db of integrator1_loop at every
        corner and crossing; ``benches/gain_inl.py`` on those gains; row inl
        through the model with the gain curve of the gains bench
+
+4. Review of the drawn core
+===========================
+
+A review of the channel with its first integrator drawn and extracted read
+the cells, benches, model and layout script and the logs of a clean CI run,
+and ran the level shifters' hardest case. The findings on the circuit and
+layout are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R22
+     - serious
+     - ota1's offset at ss_bcs and ff_wcs was -4.17 and 4.07 mV (mean and
+       3 sigma, extracted core) against 4 mV, from a systematic part of
+       -1.05 and +0.73 mV. The offset bench holds reset, where the CMFB does
+       not act, so a common-mode current error of the class-AB output reads
+       as offset, and three mirrors copied their diodes at another drain
+       voltage or L (failure 44). The output devices stood at opposite ends
+       of the NMOS row.
+     - Mirror copies at the diodes' L, the CMFB reference cascoded and its
+       replica sized for VCM, the output devices drawn as halves in mirror
+       order about the loads' centroid. The bench reads the offset in reset
+       and in hold with the CMFB acting, and the row takes the larger.
+     - row offset (offset bench, 30 samples, extracted core); offset at
+       every crossing (``make crossings``)
+   * - R23
+     - serious
+     - phase_margin was 51.6 degrees at fast and 49.4 at ss_bcs. XCCP alone
+       compensated the loop against the load mirror poles, which bcs does
+       not move.
+     - XRZ, 200 Ohm of rppd in series with XCCP, a zero near 53 MHz. XCCP
+       stays at 15 pF because settling at slow has no room.
+     - row phase_margin (integrator1_loop, extracted core, channel and
+       drawn core alone); integrator1_loop at every crossing
+   * - R24
+     - serious
+     - An idle offset bit returned to VCM through minimum switches, about
+       65 ns at the slow corner, after the dip of SUM in p2. Settling at
+       slow with 5 pF on code 16 was 0.145 % against 0.1 %, and the bench
+       only stepped code 63, which has no idle bit.
+     - Idle holds as wide as each bit's p1 return. The settling bench steps
+       the row's sensor, half of it and a quarter of it at their own codes
+       (63, 32 and 16 at 20 pF), and prints the worst step.
+     - row settling (settling bench, extracted core)
+   * - R29
+     - checked
+     - The level shifters at ss with VDDA 3.6 V and VDDL 1.08 V at -40 C,
+       the strongest pull-up against the weakest pull-down, were run
+       nowhere.
+     - None needed. The case is a crossing of its own, slow_high_supply.
+     - every block's shortest bench at slow_high_supply (``make
+       crossings``, ``doc/crossings.rst``)

@@ -546,3 +546,110 @@ own folder with the path of its program relative to the project's root.
 
 Fix: ``run_records`` resolves the program and its folder before it runs
 vvp.
+
+44. ota1's systematic offset moved with the corner
+==================================================
+
+Cause: the offset bench holds integrator1 in reset, where the CMFB does not
+act, so a common-mode current error at OUT1P reads as input offset. Three
+mirrors copied their diodes at another drain voltage: XM9 sat at VCM against
+its replica XMRN at Vds = Vgs and carried 8 % more than the width ratio,
+XM7 (L 1 um) copied XM4 (L 1.5 um) 2.8 % high, and XM15 copied XM13 2.6 %
+high, all at typical. The sinks and the source errors cancelled only in
+part, and the balance moved with the supply, from -1.14 mV at ss_bcs to
++0.65 mV at ff_wcs (a DC deck of integrator1 in reset, schematic, run while
+designing and not kept). In this kit the hv nmos copies 6 % high at L = 1 um
+for 0.8 V of drain difference, 2.1 % at 2 um and 0.7 % at 4 um.
+
+Fix: XM7, XM8, XM11 and XM12 are copies of the diodes at their L of 2 um,
+XMR sits behind a cascode from VCM at about the tail's drain voltage, and
+XMRN is sized for XM9's drain at VCM. The same deck then gives -0.22 to
++0.32 mV over the three corners and six crossings. The offset bench also
+reads the offset in hold with the CMFB acting, and the row takes the larger
+of the two.
+
+45. First-integrator margin near 50 degrees with XCCP alone
+===========================================================
+
+Cause: the hold and reset loops cross near 40 MHz, close to the load mirror
+pole at NA and NB, and XCCP alone set the crossover. bcs takes 10 % off
+XCCP while ss keeps the mirror poles low, so the extracted core had 51.6
+degrees at fast and 49.4 degrees at ss_bcs. A larger XCCP would have cost
+settling at the slow corner.
+
+Fix: XRZ, 200 Ohm of rppd in series with XCCP, puts a zero near 53 MHz. A
+sweep at fast (schematic) gave 54.6, 69.4, 79.3 (p2 72.7), 75.5 and 66.6
+degrees for 0, 100, 200, 300 and 450 Ohm.
+
+46. Long CMFB devices lost the common-mode loop
+===============================================
+
+Cause: a first redesign of ota1 drew XM9, XM10 and XMRN at L = 4 um to cut
+their drain-voltage error. Their gm fell and their gate area loaded the
+sense capacitors' divider, and at fast the p2 common-mode loop gain of
+integrator1_loop never reached 0 dB (schematic).
+
+Fix: XM9 and XM10 stay at L = 1 um for the CMFB's gain, and the replica's
+width takes up their drain-voltage error (failure 44).
+
+47. A cascode on the PA mirror slowed settling
+==============================================
+
+Cause: the redesign also put a cascode from VCM on XM11 and XM12 and drew
+XM9 at L = 2 um. Settling at slow with 20 pF (schematic) rose from 0.057 %
+to 0.26 %, only on steps where OUT1P rises, which XM15 drives through XM11
+and PA. The cascode leaves XM11 about 0.5 V of drain at a VCM of 1.5 V, so
+XM11 leaves saturation when a step asks several times its quiescent
+current, and the longer XM9 slowed the CMFB's correction. A cascode of four
+times the width gave 0.247 %, no cascode 0.171 %, XM9 at 1 um with the
+cascode 0.092 % and neither change 0.048 %.
+
+Fix: XM11 and XM12 are plain half copies of the diode at L = 2 um, and XM9
+and XM10 stay at L = 1 um.
+
+48. Idle offset bits held by minimum switches
+=============================================
+
+Cause: an offset bit that the code leaves unused kept its bottom plate at
+VCM through a 1 um and 2 um switch pair in series with its rppd, about
+65 ns for bit 5 at ss, 3.0 V and -40 C. In p2 its top plate follows SUM, so
+the dip of SUM pulled the idle plate along and it had not returned by the
+end of the phase. The settling bench used code 63 at 20 pF, which has no
+idle bit, and did not see it. A run at slow with 5 pF on code 16 gave
+0.145 % (extracted core).
+
+Fix: each idle hold is as wide as its bit's p1 return, and the settling
+bench also steps half and a quarter of the row's sensor at their own codes.
+The 5 pF step at slow is then 0.029 %.
+
+49. Numerical noise in the second integrator's common-mode loop gain
+====================================================================
+
+Cause: at ss_bcs the p2 common-mode loop gain of integrator2_loop jumped by
+up to 180 degrees between neighbouring points from 1 to 50 MHz and crossed
+0 dB 39 times, so the bench printed 0 degrees. The circuit's own DC point
+and common-mode gain were smooth. The 1 F injection capacitors reach about
+1e10 S at 2 GHz, 22 decades above the 1 TOhm shunt on every node, and the
+solve lost its accuracy there. Inductors of 1e10, 1e9 and 1e6 H in place of
+1e12 H did not help.
+
+Fix: the injection capacitors are 1 nF, which is enough because the loop
+gain is read against the injected node's own voltage. A margin is printed
+only where the gain crosses 0 dB once and the phase moves less than 10
+degrees a point near the crossover, so a noisy result prints no figure.
+
+50. The quantizer's first decisions depended on the NOR stacks' history
+=======================================================================
+
+Cause: at the crossing slow_high_supply (ss, -40 C, VDDA 3.6 V, VDDL
+1.08 V) the quantizer bench decided its first +1 mV case as a 0, while the
+same input later in the run gave a 1 (quantizer bench, schematic). The set
+and reset NORs after the StrongARM each had a floating node between their
+two stacked pmos. It starts at 0 V and rests near |Vtp| (1.24 V) once its
+side has fired, and it loads the StrongARM output through the upper pmos.
+Before the set side had fired once, its node was at 4 mV against 1.25 V on
+the reset side, and the decision threshold moved past 1.2 mV there.
+
+Fix: the input that stays on (RESET on the set side, VSS on the reset side)
+is the upper pmos of each stack, so the node between the two holds VDDA and
+both StrongARM outputs see the same load at every decision.
