@@ -22,13 +22,16 @@ FIGURES = {
     "shield": ["difference_mv"],
     "settling": ["error_pct", "sum_min_v", "out1n_min_v", "out1p_min_v"],
 }
+# The settling bench also runs the 4 MHz stretch point, which its own
+# findings row gives, so its table reads the 2 MHz row's runs alone.
+RUNS = {"settling": "*_fsample_2000000.0"}
 CORNERS = ["slow", "slow_hot", "fast_hot_low", "ss_bcs", "ff_wcs", "slow_high_supply"]
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 
-def values(folder: Path, name: str) -> list[float]:
+def values(folder: Path, name: str, runs: str = "*") -> list[float]:
     found = []
-    for log in sorted(folder.glob("spec/*/*/run.log")):
+    for log in sorted(folder.glob(f"spec/*/{runs}/run.log")):
         for line in log.read_text(errors="replace").splitlines():
             match = LINE.match(line)
             if match and match.group(1) == name:
@@ -57,7 +60,8 @@ def main(root: Path) -> int:
             folder = root / f"{bench}@{corner}"
             if not folder.is_dir():
                 continue
-            rows.append([corner] + [cell(values(folder, name), bench == "offset") for name in names])
+            runs = RUNS.get(bench, "*")
+            rows.append([corner] + [cell(values(folder, name, runs), bench == "offset") for name in names])
         if not rows:
             continue
         print(f"Results of {bench} at each corner.\n")

@@ -645,8 +645,9 @@ Cause: at the crossing slow_high_supply (ss, -40 C, VDDA 3.6 V, VDDL
 1.08 V) the quantizer bench decided its first +1 mV case as a 0, while the
 same input later in the run gave a 1 (quantizer bench, schematic). The set
 and reset NORs after the StrongARM each had a floating node between their
-two stacked pmos. It starts at 0 V and rests near |Vtp| (1.24 V) once its
-side has fired, and it loads the StrongARM output through the upper pmos.
+two stacked pmos. It starts at 0 V and rests near the pmos threshold
+(1.24 V) once its side has fired, and it loads the StrongARM output through
+the upper pmos.
 Before the set side had fired once, its node was at 4 mV against 1.25 V on
 the reset side, and the decision threshold moved past 1.2 mV there.
 
