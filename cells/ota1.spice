@@ -6,8 +6,8 @@
 
 * ------------------------------------------------------------------ bias
 * XM9 sits at VCM, 0.8 V above its replica XMRN, and carries about 6 % more
-* per width there, so XMRN is 4.17 units of XM9's 5 um finger rather than 4.
-* The cascode holds XMR near the tail's own drain voltage.
+* per width there, so XMRN is XM9's width over 4.17 rather than a quarter of
+* it. The cascode holds XMR near the tail's own drain voltage.
 XMB   IBIAS IBIAS VDDA VDDA  sg13_hv_pmos w=20u   l=1u   ng=2   ; 10 uA from the bias block
 XMT   TAIL  IBIAS VDDA VDDA  sg13_hv_pmos w=400u  l=1u   ng=40  ; tail, 200 uA
 XMR   RC    IBIAS VDDA VDDA  sg13_hv_pmos w=31.2u l=1u   ng=3   ; 15.6 uA, a quarter of the output sink

@@ -35,7 +35,7 @@ they close.
      guard -- SHIELD --p1-- VDDA, --p2-- VSHIELD   (shield)                                  |
      CLK -- phase_generator -- P1, P1D, P2, P2D, LATCH, RESET                                +-- CODE[15:0], VALID
 
-The first integrator is drawn (0.144 mm2, 456.9 um by 315.1 um, from the
+The first integrator is drawn (0.146 mm2, 460.3 um by 316.4 um, from the
 layout build of the final CI run). Every
 other block is a schematic with estimated wire loads and cap_cmim
 bottom-plate parasitics. The controller is mapped to sg13g2_stdcell.
@@ -178,7 +178,7 @@ not be scaled by its maximum. One code step is Cref 4/(N(N-1)), 8.0 fF at
 N = 64 and 0.49 fF at N = 256. Because the first bit of a conversion is
 always 0, an input past full scale gives N(N+3)/2 - (N+1) at most (2079 at
 N = 64). The code holds the constant charges of the switches and ota1's
-offset, about 250 fF of sensor at typical (charge bench inside the model
+offset, about 270 fF of sensor at typical (charge bench inside the model
 bench of the final CI run, extracted core), which a one-point calibration
 at the baseline removes.
 
@@ -217,39 +217,39 @@ except where the Run column names another.
      - Run
    * - settling
      - at most 0.1 %
-     - 0.010 %
-     - 0.066 %
+     - 0.011 %
+     - 0.061 %
      - 0.022 %
      - settling
      - extracted
      - CI
    * - settling_4mhz (stretch)
      - at most 0.1 %
-     - 0.65 %
-     - 3.67 %
-     - 0.19 %
+     - 0.49 %
+     - 3.06 %
+     - 0.12 %
      - settling
      - extracted
      - CI
    * - phase_margin
      - at least 50 deg
-     - 52.8 deg
-     - 53.1 deg
-     - 51.6 deg
+     - 64.8 deg
+     - 67.3 deg
+     - 61.1 deg
      - integrator1_loop
      - extracted
      - CI
    * - cm_phase_margin
      - at least 45 deg
-     - 93.4 deg
-     - 93.1 deg
-     - 94.4 deg
+     - 94.3 deg
+     - 94.1 deg
+     - 95.0 deg
      - integrator1_loop
      - extracted
      - CI
    * - offset, mean and 3 sigma of 30 samples
      - +/- 4 mV
-     - -3.39 to 3.11 mV
+     - -2.30 to 2.82 mV
      -
      -
      - offset
@@ -281,7 +281,7 @@ except where the Run column names another.
      - CI
    * - function_typical
      - at most 60 fF
-     - 35.6 fF
+     - 15.4 fF
      -
      -
      - conversion
@@ -289,31 +289,31 @@ except where the Run column names another.
      - CI
    * - conversion
      - at most 60 fF
-     - 35.6 fF
-     - 30.5 fF
-     - 39.2 fF
+     - 15.4 fF
+     - 34.8 fF
+     - 28.6 fF
      - conversion
      - extracted
      - CI
    * - model_agreement
      - at most 20 fF
-     - 8.0 fF
-     - 44.0 fF (missed)
+     - 16.0 fF
+     - 0.0 fF
      - 28.8 fF (missed)
      - conversion
      - model and extracted
      - CI
    * - shield
      - at most 5 mV
-     - 0.66 mV
-     - 0.89 mV
-     - 0.90 mV
+     - 0.58 mV
+     - 0.77 mV
+     - 0.81 mV
      - shield
      - extracted
      - CI
    * - supply_current
      - at most 2.0 mA
-     - 1.20 mA
+     - 1.19 mA
      -
      -
      - supply
@@ -321,25 +321,25 @@ except where the Run column names another.
      - CI
    * - noise
      - at most 0.5 fF
-     - 0.444 fF
-     - 0.291 fF
-     - 0.302 fF
+     - 0.377 fF
+     - 0.374 fF
+     - 0.271 fF
      - model
      - model
      - CI
    * - noise_stretch (stretch)
      - at most 0.25 fF
-     - 0.444 fF
-     - 0.291 fF
-     - 0.302 fF
+     - 0.377 fF
+     - 0.374 fF
+     - 0.271 fF
      - model
      - model
      - CI
    * - inl
      - at most 10 fF
-     - 4.18 fF
-     - 3.27 fF
-     - 7.94 fF
+     - 3.73 fF
+     - 2.94 fF
+     - 7.16 fF
      - model
      - model
      - CI
@@ -385,8 +385,9 @@ except where the Run column names another.
      - CI
 
 The conversion error is taken after a one-point offset removal at 10 pF and
-adds the sensor-equivalent of ota1's 3-sigma offset at that corner (3.1 to
-3.3 mV over 30 fixed-seed samples inside the conversion bench). The codes
+adds the sensor-equivalent of ota1's 3-sigma offset at that corner (2.46 to
+2.69 mV over 30 fixed-seed samples inside the conversion bench, each the
+larger of the offsets in reset and in hold). The codes
 at 5, 10 and 15 pF with offset codes 16, 32 and 48 are listed in the next
 table, with the model's codes on the same inputs.
 
@@ -401,23 +402,23 @@ table, with the model's codes on the same inputs.
      - Loop equations, ideal
    * - typical
      - 5 / 10 / 15 pF
-     - 1109 / 1114 / 1118
-     - 1109 / 1114 / 1119
+     - 1113 / 1117 / 1123
+     - 1111 / 1116 / 1122
      - 1076 / 1080 / 1086
    * - slow
      - 5 / 10 / 15 pF
-     - 1052 / 1000 / 947
-     - 1052 / 1003 / 952
+     - 1054 / 1003 / 951
+     - 1054 / 1003 / 951
      - 1021 / 968 / 916
    * - fast
      - 5 / 10 / 15 pF
-     - 1182 / 1253 / 1326
-     - 1178 / 1253 / 1325
+     - 1186 / 1258 / 1330
+     - 1182 / 1255 / 1329
      - 1145 / 1219 / 1292
 
 The INL over 41 sensors from 5 to 15 pF at offset code 32 and OSR 256 is
 shown below (model, typical). It is set by ota1's open-loop gain, about
-50 dB at VCM and falling to a tenth of that about 1.3 to 1.4 V from VCM
+51.6 dB at VCM and falling to a tenth of that about 1.4 V from VCM
 (gains bench inside the model bench, extracted core),
 which leaks charge from CI1 in proportion to OUT1.
 
@@ -429,7 +430,7 @@ and OSR 256 is shown below (model, typical). The code step there is
 0.49 fF, so the histogram holds a few codes. The model draws kT/C noise of
 the sampling phase (3.9e-16 C rms a cycle at typical) and the integrating
 phase with ota1's noise over its loop bandwidth (7.9e-16 C) fresh every
-cycle, and ota1's input noise from 1 Hz to 1 MHz (15 uV rms at typical) once
+cycle, and ota1's input noise from 1 Hz to 1 MHz (13 uV rms at typical) once
 a conversion. These come from .noise of the extracted core
 (``benches/integrator1_noise.sp``, run inside the model bench at typical). Noise between the conversion rate and 1 MHz is partly
 averaged by the decimator, so holding it for a whole conversion overstates
@@ -440,7 +441,9 @@ the figure.
 
 The first integrator at the slow corner with a 20 pF sensor at offset code
 63 is shown below over the four full-scale steps that the settling row
-reads (extracted core). SUM returns to VCM within each p2 and OUT1P steps by
+reads (extracted core). The bench takes the same steps at 10 pF on code 32
+and 5 pF on code 16, where some offset bits are idle, and the row's figure
+is the worst of all of them. SUM returns to VCM within each p2 and OUT1P steps by
 Cref VDDA/2 over CI1.
 
 .. image:: settling_slow.png
@@ -527,23 +530,20 @@ bench, ``flow/flow.py``, in the sign-off run of the final CI run).
 
 The following are open and listed in ``signoff/pending``:
 
-- The model and the transistors agree within 8 fF at typical but differ
-  by 44 fF at the slow corner (15 pF) and 29 fF at the fast corner (5 pF),
-  against 20 fF. At the slow corner the gap grows with the sensor by about
-  0.44 % of its charge, and none of the model's measured terms (settling,
-  offset bits, ota1's gain and offset) accounts for it when each is set to
-  zero in turn. The INL and noise rows rest on the same model.
-- The stretch rows are missed. Settling at 4 MHz with 10 pF reaches 3.67 %
+- The model and the transistors give the same codes at the slow corner
+  and agree within 16 fF at typical, but differ by 29 fF at the fast
+  corner (5 pF), against 20 fF. The model takes ota1's offset from the
+  reset state and its settling from a run with no sensor. The INL and
+  noise rows rest on the same model, so at the fast corner they come from
+  a model that misses its agreement row.
+- The stretch rows are missed. Settling at 4 MHz with 10 pF reaches 3.06 %
   at the slow corner, because the 125 ns phase leaves ota1 too little time
-  after slewing. Noise is 0.29 to 0.44 fF against the stretch 0.25 fF,
+  after slewing. Noise is 0.27 to 0.38 fF against the stretch 0.25 fF,
   set mostly by ota1's flicker noise, which the decimator does not average.
-- At the crossings of the specification's ranges, outside CI, the phase
-  margin is 49.4 degrees at ss_bcs, and ota1's offset is -4.17 mV and
-  4.07 mV at ss_bcs and ff_wcs (``doc/crossings.rst``).
-- ota1's open-loop gain is about 50 dB, against the plan's 70 dB. INL is
+- ota1's open-loop gain is about 51 dB, against the plan's 70 dB. INL is
   inside its row because of the loop's own equations, not because of gain.
 - One 64-cycle conversion transient of the whole channel takes about
-  27 CPU-minutes, against a budget of 10, and CI takes longer than its
+  32 CPU-minutes, against a budget of 10, and CI takes longer than its
   aim of 30 minutes.
 - The quantizer's offset enters the model as zero. The quantizer bench
   resolves plus and minus 1 mV at every corner, and an offset there is

@@ -46,22 +46,22 @@ The rows of the specification are listed in the next table.
 
 | Row | Limit | Typical | Slow | Fast | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| settling | at most 0.1 % | 0.010 % | 0.066 % | 0.022 % | settling | extracted core | met |
-| settling_4mhz (stretch) | at most 0.1 % | 0.65 % | 3.67 % | 0.19 % | settling | extracted core | missed, gates nothing |
-| phase_margin | at least 50 deg | 52.8 deg | 53.1 deg | 51.6 deg | integrator1_loop | extracted core | met |
-| cm_phase_margin | at least 45 deg | 93.4 deg | 93.1 deg | 94.4 deg | integrator1_loop | extracted core | met |
-| offset (mean and 3 sigma, 30 samples) | +/- 4 mV | -3.39 to 3.11 mV | | | offset | extracted core | met |
+| settling | at most 0.1 % | 0.011 % | 0.061 % | 0.022 % | settling | extracted core | met |
+| settling_4mhz (stretch) | at most 0.1 % | 0.49 % | 3.06 % | 0.12 % | settling | extracted core | missed, gates nothing |
+| phase_margin | at least 50 deg | 64.8 deg | 67.3 deg | 61.1 deg | integrator1_loop | extracted core | met |
+| cm_phase_margin | at least 45 deg | 94.3 deg | 94.1 deg | 95.0 deg | integrator1_loop | extracted core | met |
+| offset (mean and 3 sigma, 30 samples) | +/- 4 mV | -2.30 to 2.82 mV | | | offset | extracted core | met |
 | phase_margin2 | at least 45 deg | 77.2 deg | 77.2 deg | 77.0 deg | integrator2_loop | schematic | met |
 | cm_phase_margin2 | at least 45 deg | 80.2 deg | 80.1 deg | 80.4 deg | integrator2_loop | schematic | met |
 | startup | at most 10 us | 0.116 us | 0.049 us | 0.172 us | startup | extracted core | met |
-| function_typical | at most 60 fF | 35.6 fF | | | conversion | extracted core | met |
-| conversion | at most 60 fF | 35.6 fF | 30.5 fF | 39.2 fF | conversion | extracted core | met |
-| shield | at most 5 mV | 0.66 mV | 0.89 mV | 0.90 mV | shield | extracted core | met |
-| supply_current | at most 2.0 mA | 1.20 mA | | | supply | extracted core | met |
-| model_agreement | at most 20 fF | 8.0 fF | 44.0 fF | 28.8 fF | conversion | model against extracted core | missed at slow and fast, pending |
-| noise | at most 0.5 fF | 0.444 fF | 0.291 fF | 0.302 fF | model | model (.noise estimate) | met |
-| noise_stretch (stretch) | at most 0.25 fF | 0.444 fF | 0.291 fF | 0.302 fF | model | model (.noise estimate) | missed, gates nothing |
-| inl | at most 10 fF | 4.18 fF | 3.27 fF | 7.94 fF | model | model | met |
+| function_typical | at most 60 fF | 15.4 fF | | | conversion | extracted core | met |
+| conversion | at most 60 fF | 15.4 fF | 34.8 fF | 28.6 fF | conversion | extracted core | met |
+| shield | at most 5 mV | 0.58 mV | 0.77 mV | 0.81 mV | shield | extracted core | met |
+| supply_current | at most 2.0 mA | 1.19 mA | | | supply | extracted core | met |
+| model_agreement | at most 20 fF | 16.0 fF | 0.0 fF | 28.8 fF | conversion | model against extracted core | missed at fast, pending |
+| noise | at most 0.5 fF | 0.377 fF | 0.374 fF | 0.271 fF | model | model (.noise estimate) | met |
+| noise_stretch (stretch) | at most 0.25 fF | 0.377 fF | 0.374 fF | 0.271 fF | model | model (.noise estimate) | missed, gates nothing |
+| inl | at most 10 fF | 3.73 fF | 2.94 fF | 7.16 fF | model | model | met |
 | logic_bench | 0 failures | 0 | | | logic | RTL and model | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | RTL | met |
 | flow_violations | 0 | 0 | | | flow | routed controller | met |
@@ -69,45 +69,61 @@ The rows of the specification are listed in the next table.
 | flow_hold (slow, fast) | at least 0 ns | | 0.547 ns | 0.188 ns | flow | routed controller | met |
 
 The drawn core has its own sign-off, ``signoff run signoff/integrator1.toml``
-in the same CI run, which ended SIGNOFF PASS. Its layout is clean in the kit's DRC deck, matches its
-schematic in LVS, and holds phase_margin on the extracted core alone at the
-three corners (52.8, 53.1 and 51.6 degrees). The core measures 456.9 um by
-315.1 um, 0.144 mm2, and extraction adds about 2.7 pF of wiring capacitance.
-Its two planted faults (a capacitor strap that stops short of its spine, and
-an output compensation capacitor left at half its value) are caught by LVS
-and by the phase margin.
+in the same CI run, which ended SIGNOFF PASS. Its layout is clean in the
+kit's DRC deck, matches its schematic in LVS, and holds phase_margin on the
+extracted core alone at the three corners (64.8, 67.3 and 61.1 degrees).
+The core measures 460.3 um by 316.4 um, 0.146 mm2, and extraction adds about
+3.0 pF of wiring capacitance. Its two planted faults (a capacitor strap that
+stops short of its spine, and an output compensation capacitor left at half
+its value) are caught by LVS and by the phase margin.
+
+ota1 is compensated by 15 pF on OUT1P behind a 200 Ohm rppd, which puts a
+zero near 53 MHz above the hold and reset crossover. Its load mirrors are
+copies of their diodes at equal L, the CMFB reference is cascoded, and the
+replica of the CMFB sinks is sized for their drain at VCM, so the offset
+that the output stage adds in reset stays within -0.22 to +0.32 mV (DC,
+schematic, over the three corners and six crossings, ``doc/failures.rst``,
+failure 44). The offset bench reads the offset in reset and in hold with
+the CMFB acting, and the row takes the larger of the two in each sample.
+The output devices are drawn as halves in mirror order about the loads'
+centroid.
 
 A settling figure is the worst of four full-scale steps after a reset, each
 read across its own p2 against the same steps with every phase four times
-longer. The sensor is 20 pF behind 1 kOhm at offset code 63, and 10 pF at
-code 32 in the stretch case. SUM, OUT1P and OUT1N stay between 0.40 V and
-VDDA - 1.0 V over the measured steps at the three corners, and the peak of
-OUT1 is 0.61 V from VCM.
+longer. The row's sensor is 20 pF behind 1 kOhm at offset code 63, and the
+bench repeats the steps at 10 pF on code 32 and 5 pF on code 16, where some
+offset bits are idle. The 4 MHz stretch case runs 10 pF at code 32 alone.
+SUM, OUT1P and OUT1N stay between 0.42 V and VDDA - 0.92 V over the measured
+steps at the three corners, and the peak of OUT1 is 0.65 V from VCM.
 
 The conversion codes at 5, 10 and 15 pF with offset codes 16, 32 and 48 are
-1109, 1114 and 1118 at the typical corner, against 1076, 1080 and 1086 from
+1113, 1117 and 1123 at the typical corner, against 1076, 1080 and 1086 from
 the loop's equations with that corner's capacitors. At the slow corner,
 where the offset capacitors grow with the wcs cap_cmim density faster than
-the sensor, both fall with the sensor (1052, 1000 and 947 against 1021, 968
+the sensor, both fall with the sensor (1054, 1003 and 951 against 1021, 968
 and 916), so the sign of the loop holds at every corner. After the one-point
-offset removal at 10 pF the codes land within 22 fF of the equations, and
-the error of the row adds 17.5 to 21.7 fF from the first OTA's 3-sigma
-offset (3.1 to 3.3 mV over 30 fixed-seed samples at each corner). VCM stays
-within 1 uV of VDDA/2 at the switches over a conversion. The code's transfer
-is D = (4 CODE - N(N+3))/(N(N-1)), with D = (Cs - Coff)/Cref, so its slope
-is (N-1)/(N+3) of full scale (0.940 at OSR 64 and 0.985 at OSR 256), not
-one.
+offset removal at 10 pF the codes land within 18 fF of the equations, and
+the error of the row adds 14.2 to 17.2 fF from the first OTA's 3-sigma
+offset (2.46 to 2.69 mV over 30 fixed-seed samples at each corner). VCM at
+the pin stays within 1 uV of its source, which sits 1 Ohm away in the
+channel bench, so this does not show VCM at the switches. The code's
+transfer is D = (4 CODE - N(N+3))/(N(N-1)), with D = (Cs - Coff)/Cref, so
+its slope is (N-1)/(N+3) of full scale (0.940 at OSR 64 and 0.985 at OSR
+256), not one.
 
 The loop bench feeds ota1 19 uA, the highest current that the bias block
 gives at any corner (11 uA slow, 14 uA typical), because the margin falls as
-the current rises. ota1's open-loop gain is about 50 dB at VCM and 45 to
-47 dB with OUT1P at VCM plus or minus 1.0 V, against the plan's 70 dB. By the
-loop's difference equations (``benches/gain_inl.py``) that gain costs 4.6 to
-4.8 fF of INL over plus or minus 5 pF at OSR 256.
+the current rises. ota1's open-loop gain is about 51 dB at VCM and 46.7 to
+48.4 dB with OUT1P at VCM plus or minus 1.0 V (extracted core, three
+corners), against the plan's 70 dB. By the loop's difference equations
+(``benches/gain_inl.py``) that gain costs 3.9 to 4.1 fF of INL over plus or
+minus 5 pF at OSR 256.
 
 Each block's shortest bench was also run at the crossings of the
-specification's ranges, outside CI. The results, failures included, are in
-``doc/crossings.rst``.
+specification's ranges, outside CI, on the circuit and layout of this
+change. Every row that a crossing reaches is met there (phase margin at
+least 61 degrees, offset within plus or minus 3.3 mV, settling within
+0.081 %). The results are in ``doc/crossings.rst``.
 
 The real-number model (``model/modulator.sv``) runs the controller RTL
 itself in Icarus. It takes its capacitors from the netlist at the corner's
@@ -118,9 +134,9 @@ level (``benches/gains.sp``), and .noise of the first integrator in each
 phase (``benches/integrator1_noise.sp``). The model bench runs all three,
 then 41 noiseless conversions at OSR 256 for the INL and 200 seeded ones for
 the noise. The conversion bench runs its own charge and gain benches and
-the model on its three inputs. The model and the transistors agree within
-8 fF at typical but not at the slow and fast corners, which stands in
-``signoff/pending`` with its three attempts.
+the model on its three inputs. The model and the transistors give the same
+codes at slow and agree within 16 fF at typical but not at fast (28.8 fF),
+which stands in ``signoff/pending`` with its attempts.
 
 The controller's logic bench (``benches/logic.py``) runs ten known-answer
 conversions from the loop's equations and the cases of a held start, a
@@ -134,8 +150,8 @@ units, which the INL row catches through the model, and a first
 accumulator that the reset cycle does not clear, which the logic bench
 catches.
 
-``signoff/pending`` also holds the stretch rows, the open crossing results
-and the CPU time of the conversion bench.
+``signoff/pending`` also holds the stretch rows, the model terms that no
+bench measures and the CPU time of CI.
 
 ## 3. Tools
 
@@ -162,7 +178,7 @@ The commands are listed in the next table.
 | `make layout` | draws the first-integrator core into build/gds/integrator1.gds |
 | `make convert` | one typical-corner conversion of a 10 pF sensor at offset code 32, which prints the code |
 | `make check` | the tests, then `signoff run` on every configuration in `signoff/` |
-| `make crossings` | each block's shortest bench at the slow corner and the crossings, outside CI |
+| `make crossings` | each block's shortest bench at the slow corner and the crossings, outside CI (`make -j4 crossings` runs them side by side) |
 | `make logic` | the controller's logic bench and reset test |
 | `make flow` | the controller through the stock OpenROAD flow, with its violations and slack |
 | `make plots` | the datasheet's curves from the model at typical and the settling bench at slow |
@@ -175,32 +191,37 @@ Magic, netgen, OpenROAD, Yosys and signoff are present and that PDK_ROOT and
 FLOW_HOME name folders, and runs ``make check``. That runs the 71 tests,
 builds the controller and the drawn core, and signs off the channel, then
 the drawn core. The final run of ``.ci/run`` on a fresh clone of this
-change, with an empty HOME and nothing beside the clone, passed in 54
-minutes 57 seconds on this machine (8 cores, 390 CPU-minutes), against the
-aim of 30 minutes. The channel's run ended SIGNOFF OPEN, with
-model_agreement at the slow and fast corners as its one failed item, which
-``signoff/pending`` holds. Its two planted faults were caught in 284 s. The
-drawn core's run ended SIGNOFF PASS in about two minutes. With no lock
-folder beside the clone, both report the lock check as not applicable.
+change, with an empty HOME and nothing beside the clone, passed in 73
+minutes 17 seconds on this machine (8 cores, 537 CPU-minutes of user and
+system time), against the aim of 30 minutes. The channel's run ended
+SIGNOFF OPEN, with model_agreement at the fast corner as its one failed
+item, which ``signoff/pending`` holds. Its two planted faults were caught in
+289 s. The drawn core's run ended SIGNOFF PASS in about one and a half
+minutes, with its two faults caught. With no lock folder beside the clone,
+both report the lock check as not applicable.
 
 The conversion bench costs most of that time. Its nine 64-cycle transients
 of the whole channel with the controller (three sensors at each of three
-corners, three side by side at a corner) took 24.4 to 27.7 CPU-minutes
-each, about 235 of the run's 390 CPU-minutes, against a budget of 10, and
+corners, three side by side at a corner) took 30.5 to 33.6 CPU-minutes
+each, about 290 of the run's 537 CPU-minutes, against a budget of 10, and
 none had to be run again. Its own charge and gain benches and the 30 offset
-samples run beside the transients. The model bench takes about 5
-CPU-minutes at a corner, most of it in the charge transient, the flow about
-2 minutes on two cores, and the logic bench under a second. The conversion
-rows are binding on transistors at every corner, so the conversion bench
-stays in CI, and the model's long records (INL over 41 sensors and 200
-noisy conversions at OSR 256) already run in the model. The conversion
-bench prints each transient's CPU time. The phase generator's clock edges
-set about 80 % of the time steps, and every step evaluates the whole
-channel, in which extraction gives each finger of the core a device of its
-own (``doc/failures.rst``, failures 29 to 31 and 34). A transient that stops
-with a time step too small is run once more with Gear integration (failure
-37). A machine with 2 cores would need over three hours, past CI's limit of
-two.
+samples run beside the transients. The settling bench runs two transients
+for each of its three sensors at a corner, 24 to 28 CPU-minutes, and about
+8 CPU-minutes for the one sensor of the 4 MHz stretch point (runs of the
+bench alone while designing; ngspice prints no CPU time in the sign-off
+logs), so about 100 CPU-minutes over the three corners. The model bench
+takes about 5 CPU-minutes at a corner, most of it in the charge transient,
+the flow about 2 minutes on two cores, and the logic bench under a second.
+The conversion rows are binding on transistors at every corner, so the
+conversion bench stays in CI, and the model's long records (INL over 41
+sensors and 200 noisy conversions at OSR 256) already run in the model. The
+conversion bench prints each transient's CPU time. The phase generator's
+clock edges set about 80 % of the time steps, and every step evaluates the
+whole channel, in which extraction gives each finger of the core a device
+of its own (``doc/failures.rst``, failures 29 to 31 and 34). A transient
+that stops with a time step too small is run once more with Gear
+integration (failure 37). A machine with 2 cores would need over four
+hours, past CI's limit of two.
 
 ## 6. Repository
 
