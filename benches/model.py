@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jonquil.measure import MeasurementError  # noqa: E402
 from jonquil.model import (Job, build_model, charge_parameters, codes_per_farad, end_point_inl,  # noqa: E402
-                           gain_parameters, netlist_capacitors, noise_parameters, plusargs, rms, run_records)
+                           gain_parameters, netlist_capacitors, noise_parameters, operating_offset, plusargs, rms,
+                           run_records)
 from jonquil.spice import block_deck, run_deck  # noqa: E402
 
 CYCLES = 256
@@ -42,7 +43,9 @@ def main() -> int:
     capacitors = netlist_capacitors(netlist.read_text(), corner)
     parameters = dict(capacitors)
     parameters.update(charge_parameters(logs["charge"], capacitors))
-    parameters.update(gain_parameters(logs["gains"]))
+    gains = gain_parameters(logs["gains"])
+    parameters.update(gains)
+    parameters["vos1"] = operating_offset(logs["charge"], gains)
     noise = noise_parameters(logs["integrator1_noise"])
 
     program = build_model(work / "model", root)
@@ -74,6 +77,7 @@ def main() -> int:
     print(f"noise codes: {min(noise_codes)} to {max(noise_codes)}, mean {sum(noise_codes) / len(noise_codes):.2f}")
     print(f"code_step_ff = {1e15 / slope:.4f}")
     print(f"offset_q_base_zero_ff = {parameters['q_base_zero'] / (parameters['vdda'] / 2.0) * 1e15:.2f}")
+    print(f"vos_reset_mv = {parameters['vos_reset'] * 1e3:.4f}")
     print(f"vos1_mv = {parameters['vos1'] * 1e3:.4f}")
     print(f"swing1_low_v = {parameters['swing1_low']:.4f}")
     print(f"swing1_high_v = {parameters['swing1_high']:.4f}")

@@ -105,11 +105,40 @@ def charge_parameters(text: str, capacitors: dict[str, float]) -> dict[str, floa
         q_base_zero=base_zero,
         q_base_one=base_one,
         q_reset=fixed[1] - base_zero,
-        vos1=figures["vos1_v"],
+        vos_reset=figures["vos1_v"],
         settle1=settle,
         vdda=vdda,
     )
     return parameters
+
+
+def operating_offset(text: str, gains: dict[str, float]) -> float:
+    """ota1's offset in operation, from the p2 readings of benches/charge.sp.
+
+    The model puts SUM at VCM + vos1 - OUT1/A(OUT1). Each reading after the
+    reset cycle gives vos1 as SUM - VCM + OUT1/A with the gain curve of the
+    gains bench, and the mean of them is taken. The offset read in reset is
+    not used here, because the CMFB is held there.
+    """
+    cycles = [cycle for cycle in sorted(CHARGE_TABLE) if cycle > 1]
+    figures = read_figures(text, [f"across_{k}" for k in cycles] + [f"virtual_ground_{k}" for k in cycles])
+    curve = sorted((gains[f"gain1_level{k}"], gains[f"gain1_value{k}"]) for k in range(int(gains["gain1_count"])))
+    offsets = []
+    for cycle in cycles:
+        virtual = figures[f"virtual_ground_{cycle}"]
+        out1 = virtual - figures[f"across_{cycle}"]
+        offsets.append(virtual + out1 / interpolate(curve, out1))
+    return sum(offsets) / len(offsets)
+
+
+def interpolate(curve: list[tuple[float, float]], level: float) -> float:
+    """Piecewise linear through the points, held at the ends, as the model does."""
+    if level <= curve[0][0]:
+        return curve[0][1]
+    for (low, low_value), (high, high_value) in zip(curve, curve[1:]):
+        if level <= high:
+            return low_value + (high_value - low_value) * (level - low) / (high - low)
+    return curve[-1][1]
 
 
 # ------------------------------------------------------------------ gain and swing

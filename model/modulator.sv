@@ -29,7 +29,8 @@ module modulator (
     real q_base_zero = 0.0;     // C a cycle, Cref to VDDA, code 0, no sensor
     real q_bit [6];             // C a cycle, each offset bit beyond its ideal charge
     real q_reset    = 0.0;      // C, first cycle after reset only
-    real vos1       = 0.0;      // V, ota1 systematic offset
+    real vos1       = 0.0;      // V, ota1 offset in operation, CMFB acting
+    real vos_reset  = 0.0;      // V, ota1 offset in reset, CMFB held
     real settle1    = 0.0;      // share of a step still missing at the end of p2
     real settle2    = 0.0;
     real vq         = 0.0;      // V, quantizer offset referred to OUT2P - OUT2N
@@ -102,6 +103,7 @@ module modulator (
         q_base_zero = read_real("q_base_zero", q_base_zero);
         q_reset     = read_real("q_reset", q_reset);
         vos1        = read_real("vos1", vos1);
+        vos_reset   = read_real("vos_reset", vos_reset);
         settle1     = read_real("settle1", settle1);
         settle2     = read_real("settle2", settle2);
         vq          = read_real("vq", vq);
@@ -152,7 +154,7 @@ module modulator (
             charge1 = 0.0;
             out2    = 0.0;
             drift   = noise_slow * gaussian();
-            out1    = vos1 + drift;
+            out1    = vos_reset + drift;
             first   = 1'b1;
         end
 

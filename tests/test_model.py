@@ -5,8 +5,8 @@
 import pytest
 
 from jonquil.measure import MeasurementError
-from jonquil.model import (CHARGE_TABLE, charge_parameters, end_point_inl, gain_parameters, noise_parameters,
-                           read_records, rms, swing)
+from jonquil.model import (CHARGE_TABLE, charge_parameters, end_point_inl, gain_parameters, interpolate,
+                           noise_parameters, operating_offset, read_records, rms, swing)
 
 CAPACITORS = {**{f"coff{bit}": 0.31e-12 * 2 ** bit for bit in range(6)}, "cref": 8.0e-12, "ci1": 40.0e-12}
 VDDA = 3.3
@@ -43,7 +43,8 @@ def test_constant_charges_come_back():
     assert found["q_bit5"] == pytest.approx(70e-15, abs=1e-18)
     assert found["q_bit4"] == pytest.approx(30e-15, abs=1e-18)
     assert found["q_reset"] == pytest.approx(-5e-14, abs=1e-18)
-    assert found["vos1"] == pytest.approx(-2e-4)
+    assert found["vos_reset"] == pytest.approx(-2e-4)
+    assert "vos1" not in found
     assert found["settle1"] == pytest.approx(0.0, abs=1e-9)
 
 
@@ -71,6 +72,43 @@ def test_a_missing_cycle_fails():
     text = "\n".join(line for line in charge_log(0.0, 0.0, BITS).splitlines() if not line.startswith("across_7 "))
     with pytest.raises(MeasurementError):
         charge_parameters(text, CAPACITORS)
+
+
+def operating_log(offset, gain_of):
+    """p2 readings with SUM at VCM + offset - OUT1/A(OUT1), OUT1 stepping through +/- 0.4 V."""
+    lines = ["vos1_v = -9e-4"]
+    for cycle in CHARGE_TABLE:
+        out1 = 0.4 * ((cycle % 5) - 2) / 2
+        virtual = offset - out1 / gain_of(out1)
+        lines += [f"across_{cycle} = {virtual - out1:.12e}", f"virtual_ground_{cycle} = {virtual:.12e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_operating_offset_is_sum_less_the_leak():
+    gains = {"gain1_count": 3, "gain1_level0": -1.0, "gain1_value0": 200.0, "gain1_level1": 0.0,
+             "gain1_value1": 400.0, "gain1_level2": 1.0, "gain1_value2": 200.0}
+    curve = [(-1.0, 200.0), (0.0, 400.0), (1.0, 200.0)]
+    # the reset reading (-0.9 mV) and cycle 1 are not taken
+    text = operating_log(1.5e-4, lambda level: interpolate(curve, level))
+    assert operating_offset(text, gains) == pytest.approx(1.5e-4, abs=1e-9)
+    # read with an infinite gain the leak would show as offset
+    assert abs(operating_offset(operating_log(1.5e-4, lambda level: 50.0), gains) - 1.5e-4) > 1e-4
+
+
+def test_operating_offset_needs_every_reading():
+    gains = {"gain1_count": 2, "gain1_level0": -1.0, "gain1_value0": 300.0, "gain1_level1": 1.0,
+             "gain1_value1": 300.0}
+    text = "\n".join(line for line in operating_log(0.0, lambda level: 300.0).splitlines()
+                     if not line.startswith("virtual_ground_9 "))
+    with pytest.raises(MeasurementError):
+        operating_offset(text, gains)
+
+
+def test_interpolation_is_held_at_the_ends():
+    curve = [(-1.0, 100.0), (1.0, 300.0)]
+    assert interpolate(curve, -2.0) == 100.0
+    assert interpolate(curve, 0.0) == pytest.approx(200.0)
+    assert interpolate(curve, 5.0) == 300.0
 
 
 def gain_log(centre1, centre2, points=9):
