@@ -2,7 +2,7 @@ jonquil-touch channel, one 64-cycle conversion with the controller in the loop
 * ------------------------------------------------------------------ parameters
 .param csensor=10p code=32
 * The controller takes start on the clock edge at 1 us. By then the VCM and
-* shield reservoirs (1 Ohm, 100 nF) are within 0.01 % and the bias has run
+* shield reservoirs (100 nF) are within 0.01 % and the bias has run
 * for 0.8 us; the reset cycle that the controller opens clears both
 * integrators, so nothing earlier reaches the code.
 .param period=500n tstart=1.1u
@@ -69,7 +69,7 @@ Vguide_ahead guide_ahead 0 PULSE(0 1 {period/2-3n} 2n 1n 1n {period/2})
 
 .control
 save v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15)
-+ v(VCM) v(VDDA) v(xch.sum) v(xch.out1p) v(xch.out1n) v(xch.out2p) v(xch.out2n) v(BIT_LV) i(Vdda)
++ v(VCM) v(xch.vcm_int1) v(xch.vcm_dac) v(VDDA) v(xch.sum) v(xch.out1p) v(xch.out1n) v(xch.out2p) v(xch.out2n) v(BIT_LV) i(Vdda)
 tran 1n 34u 0 10n uic
 
 meas tran tvalid WHEN v(valid)=0.6 RISE=1
@@ -83,9 +83,27 @@ foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 echo "code = $&code"
 
-meas tran vcm_mean AVG v(VCM) FROM=2u TO=33.5u
-meas tran vdda_mean AVG v(VDDA) FROM=2u TO=33.5u
-let vcm_error = (vcm_mean - vdda_mean/2) * 1000
+* VCM at the pin and at the switches of integrator1 and dac_array
+let vcm_pin  = v(VCM) - v(VDDA)/2
+let vcm_int1 = v(xch.vcm_int1) - v(VDDA)/2
+let vcm_dac  = v(xch.vcm_dac) - v(VDDA)/2
+let vcm_error = 0
+let vcm_peak = 0
+foreach node pin int1 dac
+  let deviation = vcm_$node * 1000
+  let spread = abs(deviation)
+  meas tran level_mean AVG deviation FROM=2u TO=33.5u
+  meas tran level_peak MAX spread FROM=2u TO=33.5u
+  echo "vcm_mean_mv_$node = $&level_mean"
+  echo "vcm_peak_mv_$node = $&level_peak"
+  if abs(level_mean) gt abs(vcm_error)
+    let vcm_error = level_mean
+  end
+  if level_peak gt vcm_peak
+    let vcm_peak = level_peak
+  end
+end
 echo "vcm_error_mv = $&vcm_error"
+echo "vcm_peak_mv = $&vcm_peak"
 .endc
 .end

@@ -12,19 +12,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jonquil.measure import MeasurementError  # noqa: E402
 from jonquil.model import (Job, build_model, charge_parameters, codes_per_farad, end_point_inl,  # noqa: E402
-                           gain_parameters, netlist_capacitors, noise_parameters, operating_offset, plusargs, rms,
-                           run_records)
+                           gain_parameters, netlist_capacitors, noise_parameters, offset_capacitance, operating_offset,
+                           plusargs, rms, run_records, sensor_charges, SENSOR_READ)
 from jonquil.spice import block_deck, run_deck  # noqa: E402
 
 CYCLES = 256
 BASELINE = 10e-12
 BASELINE_CODE = 32
+INL_BASELINES = {5e-12: 16, 10e-12: 32, 15e-12: 48}
 SPAN = 5e-12
 INL_POINTS = 41
 NOISE_CONVERSIONS = 200
 NOISE_SEED = 7
-BLOCK_BENCHES = ("charge", "gains", "integrator1_noise")
-WORKERS = 3
+BLOCK_BENCHES = ("charge", "charge_sensor", "gains", "integrator1_noise")
+WORKERS = 4
 
 
 def main() -> int:
@@ -46,6 +47,7 @@ def main() -> int:
     gains = gain_parameters(logs["gains"])
     parameters.update(gains)
     parameters["vos1"] = operating_offset(logs["charge"], gains)
+    sensor_rows = sensor_charges(logs["charge_sensor"], parameters)
     noise = noise_parameters(logs["integrator1_noise"])
 
     program = build_model(work / "model", root)
@@ -53,11 +55,25 @@ def main() -> int:
     (work / "model" / "noise_parameters.txt").write_text("".join(f"{line}\n" for line in plusargs(noise)))
     slope = codes_per_farad(CYCLES, capacitors["cref"])
 
-    # INL, noiseless
-    sensors = [BASELINE - SPAN + 2.0 * SPAN * k / (INL_POINTS - 1) for k in range(INL_POINTS)]
-    inl_jobs = [Job(sensor, BASELINE_CODE, True) for sensor in sensors]
-    inl_codes = run_records(program, work / "model", parameters, inl_jobs, name="inl")
-    inl = end_point_inl(sensors, inl_codes)
+    # INL, noiseless, about each baseline
+    # The row centres each baseline with the code whose offset capacitance at
+    # this corner is nearest, as a baseline conversion would choose it. The
+    # nominal code of the conversion bench is swept as well and printed apart,
+    # because at the fast corner it leaves 15 pF 1.5 pF off centre and the
+    # sweep then runs to 0.9 of full scale.
+    inl = {}
+    inl_nominal = {}
+    inl_sweeps = {}
+    for baseline, nominal in INL_BASELINES.items():
+        centring = min(range(64), key=lambda code: abs(offset_capacitance(capacitors, code) - baseline))
+        sensors = [baseline - SPAN + 2.0 * SPAN * k / (INL_POINTS - 1) for k in range(INL_POINTS)]
+        for code, found in ((centring, inl), (nominal, inl_nominal)):
+            name = f"inl_{baseline * 1e12:.0f}pf" + ("" if found is inl else "_nominal")
+            codes = run_records(program, work / "model", parameters,
+                                [Job(sensor, code, True) for sensor in sensors], name=name)
+            found[baseline] = (code, end_point_inl(sensors, codes))
+            if found is inl:
+                inl_sweeps[baseline] = (sensors, codes)
 
     # noise, seeded
     noise_jobs = [Job(BASELINE, BASELINE_CODE, True)] * NOISE_CONVERSIONS
@@ -71,18 +87,33 @@ def main() -> int:
             print(f"  {name:12s} {parameters[name]: .6e}")
     for name in sorted(noise):
         print(f"  {name:12s} {noise[name]: .6e}")
-    print("sensor_pf  code")
-    for sensor, code in zip(sensors, inl_codes):
-        print(f"  {sensor * 1e12:7.3f}  {code}")
+    print("cycle  code  bit  out1_v  sensor_fc  cs_vdda_less_sum_fc  residual_fc")
+    for row in sensor_rows:
+        print(f"  {row['cycle']:5d}  {row['code']:4d}  {row['bit']:3d}  {row['output']:+.3f}  {row['sensor'] * 1e15:9.1f}"
+              f"  {row['sensor_ideal'] * 1e15:19.1f}  {row['residual'] * 1e15:11.2f}")
+    read = [row for row in sensor_rows if row["cycle"] in SENSOR_READ]
+    print(f"sensor_charge_error_fc = {max((abs(row['sensor'] - row['sensor_ideal']) for row in read)) * 1e15:.3f}")
+    print(f"sensor_residual_fc = {sum(row['residual'] for row in read) / len(read) * 1e15:.3f}")
+    print("sensor_pf  " + "  ".join(f"code_{baseline * 1e12:.0f}pf" for baseline in INL_BASELINES))
+    for k in range(INL_POINTS):
+        print("  ".join(f"  {inl_sweeps[baseline][0][k] * 1e12:7.3f}  {inl_sweeps[baseline][1][k]:9d}"
+                        for baseline in INL_BASELINES))
     print(f"noise codes: {min(noise_codes)} to {max(noise_codes)}, mean {sum(noise_codes) / len(noise_codes):.2f}")
     print(f"code_step_ff = {1e15 / slope:.4f}")
     print(f"offset_q_base_zero_ff = {parameters['q_base_zero'] / (parameters['vdda'] / 2.0) * 1e15:.2f}")
     print(f"vos_reset_mv = {parameters['vos_reset'] * 1e3:.4f}")
     print(f"vos1_mv = {parameters['vos1'] * 1e3:.4f}")
+    print(f"q_level_fc_per_v = {parameters['q_level'] * 1e15:.2f}")
     print(f"swing1_low_v = {parameters['swing1_low']:.4f}")
     print(f"swing1_high_v = {parameters['swing1_high']:.4f}")
     print(f"noise_ff = {noise_ff:.4f}")
-    print(f"inl_ff = {inl * 1e15:.3f}")
+    for baseline in INL_BASELINES:
+        tag = f"{baseline * 1e12:.0f}pf"
+        print(f"inl_code_{tag} = {inl[baseline][0]}")
+        print(f"inl_{tag}_ff = {inl[baseline][1] * 1e15:.3f}")
+        print(f"inl_nominal_code_{tag} = {inl_nominal[baseline][0]}")
+        print(f"inl_nominal_{tag}_ff = {inl_nominal[baseline][1] * 1e15:.3f}")
+    print(f"inl_ff = {max(value for _, value in inl.values()) * 1e15:.3f}")
     return 0
 
 

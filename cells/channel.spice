@@ -10,13 +10,13 @@ Xphase CLK RESET_LV P1 P1B P1D P1DB P2 P2B P2D P2DB LATCH RESET RESETB
 
 Xbias IBIAS1 IBIAS2 VDDA VSS bias
 
-Xint1 SENSE SUM VCM OUT1P OUT1N IBIAS1 VCM CMS1 CMS1 P1 P1B P1D P1DB P2 P2B P2D P2DB
+Xint1 SENSE SUM VCM_INT1 OUT1P OUT1N IBIAS1 VCM_INT1 CMS1 CMS1 P1 P1B P1D P1DB P2 P2B P2D P2DB
 + RESET RESETB VDDA VSS integrator1
 
-Xdac SUM VCM OFFSET0 OFFSET1 OFFSET2 OFFSET3 OFFSET4 OFFSET5 BIT
+Xdac SUM VCM_DAC OFFSET0 OFFSET1 OFFSET2 OFFSET3 OFFSET4 OFFSET5 BIT
 + P1 P1B P1D P1DB P2 P2B P2D P2DB VDDA VDDL VSS dac_array
 
-Xint2 OUT1P OUT1N OUT2P OUT2N BIT BITB VCM IBIAS2 X2P X2N X2P X2N CMS2 CMS2
+Xint2 OUT1P OUT1N OUT2P OUT2N BIT BITB VCM_INT2 IBIAS2 X2P X2N X2P X2N CMS2 CMS2
 + P1 P1B P1D P1DB P2 P2B P2D P2DB
 + RESET RESETB VDDA VSS integrator2
 
@@ -25,6 +25,11 @@ Xquant OUT2P OUT2N LATCH RESET BIT BITB BIT_LV VDDA VDDL VSS quantizer
 Xshield SHIELD VSHIELD P1 P1B P2 P2B VDDA VSS shield
 
 * estimated wiring between the blocks
+* VCM reaches each block on its own TopMetal1 strap, 10 um wide and about
+* 500 um long at 18 mOhm a square.
+Rw_vcm1  VCM    VCM_INT1 0.9
+Rw_vcmd  VCM    VCM_DAC  0.9
+Rw_vcm2  VCM    VCM_INT2 0.9
 Cw_p1    P1     VSS 0.3p
 Cw_p1b   P1B    VSS 0.3p
 Cw_p1d   P1D    VSS 0.3p

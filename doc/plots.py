@@ -76,21 +76,25 @@ def model_curves(build: Path) -> None:
     axes.legend()
     save(fig, "transfer.png")
 
-    # INL over +/- 5 pF at OSR 256
-    listing = [line.split() for line in (folder / "inl.txt").read_text().splitlines()]
-    inl_sensors = [float(words[0]) for words in listing]
-    inl_codes = read_records((folder / "inl.log").read_text(), len(inl_sensors))
-    slope = (inl_codes[-1] - inl_codes[0]) / (inl_sensors[-1] - inl_sensors[0])
-    deviation = [(code - inl_codes[0] - slope * (s - inl_sensors[0])) / slope * 1e15
-                 for s, code in zip(inl_sensors, inl_codes)]
+    # INL over +/- 5 pF at OSR 256 about each baseline
     fig, axes = figure()
-    axes.plot([s * 1e12 for s in inl_sensors], deviation, "o-", markersize=3)
+    for baseline in (5, 10, 15):
+        name = f"inl_{baseline}pf"
+        listing = [line.split() for line in (folder / f"{name}.txt").read_text().splitlines()]
+        code = int(listing[0][1])
+        inl_sensors = [float(words[0]) for words in listing]
+        inl_codes = read_records((folder / f"{name}.log").read_text(), len(inl_sensors))
+        slope = (inl_codes[-1] - inl_codes[0]) / (inl_sensors[-1] - inl_sensors[0])
+        deviation = [(value - inl_codes[0] - slope * (s - inl_sensors[0])) / slope * 1e15
+                     for s, value in zip(inl_sensors, inl_codes)]
+        axes.plot([s * 1e12 for s in inl_sensors], deviation, "o-", markersize=2, label=f"code {code}")
     axes.axhline(10.0, color="red", linewidth=0.8)
     axes.axhline(-10.0, color="red", linewidth=0.8)
-    axes.set_xlabel("sensor (pF), offset code 32, OSR 256")
+    axes.set_xlabel("sensor (pF), OSR 256")
     axes.set_ylabel("deviation from end-point line (fF)")
     axes.set_title("INL, model at typical")
     axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
     save(fig, "inl.png")
 
     # noise histogram of the seeded conversions

@@ -19,6 +19,7 @@ CHARGE_TABLE = {1: (0, 0), 2: (0, 1), 3: (0, 0), 4: (0, 1), 5: (15, 0), 6: (15, 
                 9: (16, 0), 10: (0, 1), 11: (32, 0), 12: (32, 0), 13: (0, 0), 14: (0, 1), 15: (0, 0)}
 BASE_ZERO = (3, 15)
 BASE_ONE = (4, 14)
+BASE_PAIRS = (BASE_ZERO, BASE_ONE)
 LONG, NORMAL = 2, 4
 LOW_BITS, BIT4, BIT5 = 6, 9, 12
 
@@ -81,18 +82,33 @@ def charge_parameters(text: str, capacitors: dict[str, float]) -> dict[str, floa
 
     ideal = {}
     extra = {}
+    before = {}
     held = 0.0
+    output = 0.0
     for cycle, (code, bit) in sorted(CHARGE_TABLE.items()):
         level = figures["vcm_v"] + figures[f"virtual_ground_{cycle}"]
         charge = ci1 * figures[f"across_{cycle}"]
         ideal[cycle] = -offset_capacitance(capacitors, code) * level + (-cref * level if bit else cref * (vdda - level))
         extra[cycle] = charge - held - ideal[cycle]
+        before[cycle] = output
         held = charge
+        output = figures[f"virtual_ground_{cycle}"] - figures[f"across_{cycle}"]
 
-    settle = (extra[LONG] - extra[NORMAL]) / ideal[NORMAL]
+    # The charge of each base pair differs with OUT1 at the start of p2,
+    # about 50 fC/V in the extracted core, so the pairs give that slope and
+    # every constant charge is stated at OUT1 = 0.
+    for first, second in BASE_PAIRS:
+        if abs(before[second] - before[first]) < 0.05:
+            raise MeasurementError(f"cycles {first} and {second} start within 50 mV of each other")
+    slope = 0.0
+    for _ in range(2):
+        settle = ((extra[LONG] - slope * before[LONG]) - (extra[NORMAL] - slope * before[NORMAL])) / ideal[NORMAL]
+        fixed = {cycle: extra[cycle] + settle * ideal[cycle] for cycle in CHARGE_TABLE}
+        slope = sum((fixed[second] - fixed[first]) / (before[second] - before[first])
+                    for first, second in BASE_PAIRS) / len(BASE_PAIRS)
     if not 0.0 <= abs(settle) < 0.05:
         raise MeasurementError(f"settling share {settle:.4g} is outside 0 to 5 %")
-    fixed = {cycle: extra[cycle] + settle * ideal[cycle] for cycle in CHARGE_TABLE}
+    fixed = {cycle: fixed[cycle] - slope * before[cycle] for cycle in CHARGE_TABLE}
 
     base_zero = sum(fixed[c] for c in BASE_ZERO) / len(BASE_ZERO)
     base_one = sum(fixed[c] for c in BASE_ONE) / len(BASE_ONE)
@@ -106,10 +122,61 @@ def charge_parameters(text: str, capacitors: dict[str, float]) -> dict[str, floa
         q_base_one=base_one,
         q_reset=fixed[1] - base_zero,
         vos_reset=figures["vos1_v"],
+        q_level=slope,
         settle1=settle,
         vdda=vdda,
     )
     return parameters
+
+
+# code and bit of each cycle of benches/charge_sensor.sp, and the cycles read
+SENSOR_TABLE = {1: (48, 0), 2: (48, 1), 3: (48, 0), 4: (48, 1), 5: (48, 1), 6: (48, 0), 7: (32, 1), 8: (32, 1),
+                9: (32, 1), 10: (32, 1), 11: (32, 0), 12: (32, 1)}
+SENSOR_READ = (3, 4, 5, 6, 8, 9, 10, 11, 12)
+
+
+def sensor_charges(text: str, parameters: dict[str, float]) -> list[dict[str, float]]:
+    """Each cycle of benches/charge_sensor.sp against the model's own charge.
+
+    The sensor's charge is Csense times its fall from the end of p1 to the
+    end of p2, set beside Csense (VDDA - SUM). The residual is what reached
+    CI1 beyond the model's charge for that cycle at the measured SUM level,
+    with the constant charges of the bench without a sensor.
+    """
+    names = ["vdda_v", "vcm_v", "csensor_f"]
+    for kind in ("across", "virtual_ground", "sensor_charged", "sensor_dumped"):
+        names += [f"{kind}_{k}" for k in SENSOR_TABLE]
+    figures = read_figures(text, names)
+    vdda = figures["vdda_v"]
+    sensor = figures["csensor_f"]
+    ci1 = parameters["ci1"]
+    cref = parameters["cref"]
+    settle = parameters["settle1"]
+
+    rows = []
+    held = 0.0
+    output = 0.0
+    for cycle, (code, bit) in sorted(SENSOR_TABLE.items()):
+        level = figures["vcm_v"] + figures[f"virtual_ground_{cycle}"]
+        charge = ci1 * figures[f"across_{cycle}"]
+        ideal = sensor * (vdda - level) - offset_capacitance(parameters, code) * level
+        ideal += -cref * level if bit else cref * (vdda - level)
+        fixed = parameters["q_base_one"] if bit else parameters["q_base_zero"]
+        fixed += sum(parameters[f"q_bit{b}"] for b in range(6) if code >> b & 1)
+        fixed += parameters["q_level"] * output + (parameters["q_reset"] if cycle == 1 else 0.0)
+        rows.append({
+            "cycle": cycle,
+            "code": code,
+            "bit": bit,
+            "sensor": sensor * (figures[f"sensor_charged_{cycle}"] - figures[f"sensor_dumped_{cycle}"]),
+            "sensor_ideal": sensor * (vdda - level),
+            "charged_short": sensor * (vdda - figures[f"sensor_charged_{cycle}"]),
+            "residual": charge - held - (1.0 - settle) * ideal - fixed,
+            "output": output,
+        })
+        held = charge
+        output = figures[f"virtual_ground_{cycle}"] - figures[f"across_{cycle}"]
+    return rows
 
 
 def operating_offset(text: str, gains: dict[str, float]) -> float:

@@ -29,6 +29,7 @@ module modulator (
     real q_base_zero = 0.0;     // C a cycle, Cref to VDDA, code 0, no sensor
     real q_bit [6];             // C a cycle, each offset bit beyond its ideal charge
     real q_reset    = 0.0;      // C, first cycle after reset only
+    real q_level    = 0.0;      // C a cycle per V of OUT1 at the start of p2
     real vos1       = 0.0;      // V, ota1 offset in operation, CMFB acting
     real vos_reset  = 0.0;      // V, ota1 offset in reset, CMFB held
     real settle1    = 0.0;      // share of a step still missing at the end of p2
@@ -102,6 +103,7 @@ module modulator (
         q_base_one  = read_real("q_base_one", q_base_one);
         q_base_zero = read_real("q_base_zero", q_base_zero);
         q_reset     = read_real("q_reset", q_reset);
+        q_level     = read_real("q_level", q_level);
         vos1        = read_real("vos1", vos1);
         vos_reset   = read_real("vos_reset", vos_reset);
         settle1     = read_real("settle1", settle1);
@@ -179,6 +181,7 @@ module modulator (
             end
         if (first)
             fixed += q_reset;
+        fixed += q_level * out1;
         fixed += noise_p1 * gaussian() + noise_p2 * gaussian();
         first = 1'b0;
 

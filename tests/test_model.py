@@ -13,10 +13,12 @@ VDDA = 3.3
 VCM = 1.65
 
 
-def charge_log(base_zero, base_one, bits, reset=0.0, long_extra=0.0, offset=-2e-4):
-    """A charge.sp log whose cycles carry the given constant charges."""
+def charge_log(base_zero, base_one, bits, reset=0.0, long_extra=0.0, offset=-2e-4, level_slope=0.0):
+    """A charge.sp log whose cycles carry the given constant charges, plus
+    level_slope times OUT1 at the start of each p2."""
     lines = [f"vos1_v = {offset}", f"vdda_v = {VDDA}", f"vcm_v = {VCM}"]
     held = 0.0
+    output = 0.0
     for cycle, (code, bit) in sorted(CHARGE_TABLE.items()):
         virtual = 1e-4 * cycle
         level = VCM + virtual
@@ -28,7 +30,9 @@ def charge_log(base_zero, base_one, bits, reset=0.0, long_extra=0.0, offset=-2e-
             fixed += reset
         if cycle == 2:
             fixed += long_extra
+        fixed += level_slope * output
         held += ideal + fixed
+        output = virtual - held / CAPACITORS["ci1"]
         lines += [f"across_{cycle} = {held / CAPACITORS['ci1']:.12e}", f"virtual_ground_{cycle} = {virtual}"]
     return "\n".join(lines) + "\n"
 
@@ -45,6 +49,16 @@ def test_constant_charges_come_back():
     assert found["q_reset"] == pytest.approx(-5e-14, abs=1e-18)
     assert found["vos_reset"] == pytest.approx(-2e-4)
     assert "vos1" not in found
+    assert found["q_level"] == pytest.approx(0.0, abs=1e-21)
+    assert found["settle1"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_charge_that_follows_out1_comes_back_apart():
+    found = charge_parameters(charge_log(1e-13, 3e-13, BITS, reset=-5e-14, level_slope=50e-15), CAPACITORS)
+    assert found["q_level"] == pytest.approx(50e-15, rel=1e-6)
+    assert found["q_base_zero"] == pytest.approx(1e-13, abs=1e-18)
+    assert found["q_base_one"] == pytest.approx(3e-13, abs=1e-18)
+    assert found["q_bit5"] == pytest.approx(70e-15, abs=1e-18)
     assert found["settle1"] == pytest.approx(0.0, abs=1e-9)
 
 
