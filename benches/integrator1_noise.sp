@@ -96,9 +96,10 @@ CWNR   out1nr 0      1p
 
 * ------------------------------------------------------------------ integration bounds
 * p1 runs past the GHz pole of the top-plate wire with its VCM switch. p2
-* starts at half the 2 MHz sample rate: the model's per-cycle noise is white
-* up to there, and below it the OTA's flicker is correlated over many cycles.
-* The slow band ends at one 256-cycle conversion, 1/(256 x 0.5 us).
+* starts at half the 2 MHz sample rate. Above it the noise of one cycle is
+* independent of the next, and below it the model follows the density at SUM
+* printed from the reset copy. The slow band ends at one 256-cycle
+* conversion, 1/(256 x 0.5 us), and with the gap band it is only printed.
 set p1_low_hz    = 1
 set p1_high_hz   = 1e11
 set p2_low_hz    = 1e6
@@ -189,6 +190,20 @@ echo "noise_slow_v = $&noise_slow_v"
 noise v(sumr, vcm) vnin dec 20 $slow_high_hz $p2_low_hz
 let noise_gap_v = onoise_total
 echo "noise_gap_v = $&noise_gap_v"
+
+* ------------------------------------------------------------------ reset, density at SUM for the model
+noise v(sumr, vcm) vnin dec 10 $slow_low_hz $p2_low_hz
+setplot previous
+let noise_points = length(onoise_spectrum)
+echo "noise_points = $&noise_points"
+let index = 0
+while index < noise_points
+  let point_hz      = frequency[index]
+  let point_density = onoise_spectrum[index]
+  echo "noise_frequency_$&index = $&point_hz"
+  echo "noise_density_$&index = $&point_density"
+  let index = index + 1
+end
 .endc
 
 .end
