@@ -166,6 +166,7 @@ let q = onoise_total*$c_unit
 let noise_p1_plate_c = sqrt(q^2 + $q_sensor^2)
 echo "noise_p1_plate_c = $&noise_p1_plate_c"
 
+* sum over the capacitors, printed beside the plate figure that the model takes
 let noise_p1_c = sqrt($q_sensor^2 + $q_offset^2 + $q_reference^2 + $q_idle^2)
 echo "noise_p1_c = $&noise_p1_c"
 

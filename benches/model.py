@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jonquil.measure import MeasurementError  # noqa: E402
 from jonquil.model import (Job, build_model, charge_parameters, codes_per_farad, end_point_inl,  # noqa: E402
-                           gain_parameters, netlist_capacitors, noise_parameters, operating_offset, plusargs, rms,
-                           run_records)
+                           gain_parameters, netlist_capacitors, noise_figure, noise_fit, noise_parameters,
+                           operating_offset, plusargs, run_records)
 from jonquil.spice import block_deck, run_deck  # noqa: E402
 
 CYCLES = 256
@@ -21,7 +21,8 @@ BASELINE = 10e-12
 BASELINE_CODE = 32
 SPAN = 5e-12
 INL_POINTS = 41
-NOISE_CONVERSIONS = 200
+NOISE_SENSORS = 8
+NOISE_CONVERSIONS = 25
 NOISE_SEED = 7
 BLOCK_BENCHES = ("charge", "gains", "integrator1_noise")
 WORKERS = 3
@@ -47,6 +48,7 @@ def main() -> int:
     parameters.update(gains)
     parameters["vos1"] = operating_offset(logs["charge"], gains)
     noise = noise_parameters(logs["integrator1_noise"])
+    fit = noise_fit(logs["integrator1_noise"])
 
     program = build_model(work / "model", root)
     (work / "model" / "parameters.txt").write_text("".join(f"{line}\n" for line in plusargs(parameters)))
@@ -60,10 +62,8 @@ def main() -> int:
     inl = end_point_inl(sensors, inl_codes)
 
     # noise, seeded
-    noise_jobs = [Job(BASELINE, BASELINE_CODE, True)] * NOISE_CONVERSIONS
-    noisy = {**parameters, **noise}
-    noise_codes = run_records(program, work / "model", noisy, noise_jobs, seed=NOISE_SEED, name="noise")
-    noise_ff = rms([float(code) for code in noise_codes]) / slope * 1e15
+    spread = noise_figure(program, work / "model", parameters, noise, BASELINE, BASELINE_CODE, NOISE_SEED,
+                          sensors=NOISE_SENSORS, conversions=NOISE_CONVERSIONS)
 
     print("parameter  value")
     for name in sorted(parameters):
@@ -74,14 +74,22 @@ def main() -> int:
     print("sensor_pf  code")
     for sensor, code in zip(sensors, inl_codes):
         print(f"  {sensor * 1e12:7.3f}  {code}")
-    print(f"noise codes: {min(noise_codes)} to {max(noise_codes)}, mean {sum(noise_codes) / len(noise_codes):.2f}")
+    print("noise_corner_hz  rms_uv")
+    for corner, variance in zip(fit.corners, fit.variances):
+        print(f"  {corner:14.4g}  {variance ** 0.5 * 1e6:8.4f}")
+    print(f"  {'white':>14s}  {fit.white ** 0.5 * 1e6:8.4f}")
+    print(f"noise_fit_error = {fit.error:.4f}")
+    print(f"noise_colour_uv = {(sum(fit.variances) + fit.white) ** 0.5 * 1e6:.4f}")
+    print(f"noise codes: {spread.low} to {spread.high}")
+    print(f"noise_code_span = {spread.high - spread.low}")
+    print(f"noise_quantization_ff = {spread.quantization * 1e15:.4f}")
     print(f"code_step_ff = {1e15 / slope:.4f}")
     print(f"offset_q_base_zero_ff = {parameters['q_base_zero'] / (parameters['vdda'] / 2.0) * 1e15:.2f}")
     print(f"vos_reset_mv = {parameters['vos_reset'] * 1e3:.4f}")
     print(f"vos1_mv = {parameters['vos1'] * 1e3:.4f}")
     print(f"swing1_low_v = {parameters['swing1_low']:.4f}")
     print(f"swing1_high_v = {parameters['swing1_high']:.4f}")
-    print(f"noise_ff = {noise_ff:.4f}")
+    print(f"noise_ff = {spread.noise * 1e15:.4f}")
     print(f"inl_ff = {inl * 1e15:.3f}")
     return 0
 

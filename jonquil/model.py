@@ -10,6 +10,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from jonquil.measure import MeasurementError, mim_between, read_figures, wiring_between
 
 GAIN_FALL = 0.1
@@ -191,19 +193,163 @@ def gain_parameters(text: str) -> dict[str, float]:
 
 # ------------------------------------------------------------------ noise
 
-def noise_parameters(text: str) -> dict[str, float]:
-    """Noise per cycle and per conversion from benches/integrator1_noise.sp.
+SAMPLE_HZ = 2e6
+NOISE_CYCLES = 256
+CORNERS_PER_DECADE = 2
+FIT_ERROR = 0.2             # worst share of the power the density fit may miss
+DENSITY_POINTS = 11
 
-    ota1's noise from the rate of a conversion up to half the sample rate is
-    neither white from cycle to cycle nor constant over a conversion. It is
-    held for the whole conversion with the flicker below it, which
-    overstates it.
+
+@dataclass(frozen=True)
+class DensityFit:
+    corners: list[float]    # Hz, one first-order process each
+    variances: list[float]  # V^2, each process at rest
+    white: float            # V^2 a cycle
+    error: float            # worst share of the power missed at a point
+
+
+def read_density(text: str) -> tuple[list[float], list[float]]:
+    """Frequencies and noise densities (V/sqrt(Hz)) at SUM from the bench."""
+    count = read_figures(text, ["noise_points"])["noise_points"]
+    if count != int(count) or count < DENSITY_POINTS:
+        raise MeasurementError(f"noise_points = {count} is not a count of at least {DENSITY_POINTS}")
+    names = [f"noise_{kind}_{k}" for kind in ("frequency", "density") for k in range(int(count))]
+    figures = read_figures(text, names)
+    frequencies = [figures[f"noise_frequency_{k}"] for k in range(int(count))]
+    densities = [figures[f"noise_density_{k}"] for k in range(int(count))]
+    if min(frequencies) <= 0.0 or min(densities) <= 0.0:
+        raise MeasurementError("a noise frequency or density is not positive")
+    if any(high <= low for low, high in zip(frequencies, frequencies[1:])):
+        raise MeasurementError("noise frequencies do not rise")
+    if frequencies[-1] > SAMPLE_HZ / 2.0 * (1.0 + 1e-9):
+        raise MeasurementError(f"the density runs past half the sample rate ({frequencies[-1]:.4g} Hz)")
+    return frequencies, densities
+
+
+def process_power(corner: float, frequencies: np.ndarray) -> np.ndarray:
+    """One-sided density of a unit-variance first-order process updated at
+    SAMPLE_HZ, x(k) = a x(k-1) + sqrt(1 - a^2) g(k)."""
+    pole = math.exp(-2.0 * math.pi * corner / SAMPLE_HZ)
+    angle = 2.0 * math.pi * frequencies / SAMPLE_HZ
+    return 2.0 / SAMPLE_HZ * (1.0 - pole * pole) / (1.0 - 2.0 * pole * np.cos(angle) + pole * pole)
+
+
+def non_negative_least_squares(matrix: np.ndarray, target: np.ndarray) -> np.ndarray:
+    """Lawson and Hanson's active-set method."""
+    columns = matrix.shape[1]
+    solution = np.zeros(columns)
+    passive = np.zeros(columns, dtype=bool)
+    tolerance = 1e-12 * np.abs(matrix).sum(axis=0).max() * max(matrix.shape)
+
+    for _ in range(3 * columns):
+        gradient = matrix.T @ (target - matrix @ solution)
+        if passive.all() or gradient[~passive].max() <= tolerance:
+            break
+        passive[np.argmax(np.where(passive, -np.inf, gradient))] = True
+
+        while True:
+            trial = np.zeros(columns)
+            trial[passive] = np.linalg.lstsq(matrix[:, passive], target, rcond=None)[0]
+            if trial[passive].min() > 0.0:
+                solution = trial
+                break
+            falling = passive & (trial <= 0.0)
+            step = np.min(solution[falling] / (solution[falling] - trial[falling]))
+            solution = solution + step * (trial - solution)
+            passive &= solution > tolerance
+            solution[~passive] = 0.0
+            if not passive.any():
+                break
+    return solution
+
+
+def fit_density(frequencies: list[float], densities: list[float]) -> DensityFit:
+    """First-order processes with fixed corners, two a decade over the band,
+    and a white part. The squares summed are those of the share of the power
+    missed at each point, which for small misses is close to a fit in log."""
+    frequency = np.asarray(frequencies, dtype=float)
+    power = np.asarray(densities, dtype=float) ** 2
+    low = math.floor(math.log10(frequency[0]) * CORNERS_PER_DECADE)
+    high = math.ceil(math.log10(frequency[-1]) * CORNERS_PER_DECADE)
+    corners = [10.0 ** (k / CORNERS_PER_DECADE) for k in range(low, high + 1)]
+
+    shapes = np.column_stack([process_power(corner, frequency) for corner in corners]
+                             + [np.full_like(frequency, 2.0 / SAMPLE_HZ)])
+    relative = shapes / power[:, None]
+    scale = np.linalg.norm(relative, axis=0)
+    weights = non_negative_least_squares(relative / scale, np.ones_like(frequency)) / scale
+    error = float(np.abs(relative @ weights - 1.0).max())
+    return DensityFit(corners=corners, variances=[float(w) for w in weights[:-1]], white=float(weights[-1]),
+                      error=error)
+
+
+def noise_fit(text: str) -> DensityFit:
+    fit = fit_density(*read_density(text))
+    if fit.error > FIT_ERROR:
+        raise MeasurementError(f"the density fit misses {fit.error:.1%} of the power at a point")
+    return fit
+
+
+def noise_parameters(text: str) -> dict[str, float]:
+    """Noise per cycle from benches/integrator1_noise.sp.
+
+    The sampled charge is that of the whole top plate beside the sensor's.
+    One VCM switch pair serves every DAC capacitor, so its noise reaches all
+    of them at once, which a sum of squares over the capacitors would take
+    as independent. ota1's noise up to half the sample rate is a sum of
+    first-order processes fitted to the density at SUM. Above that it stays
+    in the white p2 charge, so no band is counted twice.
     """
-    figures = read_figures(text, ["noise_p1_c", "noise_p2_c", "noise_slow_v", "noise_gap_v"])
+    figures = read_figures(text, ["noise_p1_plate_c", "noise_p2_c"])
     if min(figures.values()) <= 0.0:
         raise MeasurementError("a noise figure is not positive")
-    return {"noise_p1": figures["noise_p1_c"], "noise_p2": figures["noise_p2_c"],
-            "noise_slow": math.hypot(figures["noise_slow_v"], figures["noise_gap_v"])}
+    fit = noise_fit(text)
+    parameters = {"noise_p1": figures["noise_p1_plate_c"], "noise_p2": figures["noise_p2_c"],
+                  "noise_white": math.sqrt(fit.white)}
+    processes = [(corner, variance) for corner, variance in zip(fit.corners, fit.variances) if variance > 0.0]
+    parameters["noise_colours"] = float(len(processes))
+    for k, (corner, variance) in enumerate(processes):
+        pole = math.exp(-2.0 * math.pi * corner / SAMPLE_HZ)
+        parameters[f"noise_pole{k}"] = pole
+        parameters[f"noise_drive{k}"] = math.sqrt(variance * (1.0 - pole * pole))
+    return parameters
+
+
+@dataclass(frozen=True)
+class NoiseFigure:
+    noise: float            # F rms, pooled about each sensor's own mean
+    quantization: float     # F rms of the noiseless codes about the ideal line
+    low: int
+    high: int
+
+
+def noise_figure(program: Path, folder: Path, parameters: dict[str, float], noise: dict[str, float],
+                 baseline: float, offset_code: int, seed: int, sensors: int = 8,
+                 conversions: int = 25) -> NoiseFigure:
+    """Noise at OSR 256 from sensors spread over one code around the baseline.
+
+    The spread of codes at one sensor depends on where that sensor falls
+    within its code, so the variance of each sensor about its own mean is
+    pooled over sensors an equal fraction of a code apart. The noiseless
+    codes of the same sensors give the quantization part.
+    """
+    if sensors < 2 or conversions < 2:
+        raise MeasurementError("the noise figure needs two sensors and two conversions each")
+    slope = codes_per_farad(NOISE_CYCLES, parameters["cref"])
+    values = [baseline + (k - (sensors - 1) / 2.0) / (sensors * slope) for k in range(sensors)]
+
+    quiet = run_records(program, folder, parameters, [Job(value, offset_code, True) for value in values],
+                        name="noise_quiet")
+    jobs = [Job(value, offset_code, True) for _ in range(conversions) for value in values]
+    codes = run_records(program, folder, {**parameters, **noise}, jobs, seed=seed, name="noise")
+
+    pooled = pooled_rms([[float(code) for code in codes[k::sensors]] for k in range(sensors)])
+
+    residues = [code - slope * value for code, value in zip(quiet, values)]
+    centre = sum(residues) / len(residues)
+    quantization = math.sqrt(sum((residue - centre) ** 2 for residue in residues) / len(residues))
+    return NoiseFigure(noise=pooled / slope, quantization=quantization / slope,
+                       low=min(codes), high=max(codes))
 
 
 # ------------------------------------------------------------------ model runs
@@ -274,3 +420,11 @@ def rms(values: list[float]) -> float:
         raise MeasurementError("rms needs at least two values")
     mean = sum(values) / len(values)
     return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def pooled_rms(groups: list[list[float]]) -> float:
+    """Spread of every group about its own mean, pooled over the groups."""
+    if not groups or any(len(group) < 2 for group in groups):
+        raise MeasurementError("pooling needs groups of at least two values")
+    squares = sum(sum((value - sum(group) / len(group)) ** 2 for value in group) for group in groups)
+    return math.sqrt(squares / sum(len(group) - 1 for group in groups))

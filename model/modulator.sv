@@ -16,6 +16,7 @@ module modulator (
     // Every value comes from a plusarg, so one build serves every corner. The
     // defaults are the ideal loop of the plan at 3.3 V.
     localparam int GAIN_POINTS = 32;
+    localparam int NOISE_PROCESSES = 24;
 
     real vdda       = 3.3;      // V
     real coff [6];              // F, offset bits 0 to 5
@@ -45,14 +46,18 @@ module modulator (
 
     real noise_p1   = 0.0;      // C rms a cycle, sampling phase
     real noise_p2   = 0.0;      // C rms a cycle, integrating phase
-    real noise_slow = 0.0;      // V rms at SUM, held for a conversion
+    real noise_white = 0.0;     // V rms a cycle at SUM, ota1 up to 1 MHz
+    int  noise_colours = 0;     // first-order processes at SUM, ota1 up to 1 MHz
+    real noise_pole [NOISE_PROCESSES];
+    real noise_drive [NOISE_PROCESSES];
     int  seed       = 1;
 
     // ------------------------------------------------------------------ state
     real charge1;               // charge on CI1, SUM side
     real out1;                  // OUT1P - VCM
     real out2;                  // OUT2P - OUT2N
-    real drift;                 // slow noise of this conversion
+    real ota_noise;             // V, ota1 noise at SUM this cycle
+    real noise_state [NOISE_PROCESSES];
     logic first;
 
     function automatic real read_real(input string name, input real fallback);
@@ -113,8 +118,18 @@ module modulator (
         swing2      = read_real("swing2", swing2);
         noise_p1    = read_real("noise_p1", noise_p1);
         noise_p2    = read_real("noise_p2", noise_p2);
-        noise_slow  = read_real("noise_slow", noise_slow);
+        noise_white = read_real("noise_white", noise_white);
         void'($value$plusargs("seed=%d", seed));
+
+        noise_colours = int'(read_real("noise_colours", 0.0));
+        if (noise_colours > NOISE_PROCESSES)
+            $fatal(1, "modulator: more than %0d noise processes", NOISE_PROCESSES);
+        for (k = 0; k < noise_colours; k++) begin
+            noise_pole[k]  = read_real($sformatf("noise_pole%0d", k), 0.0);
+            noise_drive[k] = read_real($sformatf("noise_drive%0d", k), 0.0);
+            if (noise_pole[k] < 0.0 || noise_pole[k] >= 1.0)
+                $fatal(1, "modulator: noise pole %0d is %g, outside 0 to 1", k, noise_pole[k]);
+        end
 
         gain1_count = int'(read_real("gain1_count", 0.0));
         if (gain1_count > GAIN_POINTS)
@@ -127,7 +142,9 @@ module modulator (
         charge1 = 0.0;
         out1    = 0.0;
         out2    = 0.0;
-        drift   = 0.0;
+        ota_noise = 0.0;
+        for (k = 0; k < NOISE_PROCESSES; k++)
+            noise_state[k] = 0.0;
         first   = 1'b1;
         bit_out = 1'b0;
     end
@@ -150,11 +167,23 @@ module modulator (
 
         vcm = vdda / 2.0;
 
+        // ota1 noise at SUM
+        // Each reset draws the processes afresh at their spread at rest, so
+        // conversions stay independent in any order of the list, and flicker
+        // slower than the whole list still counts.
+        ota_noise = noise_white * gaussian();
+        for (k = 0; k < noise_colours; k++) begin
+            if (integrator_reset)
+                noise_state[k] = noise_drive[k] / $sqrt(1.0 - noise_pole[k] * noise_pole[k]) * gaussian();
+            else
+                noise_state[k] = noise_pole[k] * noise_state[k] + noise_drive[k] * gaussian();
+            ota_noise += noise_state[k];
+        end
+
         if (integrator_reset) begin
             charge1 = 0.0;
             out2    = 0.0;
-            drift   = noise_slow * gaussian();
-            out1    = vos_reset + drift;
+            out1    = vos_reset + ota_noise;
             first   = 1'b1;
         end
 
@@ -189,20 +218,20 @@ module modulator (
         leak   = 0.0;
         for (k = 0; k < 4; k++) begin
             leak = inverse_gain1(out1);
-            sum  = vcm + vos1 + drift - out1 * leak;
+            sum  = vcm + vos1 + ota_noise - out1 * leak;
             target = charge1
                    + (1.0 - settle1) * (sensor * (vdda - sum)
                                         - offset_capacitance * sum
                                         + (y > 0.0 ? -cref * sum : cref * (vdda - sum)))
                    + fixed;
-            out1 = (vos1 + drift - target / ci1) / (1.0 + leak);
+            out1 = (vos1 + ota_noise - target / ci1) / (1.0 + leak);
         end
         charge1 = target;
 
         // clipping at the measured swing loses the excess charge
         if (out1 < swing1_low || out1 > swing1_high) begin
             out1    = clip(out1, swing1_low, swing1_high);
-            charge1 = ci1 * (vos1 + drift - out1 * (1.0 + leak));
+            charge1 = ci1 * (vos1 + ota_noise - out1 * (1.0 + leak));
         end
     end
 

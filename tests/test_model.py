@@ -2,11 +2,15 @@
 # test_model.py  model parameters and figures
 # ==============================================================================
 
+import math
+
+import numpy as np
 import pytest
 
 from jonquil.measure import MeasurementError
-from jonquil.model import (CHARGE_TABLE, charge_parameters, end_point_inl, gain_parameters, interpolate,
-                           noise_parameters, operating_offset, read_records, rms, swing)
+from jonquil.model import (CHARGE_TABLE, SAMPLE_HZ, charge_parameters, end_point_inl, fit_density, gain_parameters,
+                           interpolate, noise_parameters, operating_offset, pooled_rms, process_power,
+                           read_density, read_records, rms, swing)
 
 CAPACITORS = {**{f"coff{bit}": 0.31e-12 * 2 ** bit for bit in range(6)}, "cref": 8.0e-12, "ci1": 40.0e-12}
 VDDA = 3.3
@@ -168,8 +172,62 @@ def test_rms_of_two_levels():
         rms([1.0])
 
 
-def test_slow_noise_holds_the_gap_band_too():
-    found = noise_parameters("noise_p1_c = 4e-16\nnoise_p2_c = 8e-16\nnoise_slow_v = 3e-6\nnoise_gap_v = 4e-6\n")
-    assert found == {"noise_p1": 4e-16, "noise_p2": 8e-16, "noise_slow": pytest.approx(5e-6)}
+def test_pooled_rms_takes_each_group_about_its_own_mean():
+    assert pooled_rms([[1.0, 3.0, 1.0, 3.0], [10.0, 12.0, 10.0, 12.0]]) == pytest.approx(1.1547, rel=1e-4)
     with pytest.raises(MeasurementError):
-        noise_parameters("noise_p1_c = 4e-16\nnoise_p2_c = 8e-16\nnoise_slow_v = 3e-6\n")
+        pooled_rms([[1.0, 3.0], [2.0]])
+
+
+def density_log(density, points=61, plate=True):
+    """An integrator1_noise.sp log with the density at SUM given as a function of frequency."""
+    lines = ["noise_p1_c = 4e-16", "noise_p2_c = 8e-16", f"noise_points = {points}"]
+    if plate:
+        lines.append("noise_p1_plate_c = 5e-16")
+    for k in range(points):
+        frequency = 10.0 ** (6.0 * k / (points - 1))
+        lines += [f"noise_frequency_{k} = {frequency:.6e}", f"noise_density_{k} = {density(frequency):.6e}"]
+    return "\n".join(lines) + "\n"
+
+
+def flicker_and_white(frequency):
+    return math.sqrt(1e-12 / frequency + 1e-16)
+
+
+def test_sampled_charge_is_the_whole_plate():
+    found = noise_parameters(density_log(flicker_and_white))
+    assert found["noise_p1"] == 5e-16
+    assert found["noise_p2"] == 8e-16
+    with pytest.raises(MeasurementError):
+        noise_parameters(density_log(flicker_and_white, plate=False))
+
+
+def test_density_fit_follows_flicker_and_white():
+    log = density_log(flicker_and_white)
+    fit = fit_density(*read_density(log))
+    assert fit.error < 0.05
+    # between the points the fit was given
+    frequencies = np.logspace(0.05, 5.95, 37)
+    power = sum(variance * process_power(corner, frequencies) for corner, variance in zip(fit.corners, fit.variances))
+    power = power + fit.white * 2.0 / SAMPLE_HZ
+    assert np.abs(power / (1e-12 / frequencies + 1e-16) - 1.0).max() < 0.05
+
+
+def test_white_density_gives_its_band_once():
+    # 10 nV/sqrt(Hz) up to half the 2 MHz sample rate is 10 uV rms a cycle
+    found = noise_parameters(density_log(lambda frequency: 1e-8))
+    variance = found["noise_white"] ** 2
+    for k in range(int(found["noise_colours"])):
+        pole = found[f"noise_pole{k}"]
+        assert 0.0 <= pole < 1.0
+        variance += found[f"noise_drive{k}"] ** 2 / (1.0 - pole * pole)
+    assert math.sqrt(variance) == pytest.approx(1e-5, rel=0.03)
+
+
+def test_a_garbled_or_missing_density_line_fails():
+    log = density_log(flicker_and_white)
+    garbled = log.replace("noise_density_7 = ", "noise_density_7 = x")
+    missing = "\n".join(line for line in log.splitlines() if not line.startswith("noise_frequency_30 "))
+    silent = "\n".join(line for line in log.splitlines() if not line.startswith("noise_points "))
+    for text in (garbled, missing, silent):
+        with pytest.raises(MeasurementError):
+            noise_parameters(text)
