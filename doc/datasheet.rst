@@ -425,16 +425,20 @@ which leaks charge from CI1 in proportion to OUT1.
 .. image:: inl.png
    :width: 70 %
 
-The spread of 200 seeded conversions of a 10 pF sensor at offset code 32
-and OSR 256 is shown below (model, typical). The code step there is
-0.49 fF, so the histogram holds a few codes. The model draws kT/C noise of
-the sampling phase (3.9e-16 C rms a cycle at typical) and the integrating
-phase with ota1's noise over its loop bandwidth (7.9e-16 C) fresh every
-cycle, and ota1's input noise from 1 Hz to 1 MHz (13 uV rms at typical) once
-a conversion. These come from .noise of the extracted core
-(``benches/integrator1_noise.sp``, run inside the model bench at typical). Noise between the conversion rate and 1 MHz is partly
-averaged by the decimator, so holding it for a whole conversion overstates
-the figure.
+The spread of 200 seeded conversions around a 10 pF sensor at offset code
+32 and OSR 256 is shown below about its median (model, typical). The code
+step there is 0.49 fF, so the histogram holds a few codes. The spread at
+one sensor depends on where that sensor falls within its code, so the
+conversions are 25 at each of eight sensors an eighth of a code apart, and
+the figure pools each sensor's variance about its own mean. The model
+draws the kT/C noise of the sampling phase, taken as the charge of the whole
+DAC top plate beside the sensor's (4.0e-16 C rms a cycle at typical), and
+the integrating phase's noise above 1 MHz (7.9e-16 C) fresh every cycle.
+Below 1 MHz ota1's input noise at SUM (13 uV rms from 1 Hz at typical) is
+a sum of first-order processes, two a decade, and a white part, updated
+every cycle and fitted to the density from .noise. These come from .noise
+of the extracted core (``benches/integrator1_noise.sp``, run inside the
+model bench at typical).
 
 .. image:: noise_histogram.png
    :width: 70 %

@@ -132,8 +132,9 @@ the charge per cycle of SENSE, each offset bit and Cref in both states with
 ota1's offset (``benches/charge.sp``), ota1's and ota2's gain against output
 level (``benches/gains.sp``), and .noise of the first integrator in each
 phase (``benches/integrator1_noise.sp``). The model bench runs all three,
-then 41 noiseless conversions at OSR 256 for the INL and 200 seeded ones for
-the noise. The conversion bench runs its own charge and gain benches and
+then 41 noiseless conversions at OSR 256 for the INL and, for the noise, 25
+seeded ones at each of eight sensors an eighth of a code apart around 10 pF.
+The conversion bench runs its own charge and gain benches and
 the model on its three inputs. The model and the transistors give the same
 codes at slow and agree within 16 fF at typical but not at fast (28.8 fF),
 which stands in ``signoff/pending`` with its attempts.
