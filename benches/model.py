@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jonquil.measure import MeasurementError  # noqa: E402
 from jonquil.model import (Job, build_model, charge_parameters, codes_per_farad, end_point_inl,  # noqa: E402
-                           gain_parameters, netlist_capacitors, noise_parameters, offset_capacitance, operating_offset,
-                           plusargs, rms, run_records, sensor_charges, SENSOR_READ)
+                           gain_parameters, netlist_capacitors, noise_figure, noise_fit, noise_parameters,
+                           offset_capacitance, operating_offset, plusargs, run_records, sensor_charges, SENSOR_READ)
 from jonquil.spice import block_deck, run_deck  # noqa: E402
 
 CYCLES = 256
@@ -22,7 +22,8 @@ BASELINE_CODE = 32
 INL_BASELINES = {5e-12: 16, 10e-12: 32, 15e-12: 48}
 SPAN = 5e-12
 INL_POINTS = 41
-NOISE_CONVERSIONS = 200
+NOISE_SENSORS = 8
+NOISE_CONVERSIONS = 25
 NOISE_SEED = 7
 BLOCK_BENCHES = ("charge", "charge_sensor", "gains", "integrator1_noise")
 WORKERS = 4
@@ -49,6 +50,7 @@ def main() -> int:
     parameters["vos1"] = operating_offset(logs["charge"], gains)
     sensor_rows = sensor_charges(logs["charge_sensor"], parameters)
     noise = noise_parameters(logs["integrator1_noise"])
+    fit = noise_fit(logs["integrator1_noise"])
 
     program = build_model(work / "model", root)
     (work / "model" / "parameters.txt").write_text("".join(f"{line}\n" for line in plusargs(parameters)))
@@ -76,10 +78,8 @@ def main() -> int:
                 inl_sweeps[baseline] = (sensors, codes)
 
     # noise, seeded
-    noise_jobs = [Job(BASELINE, BASELINE_CODE, True)] * NOISE_CONVERSIONS
-    noisy = {**parameters, **noise}
-    noise_codes = run_records(program, work / "model", noisy, noise_jobs, seed=NOISE_SEED, name="noise")
-    noise_ff = rms([float(code) for code in noise_codes]) / slope * 1e15
+    spread = noise_figure(program, work / "model", parameters, noise, BASELINE, BASELINE_CODE, NOISE_SEED,
+                          sensors=NOISE_SENSORS, conversions=NOISE_CONVERSIONS)
 
     print("parameter  value")
     for name in sorted(parameters):
@@ -98,7 +98,15 @@ def main() -> int:
     for k in range(INL_POINTS):
         print("  ".join(f"  {inl_sweeps[baseline][0][k] * 1e12:7.3f}  {inl_sweeps[baseline][1][k]:9d}"
                         for baseline in INL_BASELINES))
-    print(f"noise codes: {min(noise_codes)} to {max(noise_codes)}, mean {sum(noise_codes) / len(noise_codes):.2f}")
+    print("noise_corner_hz  rms_uv")
+    for corner, variance in zip(fit.corners, fit.variances):
+        print(f"  {corner:14.4g}  {variance ** 0.5 * 1e6:8.4f}")
+    print(f"  {'white':>14s}  {fit.white ** 0.5 * 1e6:8.4f}")
+    print(f"noise_fit_error = {fit.error:.4f}")
+    print(f"noise_colour_uv = {(sum(fit.variances) + fit.white) ** 0.5 * 1e6:.4f}")
+    print(f"noise codes: {spread.low} to {spread.high}")
+    print(f"noise_code_span = {spread.high - spread.low}")
+    print(f"noise_quantization_ff = {spread.quantization * 1e15:.4f}")
     print(f"code_step_ff = {1e15 / slope:.4f}")
     print(f"offset_q_base_zero_ff = {parameters['q_base_zero'] / (parameters['vdda'] / 2.0) * 1e15:.2f}")
     print(f"vos_reset_mv = {parameters['vos_reset'] * 1e3:.4f}")
@@ -106,7 +114,7 @@ def main() -> int:
     print(f"q_level_fc_per_v = {parameters['q_level'] * 1e15:.2f}")
     print(f"swing1_low_v = {parameters['swing1_low']:.4f}")
     print(f"swing1_high_v = {parameters['swing1_high']:.4f}")
-    print(f"noise_ff = {noise_ff:.4f}")
+    print(f"noise_ff = {spread.noise * 1e15:.4f}")
     for baseline in INL_BASELINES:
         tag = f"{baseline * 1e12:.0f}pf"
         print(f"inl_code_{tag} = {inl[baseline][0]}")
