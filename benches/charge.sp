@@ -8,6 +8,9 @@ jonquil-touch charge per cycle into SUM, no sensor
 * switches, and BIT and the offset code step through the table below, one
 * row a cycle, so each p2 adds one known set of capacitors. The charge on
 * CI1 at the end of each p2 is read as CI1 (V(SUM) - V(OUT1P)).
+* OUT1P and OUT1N are read again at the end of each p1, where CS2 leaves
+* them, for the level that integrator2 takes from ota1 (held_parameters in
+* jonquil/model.py).
 *
 *   cycle  code  bit  note
 *   1      0     0    first cycle after reset
@@ -96,7 +99,7 @@ Cwb2   IBIAS2  0 0.1p
 .option klu method=trap
 
 .control
-save v(SUM) v(OUT1P) v(VCM) v(VDDA)
+save v(SUM) v(OUT1P) v(OUT1N) v(VCM) v(VDDA)
 tran 1n 10.75u 0 5n uic
 
 * offset in reset, during p1 of cycle 1
@@ -117,6 +120,19 @@ foreach at 2497n 4247n 4747n 5247n 5747n 6247n 6747n 7247n 7747n 8247n 8747n 924
   let virtual = level_sum - level_vcm
   echo "across_$&index = $&across"
   echo "virtual_ground_$&index = $&virtual"
+  let index = index + 1
+end
+
+* OUT1P and OUT1N 3 ns before each p1 closes, as CS2 leaves them
+let index = 1
+foreach at 2247n 2747n 4497n 4997n 5497n 5997n 6497n 6997n 7497n 7997n 8497n 8997n 9497n 9997n 10497n
+  meas tran level_p find v(OUT1P) at=$at
+  meas tran level_n find v(OUT1N) at=$at
+  meas tran level_vcm find v(VCM) at=$at
+  let held_p = level_p - level_vcm
+  let held_n = level_n - level_vcm
+  echo "held_p_$&index = $&held_p"
+  echo "held_n_$&index = $&held_n"
   let index = index + 1
 end
 .endc

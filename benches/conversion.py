@@ -16,7 +16,7 @@ from jonquil.measure import (MeasurementError, conversion_errors,  # noqa: E402
                              mismatch_header, offset_term, read_figures, three_sigma,
                              worst_error)
 from jonquil.model import (Job, build_model, charge_parameters, codes_per_farad, gain_parameters,  # noqa: E402
-                           netlist_capacitors, offset_capacitance, operating_offset, run_records)
+                           netlist_capacitors, offset_capacitance, held_parameters, operating_offset, run_records)
 from jonquil.spice import block_deck, deck_body, run_deck  # noqa: E402
 
 CYCLES = 64
@@ -101,6 +101,7 @@ def main() -> int:
     gains = gain_parameters(logs[("model", "gains")])
     parameters.update(gains)
     parameters["vos1"] = operating_offset(logs[("model", "charge")], gains)
+    parameters.update(held_parameters(logs[("model", "charge")]))
     program = build_model(work / "model", root)
     model_jobs = [Job(sensor, code, False) for sensor, code in CENTRING_CODES.items()]
     modelled = dict(zip(CENTRING_CODES, run_records(program, work / "model", parameters, model_jobs)))

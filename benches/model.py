@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jonquil.measure import MeasurementError  # noqa: E402
 from jonquil.model import (Job, build_model, charge_parameters, codes_per_farad, end_point_inl,  # noqa: E402
                            gain_parameters, netlist_capacitors, noise_figure, noise_fit, noise_parameters,
-                           offset_capacitance, operating_offset, plusargs, run_records, sensor_charges, SENSOR_READ)
+                           offset_capacitance, held_parameters, operating_offset, plusargs, run_records, sensor_charges, SENSOR_READ)
 from jonquil.spice import block_deck, run_deck  # noqa: E402
 
 CYCLES = 256
@@ -48,6 +48,7 @@ def main() -> int:
     gains = gain_parameters(logs["gains"])
     parameters.update(gains)
     parameters["vos1"] = operating_offset(logs["charge"], gains)
+    parameters.update(held_parameters(logs["charge"]))
     sensor_rows = sensor_charges(logs["charge_sensor"], parameters)
     noise = noise_parameters(logs["integrator1_noise"])
     fit = noise_fit(logs["integrator1_noise"])
@@ -112,6 +113,8 @@ def main() -> int:
     print(f"vos_reset_mv = {parameters['vos_reset'] * 1e3:.4f}")
     print(f"vos1_mv = {parameters['vos1'] * 1e3:.4f}")
     print(f"q_level_fc_per_v = {parameters['q_level'] * 1e15:.2f}")
+    print(f"sample_gain = {parameters['sample_gain']:.5f}")
+    print(f"sample_offset_mv = {parameters['sample_offset'] * 1e3:.4f}")
     print(f"swing1_low_v = {parameters['swing1_low']:.4f}")
     print(f"swing1_high_v = {parameters['swing1_high']:.4f}")
     print(f"noise_ff = {spread.noise * 1e15:.4f}")

@@ -200,6 +200,34 @@ def operating_offset(text: str, gains: dict[str, float]) -> float:
     return sum(offsets) / len(offsets)
 
 
+HELD_SPAN = 0.2            # V of OUT1 the held readings must span
+
+
+def held_parameters(text: str) -> dict[str, float]:
+    """What CS2 takes from ota1, from the p1 readings of benches/charge.sp.
+
+    CS2 samples OUT1P - OUT1N at the end of p1. There OUT1P has moved from
+    its level at the end of the p2 before by the charge that the top-plate
+    switches leave on SUM as they open, and ota1's output common mode moves
+    with OUT1P, so half the difference is not OUT1P - VCM. A straight line
+    through the pairs of readings gives the level that integrator2 takes,
+    held = sample_offset + (1 + sample_gain) OUT1.
+    """
+    cycles = sorted(CHARGE_TABLE)
+    names = [f"across_{k}" for k in cycles] + [f"virtual_ground_{k}" for k in cycles]
+    names += [f"held_p_{k}" for k in cycles] + [f"held_n_{k}" for k in cycles]
+    figures = read_figures(text, names)
+    levels = []
+    held = []
+    for cycle, following in zip(cycles, cycles[1:]):
+        levels.append(figures[f"virtual_ground_{cycle}"] - figures[f"across_{cycle}"])
+        held.append((figures[f"held_p_{following}"] - figures[f"held_n_{following}"]) / 2.0)
+    if max(levels) - min(levels) < HELD_SPAN:
+        raise MeasurementError(f"OUT1 spans less than {HELD_SPAN} V over the held readings")
+    slope, offset = np.polyfit(levels, held, 1)
+    return {"sample_gain": float(slope) - 1.0, "sample_offset": float(offset)}
+
+
 def interpolate(curve: list[tuple[float, float]], level: float) -> float:
     """Piecewise linear through the points, held at the ends, as the model does."""
     if level <= curve[0][0]:

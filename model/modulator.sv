@@ -33,6 +33,8 @@ module modulator (
     real q_level    = 0.0;      // C a cycle per V of OUT1 at the start of p2
     real vos1       = 0.0;      // V, ota1 offset in operation, CMFB acting
     real vos_reset  = 0.0;      // V, ota1 offset in reset, CMFB held
+    real sample_gain   = 0.0;   // share beyond one of OUT1 in what CS2 takes at the end of p1
+    real sample_offset = 0.0;   // V, what CS2 takes at OUT1 = 0
     real settle1    = 0.0;      // share of a step still missing at the end of p2
     real settle2    = 0.0;
     real vq         = 0.0;      // V, quantizer offset referred to OUT2P - OUT2N
@@ -111,6 +113,8 @@ module modulator (
         q_level     = read_real("q_level", q_level);
         vos1        = read_real("vos1", vos1);
         vos_reset   = read_real("vos_reset", vos_reset);
+        sample_gain   = read_real("sample_gain", sample_gain);
+        sample_offset = read_real("sample_offset", sample_offset);
         settle1     = read_real("settle1", settle1);
         settle2     = read_real("settle2", settle2);
         vq          = read_real("vq", vq);
@@ -159,6 +163,7 @@ module modulator (
     always @(posedge clk) begin
         real y;
         real step2;
+        real held;
         real offset_capacitance;
         real fixed;
         real sum;
@@ -193,8 +198,10 @@ module modulator (
         bit_out <= first ? 1'b0 : (out2 > vq);
         y = (first || out2 <= vq) ? -1.0 : 1.0;
 
-        // second integrator: CS2 samples OUT1 in p1, dumps with CFB2 in p2
-        step2 = (-2.0 * cs2 * out1 - y * cfb2 * vdda) / ci2;
+        // second integrator: CS2 samples OUT1 in p1, dumps with CFB2 in p2;
+        // half of OUT1P - OUT1N at the end of p1 is not quite OUT1
+        held  = sample_offset + (1.0 + sample_gain) * out1;
+        step2 = (-2.0 * cs2 * held - y * cfb2 * vdda) / ci2;
         out2  = out2 + step2 * (1.0 - settle2);
         if (gain2 > 0.0)
             out2 = out2 / (1.0 + (cs2 + cfb2) / (ci2 * gain2));

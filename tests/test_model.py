@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from jonquil.measure import MeasurementError
-from jonquil.model import (CHARGE_TABLE, SAMPLE_HZ, charge_parameters, end_point_inl, fit_density, gain_parameters,
+from jonquil.model import (CHARGE_TABLE, SAMPLE_HZ, charge_parameters, held_parameters, end_point_inl, fit_density, gain_parameters,
                            interpolate, noise_parameters, operating_offset, pooled_rms, process_power,
                            read_density, read_records, rms, swing)
 
@@ -120,6 +120,37 @@ def test_operating_offset_needs_every_reading():
                      if not line.startswith("virtual_ground_9 "))
     with pytest.raises(MeasurementError):
         operating_offset(text, gains)
+
+
+def held_log(offset, gain, span=0.4):
+    """p2 readings stepping OUT1 over the span, and each next p1 holding
+    half of OUT1P - OUT1N at offset + (1 + gain) OUT1 with a common mode
+    that follows OUT1P."""
+    lines = []
+    level = {}
+    for cycle in CHARGE_TABLE:
+        level[cycle] = span * ((cycle % 5) - 2) / 4
+        lines += [f"across_{cycle} = {0.001 - level[cycle]:.12e}", f"virtual_ground_{cycle} = 0.001"]
+    for cycle in CHARGE_TABLE:
+        before = level.get(cycle - 1, 0.0)
+        held = offset + (1.0 + gain) * before
+        common = 0.03 * before
+        lines += [f"held_p_{cycle} = {common + held:.12e}", f"held_n_{cycle} = {common - held:.12e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_held_level_is_half_the_difference():
+    found = held_parameters(held_log(-4.8e-3, 0.03))
+    assert found["sample_offset"] == pytest.approx(-4.8e-3, abs=1e-9)
+    assert found["sample_gain"] == pytest.approx(0.03, abs=1e-9)
+
+
+def test_held_level_needs_a_span_and_every_reading():
+    with pytest.raises(MeasurementError):
+        held_parameters(held_log(0.0, 0.0, span=0.1))
+    text = "\n".join(line for line in held_log(0.0, 0.0).splitlines() if not line.startswith("held_n_4 "))
+    with pytest.raises(MeasurementError):
+        held_parameters(text)
 
 
 def test_interpolation_is_held_at_the_ends():
