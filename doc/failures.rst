@@ -654,3 +654,54 @@ the reset side, and the decision threshold moved past 1.2 mV there.
 Fix: the input that stays on (RESET on the set side, VSS on the reset side)
 is the upper pmos of each stack, so the node between the two holds VDDA and
 both StrongARM outputs see the same load at every decision.
+
+51. The first sensor table of the charge bench drove OUT1P past its swing
+=========================================================================
+
+Cause: the first table of ``benches/charge_sensor.sp`` held one bit for
+several cycles with 15 pF on SENSE, and at the fast corner OUT1P fell to
+VCM - 1.67 V, past the swing where ota1's gain falls to a tenth, so the
+readings there measured the clipped OTA and not the charges.
+
+Fix: the bit pattern of the table (codes 48 and 32) keeps OUT1P within
+VCM +/- 1.0 V at every corner.
+
+52. Model codes at the fast corner three codes below the transistors'
+=====================================================================
+
+Cause: with the charges of the charge bench, the noiseless model gave
+1183, 1257 and 1330 at 5, 10 and 15 pF at the fast corner against 1186,
+1258 and 1330 from the transistors (conversion bench of the clean CI run
+before this change, extracted core), 21.6 fF at 5 pF against 20 fF. Two
+attempts did not move the fast codes, though each closed part of the gap
+at the other corners:
+
+- ota1's offset taken from the operating p2 cycles of the charge bench
+  (SUM - VCM + OUT1/A(OUT1)) instead of the reset state, where the CMFB is
+  held: typical 16.0 fF, slow 17.6 fF, fast 21.6 fF (offline model runs
+  on the logs of that CI run).
+- a charge per cycle that follows OUT1 at the start of p2 (q_level, about
+  48 fC/V at fast), fitted from the base pairs of the charge bench:
+  typical 8.0 fF, slow 8.8 fF, fast 21.6 fF.
+
+A charge bench with a 5 pF sensor on codes 16 and 0 at fast left 0 to
+7 fC a cycle beyond the model, about half a code, and moving BIT from 20 ns
+to 9 ns into p1 (where the quantizer moves it) changed that by under
+0.1 fC. A conversion at fast with 5 pF on code 16 with OUT1P, OUT1N, SUM,
+OUT2P and OUT2N written out, set cycle by cycle beside the model's own
+states, showed OUT1 within 3 mV of the model over the first ten cycles
+while OUT2 drifted 25 to 110 mV away. The second integrator stepped
+6 mV plus 3 % of OUT1 more than (-2 CS2 OUT1 - y CFB2 VDDA)/CI2 a cycle.
+integrator2 alone, driven from ideal OUT1 levels (a one-off deck at fast),
+stepped within 1.3 mV of that, so the cause was ota1: at the end of p1,
+where CS2 leaves OUT1, OUT1P has fallen about 3 mV from its p2 level by the
+charge that the top-plate switches leave on SUM as they open, and ota1's
+output common mode moves with OUT1P (0 to +15 mV over OUT1P from +0.15 to
+-0.4 V), so half of OUT1P - OUT1N is not OUT1P - VCM. The model gave
+integrator2 OUT1P - VCM.
+
+Fix: the charge bench reads OUT1P and OUT1N at the end of each p1, and
+the model gives integrator2 the straight line through those readings,
+sample_offset + (1 + sample_gain) OUT1 (-4.8 mV and 2.9 % at fast, model
+bench). A debug model with these values gave 1185, 1258 and 1331 at fast,
+within one code of the transistors.
