@@ -200,8 +200,10 @@ corner (model). Noise is an estimate: ngspice has no periodic noise
 analysis, so the model adds seeded noise sized from .noise of kT/C and
 ota1's noise (``benches/integrator1_noise.sp``). Every figure comes from
 the sign-off run of ``signoff/channel.toml`` in the final CI run of this
-release (``.ci/run`` on a clean clone, run folder ``build/signoff/channel``),
-except where the Run column names another.
+change (``.ci/run`` on a clean clone, run folder ``build/signoff/channel``),
+except where the Run column names another. A model figure stands on the
+row model_agreement at the same corner; at a corner where that row is
+missed the figure is marked "model not validated at this corner".
 
 .. list-table::
    :header-rows: 1
@@ -297,9 +299,9 @@ except where the Run column names another.
      - CI
    * - model_agreement
      - at most 20 fF
-     - 16.0 fF
-     - 0.0 fF
-     - 28.8 fF (missed)
+     - 8.0 fF
+     - 8.8 fF
+     - 7.2 fF
      - conversion
      - model and extracted
      - CI
@@ -321,25 +323,25 @@ except where the Run column names another.
      - CI
    * - noise
      - at most 0.5 fF
-     - 0.377 fF
-     - 0.374 fF
-     - 0.271 fF
+     - 0.392 fF
+     - 0.318 fF
+     - 0.368 fF
      - model
      - model
      - CI
    * - noise_stretch (stretch)
      - at most 0.25 fF
-     - 0.377 fF
-     - 0.374 fF
-     - 0.271 fF
+     - 0.392 fF
+     - 0.318 fF
+     - 0.368 fF
      - model
      - model
      - CI
    * - inl
      - at most 10 fF
-     - 3.73 fF
-     - 2.94 fF
-     - 7.16 fF
+     - 4.44 fF
+     - 3.85 fF
+     - 4.64 fF
      - model
      - model
      - CI
@@ -403,7 +405,7 @@ table, with the model's codes on the same inputs.
    * - typical
      - 5 / 10 / 15 pF
      - 1113 / 1117 / 1123
-     - 1111 / 1116 / 1122
+     - 1112 / 1118 / 1123
      - 1076 / 1080 / 1086
    * - slow
      - 5 / 10 / 15 pF
@@ -413,14 +415,22 @@ table, with the model's codes on the same inputs.
    * - fast
      - 5 / 10 / 15 pF
      - 1186 / 1258 / 1330
-     - 1182 / 1255 / 1329
+     - 1185 / 1258 / 1331
      - 1145 / 1219 / 1292
 
-The INL over 41 sensors from 5 to 15 pF at offset code 32 and OSR 256 is
-shown below (model, typical). It is set by ota1's open-loop gain, about
-51.6 dB at VCM and falling to a tenth of that about 1.4 V from VCM
-(gains bench inside the model bench, extracted core),
-which leaks charge from CI1 in proportion to OUT1.
+The INL over 41 sensors from 5 pF below to 5 pF above each of three
+baselines, 5, 10 and 15 pF, at OSR 256 is shown below (model, typical).
+Each baseline runs on the corner's centring code, the offset code whose
+capacitance is nearest the baseline, and the row takes the worst of the
+three. The INL is set by charge that CI1 loses or gains in proportion to
+OUT1: the leak of ota1's finite gain, about 51.6 dB at VCM and falling to a
+tenth of that about 1.4 V from VCM (gains bench inside the model bench,
+extracted core), and a charge of about 48 fC a cycle per volt of OUT1 at
+the start of p2 (charge bench). Both grow with the excursion of OUT1, so a
+sensor far from its offset code overloads the loop: at fast, 15 pF on code
+48 sits 1.5 pF from the centre and its sweep reaches 30.9 fF (model bench
+run for this change at fast), which is why the offset code is chosen to
+centre the sensor.
 
 .. image:: inl.png
    :width: 70 %
@@ -534,20 +544,16 @@ bench, ``flow/flow.py``, in the sign-off run of the final CI run).
 
 The following are open and listed in ``signoff/pending``:
 
-- The model and the transistors give the same codes at the slow corner
-  and agree within 16 fF at typical, but differ by 29 fF at the fast
-  corner (5 pF), against 20 fF. The model takes ota1's offset from the
-  reset state and its settling from a run with no sensor. The INL and
-  noise rows rest on the same model, so at the fast corner they come from
-  a model that misses its agreement row.
 - The stretch rows are missed. Settling at 4 MHz with 10 pF reaches 3.06 %
   at the slow corner, because the 125 ns phase leaves ota1 too little time
-  after slewing. Noise is 0.27 to 0.38 fF against the stretch 0.25 fF,
+  after slewing. Noise is 0.32 to 0.39 fF against the stretch 0.25 fF,
   set mostly by ota1's flicker noise, which the decimator does not average.
-- ota1's open-loop gain is about 51 dB, against the plan's 70 dB. INL is
-  inside its row because of the loop's own equations, not because of gain.
-- One 64-cycle conversion transient of the whole channel takes about
-  32 CPU-minutes, against a budget of 10, and CI takes longer than its
+- ota1's open-loop gain is about 51 dB, against the plan's 70 dB. Its
+  leak, with the charge that follows OUT1, sets the INL, which stays inside
+  its row at the centring codes but not at an offset code that leaves the
+  sensor far from centre (section 5).
+- One 64-cycle conversion transient of the whole channel takes 20 to
+  34 CPU-minutes, against a budget of 10, and CI takes longer than its
   aim of 30 minutes.
 - The quantizer's offset enters the model as zero. The quantizer bench
   resolves plus and minus 1 mV at every corner, and an offset there is

@@ -292,3 +292,94 @@ layout are listed in the following table.
      - None needed. The case is a crossing of its own, slow_high_supply.
      - every block's shortest bench at slow_high_supply (``make
        crossings``, ``doc/crossings.rst``)
+
+The findings of the same review on the model, the benches and the
+documents are listed in the following table. Each figure comes from the
+sign-off run of the CI run of this change (``signoff/channel.toml``,
+extracted core) unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R20
+     - serious
+     - model_agreement was missed at slow (44 fF) and fast (29 fF). The
+       model took ota1's offset from the reset state, where the CMFB is
+       held, while the constant charges are read against SUM in operation.
+     - ota1's offset is fitted over the operating p2 cycles of the charge
+       bench (SUM - VCM + OUT1/A(OUT1)), and the reset value sets only the
+       state after reset. Two further terms closed the gap (failure 52): a
+       charge a cycle that follows OUT1 at the start of p2 (q_level), and
+       the level that CS2 takes from ota1 at the end of p1, half of
+       OUT1P - OUT1N, which is not OUT1P - VCM.
+     - row model_agreement at every corner (conversion bench); the model
+       bench prints vos_reset_mv, vos1_mv, q_level_fc_per_v, sample_gain
+       and sample_offset_mv
+   * - R21
+     - minor
+     - The conversion bench moves the sensor and the offset code together,
+       and the charge bench had no sensor, so a charge that follows the
+       sensor could not be told from one that follows the offset
+       capacitors.
+     - ``benches/charge_sensor.sp``: 15 pF on SENSE behind 1 kOhm at codes
+       48 and 32. The sensor's charge per cycle is Cs (VDDA - SUM) to
+       0.1 fC at fast (model bench run for this change), so the model has
+       no sensor term.
+     - the charge_sensor bench inside the model bench at every corner,
+       which prints sensor_charge_error_fc and sensor_residual_fc
+   * - R25
+     - serious
+     - INL was computed at one baseline (10 pF, code 32), while the leak
+       that sets it grows with the capacitance on SUM.
+     - The 41-point sweep runs at 5, 10 and 15 pF with each corner's
+       centring code (the code whose offset capacitance is nearest the
+       baseline), and inl_ff is the worst. The sweep at the nominal codes
+       16, 32 and 48 is printed beside it: at fast, 15 pF on code 48 is
+       1.5 pF off centre and the sweep overloads the loop (30.9 fF, model
+       bench run for this change), which is why the row takes the
+       centring code.
+     - row inl (model bench); the datasheet's INL curve draws the three
+       baselines
+   * - R26
+     - minor
+     - The datasheet called INL and noise met at corners where the model
+       missed its agreement row, spoke of a release while a binding row
+       was pending, and gave two accounts of what sets the INL.
+     - The table marks model figures at a corner where model_agreement is
+       missed; no document speaks of a release while a binding row is
+       pending; one account of the INL.
+     - ``doc/datasheet.rst``, read against ``signoff/pending`` at this
+       change
+   * - R27
+     - minor
+     - noise_p1 was a root-sum-square of per-capacitor readings, ota1's
+       noise up to 1 MHz was held for a whole conversion, and the rms of
+       200 conversions at one sensor depended on where that sensor sat
+       within a code.
+     - noise_p1 is the charge of the whole top plate (one VCM switch pair
+       serves every DAC capacitor); ota1's noise at SUM is a seeded sum of
+       first-order processes fitted to the .noise density, with white noise
+       above; eight sensors an eighth of a code apart, 25 conversions each,
+       pooled about each sensor's own mean, with the quantization printed
+       apart.
+     - rows noise and noise_stretch (model bench), which print
+       noise_fit_error, noise_colour_uv, noise_code_span and
+       noise_quantization_ff; tests of the plate charge, the density fit
+       and the pooling in ``tests/test_model.py``
+   * - R28
+     - minor
+     - vcm_error_mv was read at the pin behind 1 Ohm from the bench's own
+       VDDA/2, near zero by construction.
+     - VCM sits behind the 5 Ohm that the pin table allows, and reaches
+       integrator1, dac_array and integrator2 on their own TopMetal1
+       straps (0.9 Ohm each). The bench reads the mean and peak at the pin
+       and at the switches of integrator1 and dac_array.
+     - the conversion bench at every corner, which prints vcm_error_mv
+       (the worst mean) and vcm_peak_mv with the figures of each node
+       beside them; no row of the specification judges them

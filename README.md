@@ -104,9 +104,11 @@ the sensor, both fall with the sensor (1054, 1003 and 951 against 1021, 968
 and 916), so the sign of the loop holds at every corner. After the one-point
 offset removal at 10 pF the codes land within 18 fF of the equations, and
 the error of the row adds 14.2 to 17.2 fF from the first OTA's 3-sigma
-offset (2.46 to 2.69 mV over 30 fixed-seed samples at each corner). VCM at
-the pin stays within 1 uV of its source, which sits 1 Ohm away in the
-channel bench, so this does not show VCM at the switches. The code's
+offset (2.46 to 2.69 mV over 30 fixed-seed samples at each corner). VCM sits
+behind the 5 Ohm that its pin allows and reaches each block on its own
+strap; its mean error at the pin and at the switches of integrator1 and
+dac_array is printed as vcm_error_mv (under 0.01 mV at slow and fast in
+this change's conversion bench runs). The code's
 transfer is D = (4 CODE - N(N+3))/(N(N-1)), with D = (Cs - Coff)/Cref, so
 its slope is (N-1)/(N+3) of full scale (0.940 at OSR 64 and 0.985 at OSR
 256), not one.
@@ -128,16 +130,23 @@ least 61 degrees, offset within plus or minus 3.3 mV, settling within
 The real-number model (``model/modulator.sv``) runs the controller RTL
 itself in Icarus. It takes its capacitors from the netlist at the corner's
 density and its other terms from three block benches of the same corner:
-the charge per cycle of SENSE, each offset bit and Cref in both states with
-ota1's offset (``benches/charge.sp``), ota1's and ota2's gain against output
+the charge per cycle of SENSE, each offset bit and Cref in both states,
+the charge that follows OUT1, ota1's offset in operation and the level that
+CS2 takes from ota1 at the end of p1 (``benches/charge.sp``), ota1's and
+ota2's gain against output
 level (``benches/gains.sp``), and .noise of the first integrator in each
-phase (``benches/integrator1_noise.sp``). The model bench runs all three,
-then 41 noiseless conversions at OSR 256 for the INL and, for the noise, 25
-seeded ones at each of eight sensors an eighth of a code apart around 10 pF.
+phase (``benches/integrator1_noise.sp``). The model bench runs all three
+and the charge bench with a 15 pF sensor (``benches/charge_sensor.sp``),
+which shows the sensor's charge a cycle equal to Cs (VDDA - SUM) to 0.1 fC
+at fast, so the model has no sensor term. It then runs 41 noiseless
+conversions at OSR 256 from 5 pF below to 5 pF above each of 5, 10 and
+15 pF for the INL, on the corner's centring codes and again on 16, 32 and
+48, and, for the noise, 25 seeded ones at each of eight sensors an eighth
+of a code apart around 10 pF.
 The conversion bench runs its own charge and gain benches and
-the model on its three inputs. The model and the transistors give the same
-codes at slow and agree within 16 fF at typical but not at fast (28.8 fF),
-which stands in ``signoff/pending`` with its attempts.
+the model on its three inputs. The model's codes are within one code of the
+transistors' at every corner (8.0, 8.8 and 7.2 fF at typical, slow and
+fast, conversion bench of the final CI run of this change).
 
 The controller's logic bench (``benches/logic.py``) runs ten known-answer
 conversions from the loop's equations and the cases of a held start, a
