@@ -107,8 +107,8 @@ the error of the row adds 14.2 to 17.2 fF from the first OTA's 3-sigma
 offset (2.46 to 2.69 mV over 30 fixed-seed samples at each corner). VCM sits
 behind the 5 Ohm that its pin allows and reaches each block on its own
 strap; its mean error at the pin and at the switches of integrator1 and
-dac_array is printed as vcm_error_mv (under 0.01 mV at slow and fast in
-this change's conversion bench runs). The code's
+dac_array is printed as vcm_error_mv (-0.006, -0.005 and -0.008 mV at typical, slow and
+fast, conversion bench of the final CI run of this change). The code's
 transfer is D = (4 CODE - N(N+3))/(N(N-1)), with D = (Cs - Coff)/Cref, so
 its slope is (N-1)/(N+3) of full scale (0.940 at OSR 64 and 0.985 at OSR
 256), not one.
