@@ -15,8 +15,8 @@ from jonquil.loop import Capacitors, code_slope, expected_code  # noqa: E402
 from jonquil.measure import (MeasurementError, conversion_errors,  # noqa: E402
                              mismatch_header, offset_term, read_figures, three_sigma,
                              worst_error)
-from jonquil.model import (Job, build_model, charge_parameters, codes_per_farad, gain_parameters,  # noqa: E402
-                           netlist_capacitors, offset_capacitance, held_parameters, operating_offset, run_records)
+from jonquil.model import (Job, build_model, codes_per_farad, model_parameters,  # noqa: E402
+                           netlist_capacitors, offset_capacitance, run_records)
 from jonquil.spice import block_deck, deck_body, run_deck  # noqa: E402
 
 CYCLES = 64
@@ -96,12 +96,7 @@ def main() -> int:
     slope = code_slope(caps[REFERENCE], CYCLES)
 
     # noiseless model with this corner's block benches
-    parameters = dict(capacitors)
-    parameters.update(charge_parameters(logs[("model", "charge")], parameters))
-    gains = gain_parameters(logs[("model", "gains")])
-    parameters.update(gains)
-    parameters["vos1"] = operating_offset(logs[("model", "charge")], gains)
-    parameters.update(held_parameters(logs[("model", "charge")]))
+    parameters = model_parameters(capacitors, logs[("model", "charge")], logs[("model", "gains")])
     program = build_model(work / "model", root)
     model_jobs = [Job(sensor, code, False) for sensor, code in CENTRING_CODES.items()]
     modelled = dict(zip(CENTRING_CODES, run_records(program, work / "model", parameters, model_jobs)))

@@ -11,9 +11,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jonquil.measure import MeasurementError  # noqa: E402
-from jonquil.model import (Job, build_model, charge_parameters, codes_per_farad, end_point_inl,  # noqa: E402
-                           gain_parameters, netlist_capacitors, noise_figure, noise_fit, noise_parameters,
-                           offset_capacitance, held_parameters, operating_offset, plusargs, run_records, sensor_charges, SENSOR_READ)
+from jonquil.model import (Job, build_model, codes_per_farad, end_point_inl, model_parameters,  # noqa: E402
+                           netlist_capacitors, noise_figure, noise_fit, noise_parameters, offset_capacitance,
+                           plusargs, run_records, sensor_charges, SENSOR_READ)
 from jonquil.spice import block_deck, run_deck  # noqa: E402
 
 CYCLES = 256
@@ -43,12 +43,7 @@ def main() -> int:
         logs = {bench: job.result()[0] for bench, job in jobs.items()}
 
     capacitors = netlist_capacitors(netlist.read_text(), corner)
-    parameters = dict(capacitors)
-    parameters.update(charge_parameters(logs["charge"], capacitors))
-    gains = gain_parameters(logs["gains"])
-    parameters.update(gains)
-    parameters["vos1"] = operating_offset(logs["charge"], gains)
-    parameters.update(held_parameters(logs["charge"]))
+    parameters = model_parameters(capacitors, logs["charge"], logs["gains"])
     sensor_rows = sensor_charges(logs["charge_sensor"], parameters)
     noise = noise_parameters(logs["integrator1_noise"])
     fit = noise_fit(logs["integrator1_noise"])

@@ -228,6 +228,19 @@ def held_parameters(text: str) -> dict[str, float]:
     return {"sample_gain": float(slope) - 1.0, "sample_offset": float(offset)}
 
 
+def model_parameters(capacitors: dict[str, float], charge_text: str, gains_text: str) -> dict[str, float]:
+    """Every noiseless term of the model at one corner, from the netlist's
+    capacitors and the logs of benches/charge.sp and benches/gains.sp. The
+    model bench and the conversion bench both take their parameters here."""
+    parameters = dict(capacitors)
+    parameters.update(charge_parameters(charge_text, capacitors))
+    gains = gain_parameters(gains_text)
+    parameters.update(gains)
+    parameters["vos1"] = operating_offset(charge_text, gains)
+    parameters.update(held_parameters(charge_text))
+    return parameters
+
+
 def interpolate(curve: list[tuple[float, float]], level: float) -> float:
     """Piecewise linear through the points, held at the ends, as the model does."""
     if level <= curve[0][0]:
