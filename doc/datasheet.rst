@@ -219,9 +219,9 @@ missed the figure is marked "model not validated at this corner".
      - Run
    * - settling
      - at most 0.1 %
-     - 0.011 %
-     - 0.061 %
-     - 0.022 %
+     - 0.014 %
+     - 0.062 %
+     - 0.025 %
      - settling
      - extracted
      - CI
@@ -309,7 +309,7 @@ missed the figure is marked "model not validated at this corner".
      - at most 5 mV
      - 0.58 mV
      - 0.77 mV
-     - 0.81 mV
+     - 0.80 mV
      - shield
      - extracted
      - CI
@@ -425,8 +425,9 @@ capacitance is nearest the baseline, and the row takes the worst of the
 three. The INL is set by charge that CI1 loses or gains in proportion to
 OUT1: the leak of ota1's finite gain, about 51.6 dB at VCM and falling to a
 tenth of that about 1.4 V from VCM (gains bench inside the model bench,
-extracted core), and a charge of about 48 fC a cycle per volt of OUT1 at
-the start of p2 (charge bench). Both grow with the excursion of OUT1, so a
+extracted core), and a charge of about 52 fC a cycle per volt of OUT1 at
+the start of p2 (charge bench inside the model bench, extracted core; both
+at typical in the final CI run). Both grow with the excursion of OUT1, so a
 sensor far from its offset code overloads the loop: at fast, 15 pF on code
 48 sits 1.5 pF from the centre and its sweep reaches 30.9 fF (model bench
 run for this change at fast), which is why the offset code is chosen to
@@ -444,7 +445,7 @@ the figure pools each sensor's variance about its own mean. The model
 draws the kT/C noise of the sampling phase, taken as the charge of the whole
 DAC top plate beside the sensor's (4.0e-16 C rms a cycle at typical), and
 the integrating phase's noise above 1 MHz (7.9e-16 C) fresh every cycle.
-Below 1 MHz ota1's input noise at SUM (13 uV rms from 1 Hz at typical) is
+Below 1 MHz ota1's input noise at SUM (14.4 uV rms in the fit at typical) is
 a sum of first-order processes, two a decade, and a white part, updated
 every cycle and fitted to the density from .noise. These come from .noise
 of the extracted core (``benches/integrator1_noise.sp``, run inside the
@@ -542,7 +543,8 @@ bench, ``flow/flow.py``, in the sign-off run of the final CI run).
 8. Known limitations
 ====================
 
-The following are open and listed in ``signoff/pending``:
+The following are open. All but the note on ota1's gain, which no row
+judges on its own, are listed in ``signoff/pending``:
 
 - The stretch rows are missed. Settling at 4 MHz with 10 pF reaches 3.06 %
   at the slow corner, because the 125 ns phase leaves ota1 too little time
@@ -558,5 +560,7 @@ The following are open and listed in ``signoff/pending``:
 - The quantizer's offset enters the model as zero. The quantizer bench
   resolves plus and minus 1 mV at every corner, and an offset there is
   divided by both integrators' gain before it reaches the input.
-- The second integrator's settling error enters the model as zero. It is
-  not measured by a bench of its own.
+- The second integrator's settling error and constant charge enter the
+  model as zero. No bench of the model measures them; integrator2 alone,
+  driven from ideal OUT1 levels at fast in a one-off deck, stepped within
+  1.3 mV of its ideal step.

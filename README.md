@@ -46,7 +46,7 @@ The rows of the specification are listed in the next table.
 
 | Row | Limit | Typical | Slow | Fast | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| settling | at most 0.1 % | 0.011 % | 0.061 % | 0.022 % | settling | extracted core | met |
+| settling | at most 0.1 % | 0.014 % | 0.062 % | 0.025 % | settling | extracted core | met |
 | settling_4mhz (stretch) | at most 0.1 % | 0.49 % | 3.06 % | 0.12 % | settling | extracted core | missed, gates nothing |
 | phase_margin | at least 50 deg | 64.8 deg | 67.3 deg | 61.1 deg | integrator1_loop | extracted core | met |
 | cm_phase_margin | at least 45 deg | 94.3 deg | 94.1 deg | 95.0 deg | integrator1_loop | extracted core | met |
@@ -56,12 +56,12 @@ The rows of the specification are listed in the next table.
 | startup | at most 10 us | 0.116 us | 0.049 us | 0.172 us | startup | extracted core | met |
 | function_typical | at most 60 fF | 15.4 fF | | | conversion | extracted core | met |
 | conversion | at most 60 fF | 15.4 fF | 34.8 fF | 28.6 fF | conversion | extracted core | met |
-| shield | at most 5 mV | 0.58 mV | 0.77 mV | 0.81 mV | shield | extracted core | met |
+| shield | at most 5 mV | 0.58 mV | 0.77 mV | 0.80 mV | shield | extracted core | met |
 | supply_current | at most 2.0 mA | 1.19 mA | | | supply | extracted core | met |
-| model_agreement | at most 20 fF | 16.0 fF | 0.0 fF | 28.8 fF | conversion | model against extracted core | missed at fast, pending |
-| noise | at most 0.5 fF | 0.377 fF | 0.374 fF | 0.271 fF | model | model (.noise estimate) | met |
-| noise_stretch (stretch) | at most 0.25 fF | 0.377 fF | 0.374 fF | 0.271 fF | model | model (.noise estimate) | missed, gates nothing |
-| inl | at most 10 fF | 3.73 fF | 2.94 fF | 7.16 fF | model | model | met |
+| model_agreement | at most 20 fF | 8.0 fF | 8.8 fF | 7.2 fF | conversion | model against extracted core | met |
+| noise | at most 0.5 fF | 0.392 fF | 0.318 fF | 0.368 fF | model | model (.noise estimate) | met |
+| noise_stretch (stretch) | at most 0.25 fF | 0.392 fF | 0.318 fF | 0.368 fF | model | model (.noise estimate) | missed, gates nothing |
+| inl | at most 10 fF | 4.44 fF | 3.85 fF | 4.64 fF | model | model | met |
 | logic_bench | 0 failures | 0 | | | logic | RTL and model | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | RTL | met |
 | flow_violations | 0 | 0 | | | flow | routed controller | met |
