@@ -554,8 +554,8 @@ judges on its own, are listed in ``signoff/pending``:
   leak, with the charge that follows OUT1, sets the INL, which stays inside
   its row at the centring codes but not at an offset code that leaves the
   sensor far from centre (section 5).
-- One 64-cycle conversion transient of the whole channel takes 20 to
-  34 CPU-minutes, against a budget of 10, and CI takes longer than its
+- One 64-cycle conversion transient of the whole channel takes 28.6 to
+  48.7 CPU-minutes in the final CI run, against a budget of 10, and CI takes longer than its
   aim of 30 minutes.
 - The quantizer's offset enters the model as zero. The quantizer bench
   resolves plus and minus 1 mV at every corner, and an offset there is

@@ -198,22 +198,21 @@ The commands are listed in the next table.
 
 ``.ci/run`` installs pytest, checks that ngspice, Icarus Verilog, KLayout,
 Magic, netgen, OpenROAD, Yosys and signoff are present and that PDK_ROOT and
-FLOW_HOME name folders, and runs ``make check``. That runs the 71 tests,
+FLOW_HOME name folders, and runs ``make check``. That runs the 81 tests,
 builds the controller and the drawn core, and signs off the channel, then
 the drawn core. The final run of ``.ci/run`` on a fresh clone of this
-change, with an empty HOME and nothing beside the clone, passed in 73
-minutes 17 seconds on this machine (8 cores, 537 CPU-minutes of user and
-system time), against the aim of 30 minutes. The channel's run ended
-SIGNOFF OPEN, with model_agreement at the fast corner as its one failed
-item, which ``signoff/pending`` holds. Its two planted faults were caught in
-289 s. The drawn core's run ended SIGNOFF PASS in about one and a half
-minutes, with its two faults caught. With no lock folder beside the clone,
-both report the lock check as not applicable.
+change, with an empty HOME, passed in 84 minutes 20 seconds on this
+machine (8 cores, 540 CPU-minutes of user and system time), against the
+aim of 30 minutes. The channel's run and the drawn core's run both ended
+SIGNOFF PASS, with their planted faults caught in 339 s and 53 s. The
+clone had the locked limits beside it, so both compared the lock (2 of 2
+items passed); in a clone with nothing beside it the lock check is not
+applicable.
 
 The conversion bench costs most of that time. Its nine 64-cycle transients
 of the whole channel with the controller (three sensors at each of three
-corners, three side by side at a corner) took 30.5 to 33.6 CPU-minutes
-each, about 290 of the run's 537 CPU-minutes, against a budget of 10, and
+corners, three side by side at a corner) took 28.6 to 48.7 CPU-minutes
+each, about 285 of the run's 540 CPU-minutes, against a budget of 10, and
 none had to be run again. Its own charge and gain benches and the 30 offset
 samples run beside the transients. The settling bench runs two transients
 for each of its three sensors at a corner, 24 to 28 CPU-minutes, and about
