@@ -17,7 +17,7 @@ from jonquil.measure import (MeasurementError, conversion_errors,  # noqa: E402
                              worst_error)
 from jonquil.model import (Job, build_model, codes_per_farad, model_parameters,  # noqa: E402
                            netlist_capacitors, offset_capacitance, run_records)
-from jonquil.spice import block_deck, deck_body, run_deck  # noqa: E402
+from jonquil.spice import block_deck, deck_body, folded_netlist, run_deck  # noqa: E402
 
 CYCLES = 64
 CENTRING_CODES = {5e-12: 16, 10e-12: 32, 15e-12: 48}
@@ -55,6 +55,9 @@ def main() -> int:
     vdd = float(os.environ["SIGNOFF_VDD"])
     netlist_text = netlist.read_text()
 
+    # nominal runs only; the offset samples keep one instance a finger
+    folded, joined = folded_netlist(netlist, work)
+
     conversion_template = deck_body(root / "benches/conversion_run.sp", root)
     offset_template = deck_body(root / "benches/offset.sp", root)
     header_text = header.read_text()
@@ -65,10 +68,10 @@ def main() -> int:
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for sensor, code in CENTRING_CODES.items():
             folder = work / f"conversion_{sensor * 1e12:.0f}pf"
-            deck = conversion_deck(conversion_template, header, netlist, sensor, code)
+            deck = conversion_deck(conversion_template, header, folded, sensor, code)
             jobs[("conversion", sensor)] = pool.submit(run_deck, folder, deck)
         for bench in MODEL_BENCHES:
-            jobs[("model", bench)] = pool.submit(run_deck, work / bench, block_deck(root, bench, header, netlist))
+            jobs[("model", bench)] = pool.submit(run_deck, work / bench, block_deck(root, bench, header, folded))
         for seed in range(1, OFFSET_SAMPLES + 1):
             folder = work / f"offset_{seed:02d}"
             deck = offset_deck(offset_template, header_text, netlist, seed, folder)
@@ -76,7 +79,6 @@ def main() -> int:
         results = {key: job.result() for key, job in jobs.items()}
     logs = {key: result[0] for key, result in results.items()}
     cpu = {key: result[1] for key, result in results.items()}
-    notes = [note for result in results.values() for note in result[2]]
 
     measured = {}
     vcm_errors = []
@@ -108,9 +110,7 @@ def main() -> int:
     offset_errors = offset_term(offset_3sigma, summed, REFERENCE, vdd / 2.0)
     worst = worst_error(errors, offset_errors)
 
-    for note in notes:
-        print(f"note: {note}")
-    print(f"transients run again: {len(notes)} of {len(CENTRING_CODES)}")
+    print(f"transistors joined by folding: {joined}")
     print("sensor_pf  code  expected  model  error_ff  offset_term_ff  model_gap_ff")
     for sensor in CENTRING_CODES:
         error = errors.get(sensor, 0.0) * 1e15

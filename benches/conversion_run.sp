@@ -60,12 +60,11 @@ Vguide_early guide_early 0 PULSE(0 1 3n 3n 3n 3n {period/2})
 Vguide_late  guide_late  0 PULSE(0 1 15n 3n 3n 3n {period/2})
 Vguide_ahead guide_ahead 0 PULSE(0 1 {period/2-3n} 2n 1n 1n {period/2})
 
-* Trapezoidal integration takes about a quarter fewer steps than Gear at the
-* phase generator's edges with the same tolerances, and KLU takes about a
-* third off the matrix time of Sparse. Both are set for this deck alone.
-* The conversion bench runs a transient that stops with a time step too
-* small once more with method=gear on this line (failure 37).
-.option klu method=trap
+* Gear with the channel's relative tolerance of 1e-4, as in every other
+* channel deck. The trapezoidal rule, and Gear at 3e-4 or 1e-3, stopped with
+* a time step too small where a phase begins (failure 53). KLU takes about a
+* third off the matrix time of Sparse and is set for this deck alone.
+.option klu method=gear
 
 .control
 save v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15)

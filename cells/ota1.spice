@@ -6,8 +6,13 @@
 
 * ------------------------------------------------------------------ bias
 * XM9 sits at VCM, 0.8 V above its replica XMRN, and carries about 6 % more
-* per width there, so XMRN is XM9's width over 4.17 rather than a quarter of
-* it. The cascode holds XMR near the tail's own drain voltage.
+* per width there. With XMRN at XM9's width over 4.17 it takes about 69 uA
+* at CMS = VREF (15.6 uA x 4.17 x 1.06), 7 uA more than the 62 uA that the
+* output balance needs. In hold the CMFB lowers CMS to take the difference.
+* In reset CMS is held at VREF, and the balance then rests on XM11 and XM15
+* copying high, which does not track supply (+0.60 mV in reset against
+* +0.13 mV in hold at ff_wcs). The cascode holds XMR near the tail's own
+* drain voltage.
 XMB   IBIAS IBIAS VDDA VDDA  sg13_hv_pmos w=20u   l=1u   ng=2   ; 10 uA from the bias block
 XMT   TAIL  IBIAS VDDA VDDA  sg13_hv_pmos w=400u  l=1u   ng=40  ; tail, 200 uA
 XMR   RC    IBIAS VDDA VDDA  sg13_hv_pmos w=31.2u l=1u   ng=3   ; 15.6 uA, a quarter of the output sink
@@ -30,7 +35,7 @@ XM6   NB    NA    VSS  VSS   sg13_hv_nmos w=12u   l=2u   ng=4    ; as XM5
 * ------------------------------------------------------------------ output sinks
 XM7   OUTP  NB    VSS  VSS   sg13_hv_nmos w=20u   l=2u   ng=4   ; 62 uA, copy of the diode XM4
 XM8   OUTN  NA    VSS  VSS   sg13_hv_nmos w=20u   l=2u   ng=4    ; copy of the diode XM3
-XM9   OUTP  CMFB  VSS  VSS   sg13_hv_nmos w=40u   l=1u   ng=8   ; 62 uA at CMS = VREF, short and wide for CMFB gm
+XM9   OUTP  CMFB  VSS  VSS   sg13_hv_nmos w=40u   l=1u   ng=8   ; about 69 uA at CMS = VREF, short and wide for CMFB gm
 XM10  OUTN  CMFB  VSS  VSS   sg13_hv_nmos w=40u   l=1u   ng=8    ; as XM9
 
 * ------------------------------------------------------------------ output sources

@@ -705,3 +705,161 @@ the model gives integrator2 the straight line through those readings,
 sample_offset + (1 + sample_gain) OUT1 (-4.8 mV and 2.9 % at fast, model
 bench). A debug model with these values gave 1185, 1258 and 1331 at fast,
 within one code of the transistors.
+
+53. Conversion transients stopped where a phase begins
+======================================================
+
+Cause: in the review's CI run the 15 pF transient at typical (code 48)
+stopped with a time step too small at 13.26 us under the trapezoidal rule,
+and the same deck stops at the same instant (13.26409 us) every time it is
+run here, so the stop is not a matter of load. It falls 14 ns after the
+falling clock edge, where the late tap of the phase generator's clock delay
+(40 kOhm rppd into 0.46 pF, an 18 ns time constant) brings its inverter pair
+through threshold and p2 is about to begin: in the last accepted points
+late_b rose from 0.27 to 0.47 V in 0.5 ns and clk_late had begun to fall,
+and the step then fell to 1.25e-20 s within 20 ps. No node rang in the
+last 30 accepted points, and ngspice recorded no node for the stop.
+
+Every faster setting stopped at the same place in the cycle, where the
+late tap starts p1 or p2: Gear with a relative tolerance of 3e-4 at
+5.26409 us (typical, 15 pF), and Gear with 1e-3 at the slow corner at
+1.01923, 25.519 and 27.519 us (5, 15 and 10 pF), 19 ns after a rising clock
+edge, where the late tap switches at slow. ngspice named VCM for two of
+these, a node on 100 nF that cannot move by the 1.6 mV that its test
+allows unless the matrix has lost its precision at the collapsed step, so
+the node is taken as a consequence. An iteration limit of 100 in place of
+10 gave the same iteration count and the same stop, so the step was cut by
+the truncation-error test, not by a Newton solution that ran out of
+iterations. Changes that only moved the stops (each checked on the
+transients that had stopped, or on all nine at Gear 1e-3 with the folded
+fingers of failure 54):
+
+- a copy of the kit's MIM model without its 55 mOhm series resistance
+  (the same iteration count and the same stop)
+- 2 fF of estimated wire load on the tap inverters' outputs (two stops at
+  slow moved by a few nanoseconds, two new ones at typical)
+- absolute tolerances of 1e-10 A and 10 uV, or rshunt of 1e15 (stops at
+  0.76 and 0.52 us)
+- the late tap split into two sections of half the time constant, each
+  into its own inverter (stops at 5.516 us at typical and 1.022 us at slow,
+  15 to 22 ns after the clock edge, where the later tap then switched)
+
+Which device's state makes the step collapse was not found. The stops
+belong to the numerical path, not to the circuit: the phase generator
+alone with the same clock ran 34 us under Gear at 3e-4 without one.
+
+Fix: the conversion deck runs Gear at the channel's relative tolerance of
+1e-4, as every other channel deck does; no stop has been seen under it.
+The conversion bench no longer runs a stopped transient again, so a stop
+fails the bench, and the nine transients of each run show whether the
+setting holds (conversion bench of the final CI run of this change).
+
+54. Conversion transient CPU time
+=================================
+
+Cause: a conversion transient took 40 CPU-minutes at typical with the
+trapezoidal rule and 49 with Gear (review figures, eight runs side by
+side). On the first 6 us of the 15 pF conversion at typical (1.1 us of
+start-up and ten cycles), ``rusage`` gave 17623 accepted and 6011 rejected
+time points, 79419 Newton iterations and 87 % of the time in device
+evaluation. About 1300 of the 1450 steps of a cycle fall within 25 ns of a
+clock edge, in bursts of 150 to 250 steps of 3 to 20 ps at each switching
+of p1, p1d, p2, p2d and LATCH. The phase generator alone, with the same
+clock and loads, took 58834 iterations over the same 6 us at a tolerance of
+3e-4, so its edges set the steps and the rest of the channel only adds
+cost to each step.
+
+Levers tried on the same 6 us (CPU seconds of one run with 8 to 14 runs
+side by side on the 8 cores; Newton iterations):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU s
+     - Iterations
+     - Result
+   * - trapezoidal, reltol 1e-4 (the landed deck)
+     - 387
+     - 79419
+     - stops at 13.26 us at typical, 15 pF
+   * - trapezoidal, iteration limit 100
+     - 377
+     - 79419
+     - no change
+   * - Gear, reltol 1e-4
+     - 432 to 492
+     - 103011
+     - 30 % more than trapezoidal
+   * - Gear, trtol 7 on the deck's option line, by the option command, or
+       by ``set xtrtol=7``
+     - 395 to 433
+     - 103011
+     - no change: the truncation tolerance stays at 1 in this deck
+   * - Gear, reltol 1e-4, fingers folded
+     - 304
+     - 103352
+     - 1.5 times faster
+   * - Gear, reltol 3e-4, fingers folded
+     - 192
+     - 70734
+     - stops (failure 53)
+   * - Gear, reltol 1e-3
+     - 227
+     - 55316
+     - half the steps
+   * - Gear, reltol 1e-3, fingers folded
+     - 143
+     - 55670
+     - 2.7 times faster than the landed deck, stops (failure 53)
+   * - the same without the step guide
+     - 157
+     - 56181
+     - no change
+   * - 2 fF on every internal net of the phase generator (phase
+       generator alone, reltol 3e-4)
+     - 111
+     - 58077
+     - against 58834 without: edges not slowed enough to matter
+
+Over whole conversions at typical and fast, Gear at 1e-3 with folded
+fingers gave exactly the landed codes (1113, 1117, 1123 and 1186, 1258,
+1330) at 15.6 to 15.9 CPU-minutes a transient with about 14 other runs on
+the 8 cores, but every slow transient stopped (failure 53).
+
+Fix: Magic's fingers are folded for the nominal runs of the conversion
+bench (its transients and its block benches) by
+``jonquil.spice.fold_fingers``: the transistors of one subcircuit that
+share their four nets and every parameter become one instance with m equal
+to their count, which the kit passes to the PSP multiplier (248 extracted
+transistors become 91). This is exact at the nominal corner (one device
+with m=3 against three in a test deck: the same drain current to ten
+digits). The offset samples, which draw mismatch for each instance
+(failure 34), keep Magic's netlist. With Gear at 1e-4 the transient stays
+above its 20 CPU-minute budget (``signoff/pending``), because the
+tolerance that would halve its steps stops it.
+
+55. Held-p2 settling reference did not shorten the bench
+========================================================
+
+Cause: the settling bench reads each step against a reference transient in
+which every phase is four times longer, which was taken to cost four times
+the run that it checks. A reference that is the sample-rate run with each
+of the four measured p2 held 250 ns longer was built (clock written as a
+PWL copy of the bench's pulse, steps read from 10 ns before each p2 to a
+quarter period after its own p2). At slow it read 0.0647, 0.0400 and
+0.0269 % at 20, 10 and 5 pF against 0.0624, 0.0356 and 0.0243 % from the
+landed bench, and the sample-rate steps were equal to six digits. It took
+31.0 CPU-minutes at slow against 34.4 for the landed bench: each transient
+takes about 800 steps in the 25 ns after every clock edge, and the long
+reference has the same edges as the run it checks, so it cost 1.0 to 1.1
+times that run, not four times. At the 4 MHz point the two references
+differ (1.28 % against 3.06 % at slow), because the landed one also holds
+each p1 four times longer and so counts what the 115 ns p1 leaves
+unsettled (about 2 % of a step at the third step).
+
+Fix: not taken. The landed bench stays, and the saving must come from
+fewer simulated edges: the 3.5 periods before the first measured p2 are
+simulated twice, and the error could be read in one transient, between
+OUT1P at the nominal end of each p2 and at the end of the same p2 held
+longer.

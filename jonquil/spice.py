@@ -13,9 +13,10 @@ CONTROLLER_LINK = "controller.vvp"
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
-TRAPEZOIDAL = ".option klu method=trap"
-GEAR = ".option klu method=gear"
 TOO_SMALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+
+KIT_MOS = re.compile(r"^(X\S+)\s+(\S+\s+\S+\s+\S+\s+\S+)\s+(sg13_(?:hv|lv)_[np]mos)((?:\s+\w+=\S+)+)\s*$",
+                     re.IGNORECASE)
 
 
 def spiceinit(folder: Path) -> None:
@@ -23,6 +24,54 @@ def spiceinit(folder: Path) -> None:
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += [f"osdi {osdi / name}" for name in OSDI]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def fold_fingers(netlist: str) -> tuple[str, int]:
+    """Join the kit transistors of each subcircuit that share their four nets and
+    every parameter into one instance with m equal to their count.
+
+    Magic's netlist holds each drawn finger as a device of its own. At the
+    nominal corner the kit's MOS passes m to the PSP model's multiplier, so k
+    equal devices on the same nets and one with m=k give the same currents and
+    charges, for a third of the evaluations in the drawn core. Devices that
+    differ in any parameter (a finger at the end of a row with its own junction
+    area, say) stay apart. Mismatch samples must not be folded, because the
+    kit draws its spread once for each instance (doc/failures.rst, failure 34).
+    """
+    lines = netlist.splitlines()
+    out = []
+    groups: dict[tuple, int] = {}
+    joined = 0
+    for index, line in enumerate(lines):
+        if line.lower().startswith(".subckt") or line.lower().startswith(".ends"):
+            groups = {}
+        match = KIT_MOS.match(line)
+        continued = index + 1 < len(lines) and lines[index + 1].startswith("+")
+        if not match or continued or re.search(r"\bm\s*=", match.group(4), re.IGNORECASE):
+            out.append(line)
+            continue
+        nets = tuple(match.group(2).split())
+        parameters = tuple(sorted(match.group(4).split()))
+        key = (nets, match.group(3).lower(), parameters)
+        if key in groups:
+            out[groups[key]][1] += 1
+            joined += 1
+            continue
+        groups[key] = len(out)
+        out.append([line, 1])
+    text = "\n".join(item if isinstance(item, str) else (item[0] if item[1] == 1 else f"{item[0]} m={item[1]}")
+                     for item in out)
+    return text + "\n", joined
+
+
+def folded_netlist(netlist: Path, folder: Path) -> tuple[Path, int]:
+    """Write the netlist with its fingers folded into folder; give back its path
+    and the number of transistors joined."""
+    text, joined = fold_fingers(netlist.read_text())
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "netlist_folded.spice"
+    path.write_text(text)
+    return path, joined
 
 
 def deck_body(path: Path, root: Path) -> str:
@@ -66,22 +115,12 @@ def run_ngspice(folder: Path, deck: str) -> tuple:
 
 
 def run_deck(folder: Path, deck: str) -> tuple:
-    """Run one deck; give back its log, CPU seconds and notes. A deck with the
-    trapezoidal rule that stops with a time step too small (doc/failures.rst,
-    failure 37) is run once more in folder/retry with Gear, the method of every
-    other channel deck. Any other failure, or a second stop, fails the bench."""
-    notes = []
+    """Run one deck; give back its log and CPU seconds. A stop, an error or a
+    non-zero exit fails the bench."""
     text, status, seconds = run_ngspice(folder, deck)
-    stop = TOO_SMALL.search(text)
-    if stop and deck.count(TRAPEZOIDAL) == 1:
-        notes.append(f"{folder.name}: time step too small at {float(stop.group(1)) * 1e6:.3f} us "
-                     f"with the trapezoidal rule, run again with Gear in {folder.name}/retry")
-        folder = folder / "retry"
-        text, status, more = run_ngspice(folder, deck.replace(TRAPEZOIDAL, GEAR))
-        seconds += more
     if status != 0 or not ngspice_ran(text):
         raise MeasurementError(f"ngspice failed in {folder} (exit code {status})")
-    return text, seconds, notes
+    return text, seconds
 
 
 def block_deck(root: Path, bench: str, header: Path, netlist: Path) -> str:
