@@ -18,7 +18,9 @@ GAIN_FALL = 0.1
 
 # code and bit of each cycle of benches/charge.sp
 CHARGE_TABLE = {1: (0, 0), 2: (0, 1), 3: (0, 0), 4: (0, 1), 5: (15, 0), 6: (15, 0), 7: (0, 1), 8: (16, 0),
-                9: (16, 0), 10: (0, 1), 11: (32, 0), 12: (32, 0), 13: (0, 0), 14: (0, 1), 15: (0, 0)}
+                9: (16, 0), 10: (0, 1), 11: (32, 0), 12: (32, 0), 13: (0, 0), 14: (0, 1), 15: (0, 0),
+                16: (0, 0), 17: (0, 0), 18: (0, 1), 19: (15, 1), 20: (15, 1), 21: (15, 1)}
+OFFSET_CYCLES = range(2, 16)
 BASE_ZERO = (3, 15)
 BASE_ONE = (4, 14)
 BASE_PAIRS = (BASE_ZERO, BASE_ONE)
@@ -55,12 +57,29 @@ def netlist_capacitors(netlist: str, corner: str) -> dict[str, float]:
         cs2=mim_between(netlist, "integrator2", "TOPP", "SBOTP", corner),
         ci2=mim_between(netlist, "integrator2", "SUMN", "OUT2P", corner),
         cfb2=mim_between(netlist, "integrator2", "TOPP", "FBOTP", corner),
+        cwtop=wiring_between(netlist, "dac_array", "TOP", "VSS"),
     )
+    if values["cwtop"] <= 0.0:
+        raise MeasurementError("no wiring from the top plate of dac_array to VSS")
     return values
 
 
 def offset_capacitance(capacitors: dict[str, float], code: int) -> float:
     return sum(capacitors[f"coff{bit}"] for bit in range(6) if code >> bit & 1)
+
+
+def idle_capacitance(capacitors: dict[str, float], code: int) -> float:
+    """The part of the top plate that joins SUM in p2 with its bottom held,
+    the idle bits at VCM and the plate's wire at VSS."""
+    return capacitors["cwtop"] + sum(capacitors[f"coff{bit}"] for bit in range(6) if not code >> bit & 1)
+
+
+def plate_charge(capacitors: dict[str, float], code: int, bit: int, level: float, vcm: float,
+                 vdda: float) -> float:
+    """Charge that the top plate of dac_array gives SUM in one p2 with SUM at
+    level, every top plate having sat at VCM in p1."""
+    charge = -offset_capacitance(capacitors, code) * level - idle_capacitance(capacitors, code) * (level - vcm)
+    return charge + (-capacitors["cref"] * level if bit else capacitors["cref"] * (vdda - level))
 
 
 # ------------------------------------------------------------------ constant charges
@@ -69,8 +88,8 @@ def charge_parameters(text: str, capacitors: dict[str, float]) -> dict[str, floa
     """Charges a cycle beyond the ideal capacitors, from benches/charge.sp.
 
     The charge on CI1 after each p2 is CI1 (V(SUM) - V(OUT1P)). What each
-    cycle adds, less what its capacitors give at the measured SUM level, is
-    the constant charge of that code and bit. The long p2 of cycle 2 against
+    cycle adds, less what the whole top plate gives at the measured SUM
+    level, is the constant charge of that code and bit. The long p2 of cycle 2 against
     cycle 4 gives the share of the capacitor charge still missing at the end
     of a normal p2; the constant charges are stated without that share,
     because the model applies it again.
@@ -80,7 +99,6 @@ def charge_parameters(text: str, capacitors: dict[str, float]) -> dict[str, floa
     figures = read_figures(text, names)
     vdda = figures["vdda_v"]
     ci1 = capacitors["ci1"]
-    cref = capacitors["cref"]
 
     ideal = {}
     extra = {}
@@ -90,15 +108,15 @@ def charge_parameters(text: str, capacitors: dict[str, float]) -> dict[str, floa
     for cycle, (code, bit) in sorted(CHARGE_TABLE.items()):
         level = figures["vcm_v"] + figures[f"virtual_ground_{cycle}"]
         charge = ci1 * figures[f"across_{cycle}"]
-        ideal[cycle] = -offset_capacitance(capacitors, code) * level + (-cref * level if bit else cref * (vdda - level))
+        ideal[cycle] = plate_charge(capacitors, code, bit, level, figures["vcm_v"], vdda)
         extra[cycle] = charge - held - ideal[cycle]
         before[cycle] = output
         held = charge
         output = figures[f"virtual_ground_{cycle}"] - figures[f"across_{cycle}"]
 
-    # The charge of each base pair differs with OUT1 at the start of p2,
-    # about 50 fC/V in the extracted core, so the pairs give that slope and
-    # every constant charge is stated at OUT1 = 0.
+    # What the charge of each base pair still moves with OUT1 at the start
+    # of p2, beyond the plate's own leak, is taken as a slope, and every
+    # constant charge is stated at OUT1 = 0.
     for first, second in BASE_PAIRS:
         if abs(before[second] - before[first]) < 0.05:
             raise MeasurementError(f"cycles {first} and {second} start within 50 mV of each other")
@@ -152,7 +170,6 @@ def sensor_charges(text: str, parameters: dict[str, float]) -> list[dict[str, fl
     vdda = figures["vdda_v"]
     sensor = figures["csensor_f"]
     ci1 = parameters["ci1"]
-    cref = parameters["cref"]
     settle = parameters["settle1"]
 
     rows = []
@@ -161,8 +178,7 @@ def sensor_charges(text: str, parameters: dict[str, float]) -> list[dict[str, fl
     for cycle, (code, bit) in sorted(SENSOR_TABLE.items()):
         level = figures["vcm_v"] + figures[f"virtual_ground_{cycle}"]
         charge = ci1 * figures[f"across_{cycle}"]
-        ideal = sensor * (vdda - level) - offset_capacitance(parameters, code) * level
-        ideal += -cref * level if bit else cref * (vdda - level)
+        ideal = sensor * (vdda - level) + plate_charge(parameters, code, bit, level, figures["vcm_v"], vdda)
         fixed = parameters["q_base_one"] if bit else parameters["q_base_zero"]
         fixed += sum(parameters[f"q_bit{b}"] for b in range(6) if code >> b & 1)
         fixed += parameters["q_level"] * output + (parameters["q_reset"] if cycle == 1 else 0.0)
@@ -181,15 +197,29 @@ def sensor_charges(text: str, parameters: dict[str, float]) -> list[dict[str, fl
     return rows
 
 
+def residual_slopes(rows: list[dict[str, float]], cycles: tuple[int, ...] = SENSOR_READ) -> dict[int, float]:
+    """Slope of the sensor bench's residual against OUT1 at the start of p2,
+    C/V, for each offset code of the cycles read."""
+    slopes = {}
+    for code in sorted({row["code"] for row in rows if row["cycle"] in cycles}):
+        points = [(row["output"], row["residual"]) for row in rows if row["cycle"] in cycles and row["code"] == code]
+        levels = [level for level, _ in points]
+        if len(points) < 3 or max(levels) - min(levels) < 0.05:
+            raise MeasurementError(f"code {code} has too few cycles or too little OUT1 span for a slope")
+        slopes[code] = float(np.polyfit(levels, [residual for _, residual in points], 1)[0])
+    return slopes
+
+
 def operating_offset(text: str, gains: dict[str, float]) -> float:
     """ota1's offset in operation, from the p2 readings of benches/charge.sp.
 
     The model puts SUM at VCM + vos1 - OUT1/A(OUT1). Each reading after the
     reset cycle gives vos1 as SUM - VCM + OUT1/A with the gain curve of the
     gains bench, and the mean of them is taken. The offset read in reset is
-    not used here, because the CMFB is held there.
+    not used here, because the CMFB is held there, and neither are cycles 16
+    to 21, which swing OUT1 to where the gain curve is steep.
     """
-    cycles = [cycle for cycle in sorted(CHARGE_TABLE) if cycle > 1]
+    cycles = list(OFFSET_CYCLES)
     figures = read_figures(text, [f"across_{k}" for k in cycles] + [f"virtual_ground_{k}" for k in cycles])
     curve = sorted((gains[f"gain1_level{k}"], gains[f"gain1_value{k}"]) for k in range(int(gains["gain1_count"])))
     offsets = []
@@ -200,7 +230,20 @@ def operating_offset(text: str, gains: dict[str, float]) -> float:
     return sum(offsets) / len(offsets)
 
 
-HELD_SPAN = 0.2            # V of OUT1 the held readings must span
+HELD_REACH = 0.75          # V of OUT1 the held readings must reach on each side
+
+
+def held_levels(text: str) -> tuple[list[float], list[float]]:
+    """OUT1 at the end of each p2 of benches/charge.sp, and half of OUT1P -
+    OUT1N at the end of the p1 that follows it."""
+    cycles = sorted(CHARGE_TABLE)
+    following = [cycle + 1 for cycle in cycles]
+    names = [f"across_{k}" for k in cycles] + [f"virtual_ground_{k}" for k in cycles]
+    names += [f"held_p_{k}" for k in following] + [f"held_n_{k}" for k in following]
+    figures = read_figures(text, names)
+    levels = [figures[f"virtual_ground_{k}"] - figures[f"across_{k}"] for k in cycles]
+    held = [(figures[f"held_p_{k}"] - figures[f"held_n_{k}"]) / 2.0 for k in following]
+    return levels, held
 
 
 def held_parameters(text: str) -> dict[str, float]:
@@ -210,20 +253,14 @@ def held_parameters(text: str) -> dict[str, float]:
     its level at the end of the p2 before by the charge that the top-plate
     switches leave on SUM as they open, and ota1's output common mode moves
     with OUT1P, so half the difference is not OUT1P - VCM. A straight line
-    through the pairs of readings gives the level that integrator2 takes,
+    through the pairs of readings, over the +/- 0.9 V of OUT1 that the INL
+    sweeps reach, gives the level that integrator2 takes,
     held = sample_offset + (1 + sample_gain) OUT1.
     """
-    cycles = sorted(CHARGE_TABLE)
-    names = [f"across_{k}" for k in cycles] + [f"virtual_ground_{k}" for k in cycles]
-    names += [f"held_p_{k}" for k in cycles] + [f"held_n_{k}" for k in cycles]
-    figures = read_figures(text, names)
-    levels = []
-    held = []
-    for cycle, following in zip(cycles, cycles[1:]):
-        levels.append(figures[f"virtual_ground_{cycle}"] - figures[f"across_{cycle}"])
-        held.append((figures[f"held_p_{following}"] - figures[f"held_n_{following}"]) / 2.0)
-    if max(levels) - min(levels) < HELD_SPAN:
-        raise MeasurementError(f"OUT1 spans less than {HELD_SPAN} V over the held readings")
+    levels, held = held_levels(text)
+    if min(levels) > -HELD_REACH or max(levels) < HELD_REACH:
+        raise MeasurementError(f"OUT1 does not reach +/- {HELD_REACH} V over the held readings "
+                               f"({min(levels):.3f} to {max(levels):.3f} V)")
     slope, offset = np.polyfit(levels, held, 1)
     return {"sample_gain": float(slope) - 1.0, "sample_offset": float(offset)}
 
@@ -316,15 +353,16 @@ class DensityFit:
     error: float            # worst share of the power missed at a point
 
 
-def read_density(text: str) -> tuple[list[float], list[float]]:
-    """Frequencies and noise densities (V/sqrt(Hz)) at SUM from the bench."""
-    count = read_figures(text, ["noise_points"])["noise_points"]
+def read_density(text: str, table: str = "noise") -> tuple[list[float], list[float]]:
+    """Frequencies and noise densities (V/sqrt(Hz)) at SUM from the bench,
+    the p2 copy's table (noise) or the reset copy's (reset)."""
+    count = read_figures(text, [f"{table}_points"])[f"{table}_points"]
     if count != int(count) or count < DENSITY_POINTS:
-        raise MeasurementError(f"noise_points = {count} is not a count of at least {DENSITY_POINTS}")
-    names = [f"noise_{kind}_{k}" for kind in ("frequency", "density") for k in range(int(count))]
+        raise MeasurementError(f"{table}_points = {count} is not a count of at least {DENSITY_POINTS}")
+    names = [f"{table}_{kind}_{k}" for kind in ("frequency", "density") for k in range(int(count))]
     figures = read_figures(text, names)
-    frequencies = [figures[f"noise_frequency_{k}"] for k in range(int(count))]
-    densities = [figures[f"noise_density_{k}"] for k in range(int(count))]
+    frequencies = [figures[f"{table}_frequency_{k}"] for k in range(int(count))]
+    densities = [figures[f"{table}_density_{k}"] for k in range(int(count))]
     if min(frequencies) <= 0.0 or min(densities) <= 0.0:
         raise MeasurementError("a noise frequency or density is not positive")
     if any(high <= low for low, high in zip(frequencies, frequencies[1:])):
@@ -332,6 +370,13 @@ def read_density(text: str) -> tuple[list[float], list[float]]:
     if frequencies[-1] > SAMPLE_HZ / 2.0 * (1.0 + 1e-9):
         raise MeasurementError(f"the density runs past half the sample rate ({frequencies[-1]:.4g} Hz)")
     return frequencies, densities
+
+
+def density_at(frequencies: list[float], densities: list[float], frequency: float) -> float:
+    """Density at one frequency inside the table, straight in log-log."""
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise MeasurementError(f"{frequency:.4g} Hz is outside the density table")
+    return float(np.exp(np.interp(math.log(frequency), np.log(frequencies), np.log(densities))))
 
 
 def process_power(corner: float, frequencies: np.ndarray) -> np.ndarray:
@@ -405,15 +450,17 @@ def noise_parameters(text: str) -> dict[str, float]:
     One VCM switch pair serves every DAC capacitor, so its noise reaches all
     of them at once, which a sum of squares over the capacitors would take
     as independent. ota1's noise up to half the sample rate is a sum of
-    first-order processes fitted to the density at SUM. Above that it stays
-    in the white p2 charge, so no band is counted twice.
+    first-order processes fitted to the density at SUM in p2, with the CMFB
+    acting. Above that it stays in the white p2 charge, so no band is
+    counted twice. The reset copy's noise up to 1 MHz sets only the level
+    held just after reset.
     """
-    figures = read_figures(text, ["noise_p1_plate_c", "noise_p2_c"])
+    figures = read_figures(text, ["noise_p1_plate_c", "noise_p2_c", "noise_reset_v"])
     if min(figures.values()) <= 0.0:
         raise MeasurementError("a noise figure is not positive")
     fit = noise_fit(text)
     parameters = {"noise_p1": figures["noise_p1_plate_c"], "noise_p2": figures["noise_p2_c"],
-                  "noise_white": math.sqrt(fit.white)}
+                  "noise_white": math.sqrt(fit.white), "noise_reset": figures["noise_reset_v"]}
     processes = [(corner, variance) for corner, variance in zip(fit.corners, fit.variances) if variance > 0.0]
     parameters["noise_colours"] = float(len(processes))
     for k, (corner, variance) in enumerate(processes):
@@ -421,6 +468,40 @@ def noise_parameters(text: str) -> dict[str, float]:
         parameters[f"noise_pole{k}"] = pole
         parameters[f"noise_drive{k}"] = math.sqrt(variance * (1.0 - pole * pole))
     return parameters
+
+
+CONVERSION_HZ = SAMPLE_HZ / NOISE_CYCLES
+NOISE_SOURCES = ("ktc", "p2", "ota_white", "ota_low")
+
+
+def noise_sources(noise: dict[str, float]) -> dict[str, dict[str, float]]:
+    """The model's noise terms, one set for each source alone.
+
+    ktc is the charge sampled in p1 on the sensor and the whole plate, p2
+    the charge on CI1 above 1 MHz in p2. ota1's noise up to 1 MHz is split
+    at the conversion rate of OSR 256: the white part and the processes with
+    a corner at or above it are white a cycle (ota_white), the slower
+    processes and the level held after reset are ota_low.
+    """
+    colours = int(noise.get("noise_colours", 0.0))
+    processes = [(noise[f"noise_pole{k}"], noise[f"noise_drive{k}"]) for k in range(colours)]
+    white_a_cycle = [-math.log(pole) * SAMPLE_HZ / (2.0 * math.pi) >= CONVERSION_HZ for pole, _ in processes]
+    fast = [process for process, white in zip(processes, white_a_cycle) if white]
+    slow = [process for process, white in zip(processes, white_a_cycle) if not white]
+
+    def with_processes(chosen: list[tuple[float, float]], others: dict[str, float]) -> dict[str, float]:
+        terms = dict(others, noise_colours=float(len(chosen)))
+        for k, (pole, drive) in enumerate(chosen):
+            terms[f"noise_pole{k}"] = pole
+            terms[f"noise_drive{k}"] = drive
+        return terms
+
+    return {
+        "ktc": {"noise_p1": noise["noise_p1"]},
+        "p2": {"noise_p2": noise["noise_p2"]},
+        "ota_white": with_processes(fast, {"noise_white": noise["noise_white"]}),
+        "ota_low": with_processes(slow, {"noise_reset": noise["noise_reset"]}),
+    }
 
 
 @dataclass(frozen=True)
@@ -481,6 +562,7 @@ def run_records(program: Path, folder: Path, parameters: dict[str, float], jobs:
                 seed: int = 1, name: str = "records") -> list[int]:
     """Codes of the model and controller for each job, in order."""
     folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     listing = folder / f"{name}.txt"
     listing.write_text("".join(f"{job.sensor:.9e} {job.offset_code} {int(job.osr_256)}\n" for job in jobs))
     arguments = ["vvp", "-n", str(program.resolve()), f"+list={listing}", f"+seed={seed}", *plusargs(parameters)]

@@ -21,6 +21,7 @@ module modulator (
     real vdda       = 3.3;      // V
     real coff [6];              // F, offset bits 0 to 5
     real cref       = 8.0e-12;
+    real cwtop      = 0.5e-12;  // top-plate wire of dac_array to VSS
     real ci1        = 40.0e-12;
     real cs2        = 1.25e-12;
     real ci2        = 2.0e-12;
@@ -30,9 +31,10 @@ module modulator (
     real q_base_zero = 0.0;     // C a cycle, Cref to VDDA, code 0, no sensor
     real q_bit [6];             // C a cycle, each offset bit beyond its ideal charge
     real q_reset    = 0.0;      // C, first cycle after reset only
-    real q_level    = 0.0;      // C a cycle per V of OUT1 at the start of p2
+    real q_level    = 0.0;      // C a cycle per V of OUT1 at the start of p2, beyond the plate on SUM
     real vos1       = 0.0;      // V, ota1 offset in operation, CMFB acting
     real vos_reset  = 0.0;      // V, ota1 offset in reset, CMFB held
+    real noise_reset = 0.0;     // V rms at SUM in reset, ota1 up to 1 MHz
     real sample_gain   = 0.0;   // share beyond one of OUT1 in what CS2 takes at the end of p1
     real sample_offset = 0.0;   // V, what CS2 takes at OUT1 = 0
     real settle1    = 0.0;      // share of a step still missing at the end of p2
@@ -103,6 +105,7 @@ module modulator (
             q_bit[k] = read_real($sformatf("q_bit%0d", k), 0.0);
         end
         cref        = read_real("cref", cref);
+        cwtop       = read_real("cwtop", cwtop);
         ci1         = read_real("ci1", ci1);
         cs2         = read_real("cs2", cs2);
         ci2         = read_real("ci2", ci2);
@@ -125,6 +128,7 @@ module modulator (
         noise_p1    = read_real("noise_p1", noise_p1);
         noise_p2    = read_real("noise_p2", noise_p2);
         noise_white = read_real("noise_white", noise_white);
+        noise_reset = read_real("noise_reset", noise_reset);
         void'($value$plusargs("seed=%d", seed));
 
         noise_colours = int'(read_real("noise_colours", 0.0));
@@ -165,6 +169,11 @@ module modulator (
         real step2;
         real held;
         real offset_capacitance;
+        real idle_capacitance;
+        real q_sensor;
+        real q_offset;
+        real q_idle;
+        real q_reference;
         real fixed;
         real sum;
         real leak;
@@ -187,10 +196,12 @@ module modulator (
             ota_noise += noise_state[k];
         end
 
+        // In reset CMSENSE sits on VREF, whose noise then reaches SUM as well,
+        // so the level held after reset takes the reset copy's noise.
         if (integrator_reset) begin
             charge1 = 0.0;
             out2    = 0.0;
-            out1    = vos_reset + ota_noise;
+            out1    = vos_reset + noise_reset * gaussian();
             first   = 1'b1;
         end
 
@@ -209,12 +220,15 @@ module modulator (
 
         // first integrator: charge into SUM at the virtual ground of p2
         offset_capacitance = 0.0;
+        idle_capacitance   = cwtop;
         fixed = y > 0.0 ? q_base_one : q_base_zero;
         for (k = 0; k < 6; k++)
             if (dac_code[k]) begin
                 offset_capacitance += coff[k];
                 fixed += q_bit[k];
             end
+            else
+                idle_capacitance += coff[k];
         if (first)
             fixed += q_reset;
         fixed += q_level * out1;
@@ -222,18 +236,23 @@ module modulator (
         first = 1'b0;
 
         // SUM settles at VCM + offset - OUT1/A, which takes charge back from
-        // every capacitor on SUM; a few passes find the level and the gain.
-        // The measured constant charges already hold their own settling.
+        // the whole top plate, idle bits and wire included, since their
+        // bottoms stay at VCM and VSS while the plate moves from VCM to SUM.
+        // A few passes find the level and the gain. The measured constant
+        // charges already hold their own settling.
         target = charge1;
         leak   = 0.0;
         for (k = 0; k < 4; k++) begin
             leak = inverse_gain1(out1);
             sum  = vcm + vos1 + ota_noise - out1 * leak;
-            target = charge1
-                   + (1.0 - settle1) * (sensor * (vdda - sum)
-                                        - offset_capacitance * sum
-                                        + (y > 0.0 ? -cref * sum : cref * (vdda - sum)))
-                   + fixed;
+
+            // capacitor charges                                    source
+            q_sensor    = sensor * (vdda - sum);                 // charge_sensor.sp
+            q_offset    = -offset_capacitance * sum;             // charge.sp, netlist
+            q_idle      = -idle_capacitance * (sum - vcm);       // charge.sp, netlist
+            q_reference = y > 0.0 ? -cref * sum : cref * (vdda - sum);
+
+            target = charge1 + (1.0 - settle1) * (q_sensor + q_offset + q_idle + q_reference) + fixed;
             out1 = (vos1 + ota_noise - target / ci1) / (1.0 + leak);
         end
         charge1 = target;

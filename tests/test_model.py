@@ -8,26 +8,36 @@ import numpy as np
 import pytest
 
 from jonquil.measure import MeasurementError
-from jonquil.model import (CHARGE_TABLE, SAMPLE_HZ, charge_parameters, held_parameters, end_point_inl, fit_density, gain_parameters,
-                           interpolate, noise_parameters, operating_offset, pooled_rms, process_power,
-                           read_density, read_records, rms, swing)
+from jonquil.model import (CHARGE_TABLE, SAMPLE_HZ, SENSOR_TABLE, charge_parameters, density_at, held_levels,
+                           held_parameters,
+                           end_point_inl, fit_density, gain_parameters, idle_capacitance, interpolate,
+                           noise_parameters, noise_sources, operating_offset, plate_charge, pooled_rms,
+                           process_power, read_density, read_records, residual_slopes, rms, sensor_charges, swing)
 
-CAPACITORS = {**{f"coff{bit}": 0.31e-12 * 2 ** bit for bit in range(6)}, "cref": 8.0e-12, "ci1": 40.0e-12}
+CAPACITORS = {**{f"coff{bit}": 0.31e-12 * 2 ** bit for bit in range(6)}, "cref": 8.0e-12, "ci1": 40.0e-12,
+              "cwtop": 0.5e-12}
 VDDA = 3.3
 VCM = 1.65
 
 
-def charge_log(base_zero, base_one, bits, reset=0.0, long_extra=0.0, offset=-2e-4, level_slope=0.0):
+def settle_cycle(charge_before, ideal_of, fixed, offset, gain):
+    """SUM - VCM and the charge on CI1 after one p2, with SUM at VCM +
+    offset - OUT1/A and every capacitor taking its charge at that level."""
+    virtual = offset
+    for _ in range(50):
+        charge = charge_before + ideal_of(VCM + virtual) + fixed
+        virtual = offset - (virtual - charge / CAPACITORS["ci1"]) / gain
+    return virtual, charge
+
+
+def charge_log(base_zero, base_one, bits, reset=0.0, long_extra=0.0, offset=-2e-4, level_slope=0.0, gain=1e9):
     """A charge.sp log whose cycles carry the given constant charges, plus
-    level_slope times OUT1 at the start of each p2."""
+    level_slope times OUT1 at the start of each p2. SUM settles at VCM +
+    offset - OUT1/gain, and the whole top plate takes its charge there."""
     lines = [f"vos1_v = {offset}", f"vdda_v = {VDDA}", f"vcm_v = {VCM}"]
     held = 0.0
     output = 0.0
     for cycle, (code, bit) in sorted(CHARGE_TABLE.items()):
-        virtual = 1e-4 * cycle
-        level = VCM + virtual
-        ideal = -sum(CAPACITORS[f"coff{b}"] for b in range(6) if code >> b & 1) * level
-        ideal += -CAPACITORS["cref"] * level if bit else CAPACITORS["cref"] * (VDDA - level)
         fixed = base_one if bit else base_zero
         fixed += sum(bits[b] for b in range(6) if code >> b & 1)
         if cycle == 1:
@@ -35,9 +45,10 @@ def charge_log(base_zero, base_one, bits, reset=0.0, long_extra=0.0, offset=-2e-
         if cycle == 2:
             fixed += long_extra
         fixed += level_slope * output
-        held += ideal + fixed
+        virtual, held = settle_cycle(held, lambda level: plate_charge(CAPACITORS, code, bit, level, VCM, VDDA),
+                                     fixed, offset + 1e-5 * cycle, gain)
         output = virtual - held / CAPACITORS["ci1"]
-        lines += [f"across_{cycle} = {held / CAPACITORS['ci1']:.12e}", f"virtual_ground_{cycle} = {virtual}"]
+        lines += [f"across_{cycle} = {held / CAPACITORS['ci1']:.15e}", f"virtual_ground_{cycle} = {virtual:.15e}"]
     return "\n".join(lines) + "\n"
 
 
@@ -64,6 +75,27 @@ def test_charge_that_follows_out1_comes_back_apart():
     assert found["q_base_one"] == pytest.approx(3e-13, abs=1e-18)
     assert found["q_bit5"] == pytest.approx(70e-15, abs=1e-18)
     assert found["settle1"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_the_idle_plate_leak_is_no_level_charge():
+    # A finite gain moves SUM with OUT1. The idle bits and the wire take that
+    # leak on the whole plate, so nothing is left for q_level.
+    found = charge_parameters(charge_log(1e-13, 3e-13, BITS, reset=-5e-14, gain=355.0), CAPACITORS)
+    assert found["q_level"] == pytest.approx(0.0, abs=0.05e-15)
+    assert found["q_base_zero"] == pytest.approx(1e-13, abs=0.05e-15)
+    assert found["q_bit5"] == pytest.approx(70e-15, abs=0.05e-15)
+    found = charge_parameters(charge_log(1e-13, 3e-13, BITS, reset=-5e-14, gain=355.0, level_slope=-20e-15),
+                              CAPACITORS)
+    assert found["q_level"] == pytest.approx(-20e-15, abs=0.05e-15)
+
+
+def test_idle_plate_is_the_code_complement_and_the_wire():
+    assert idle_capacitance(CAPACITORS, 0) == pytest.approx(63 * 0.31e-12 + 0.5e-12)
+    assert idle_capacitance(CAPACITORS, 63) == pytest.approx(0.5e-12)
+    assert idle_capacitance(CAPACITORS, 32) == pytest.approx(31 * 0.31e-12 + 0.5e-12)
+    # SUM 10 mV above VCM at code 32 with Cref to VSS
+    charge = plate_charge(CAPACITORS, 32, 1, VCM + 0.01, VCM, VDDA)
+    assert charge == pytest.approx(-(32 * 0.31e-12 + 8e-12) * (VCM + 0.01) - (31 * 0.31e-12 + 0.5e-12) * 0.01)
 
 
 def test_base_charges_follow_their_bit():
@@ -111,6 +143,9 @@ def test_operating_offset_is_sum_less_the_leak():
     assert operating_offset(text, gains) == pytest.approx(1.5e-4, abs=1e-9)
     # read with an infinite gain the leak would show as offset
     assert abs(operating_offset(operating_log(1.5e-4, lambda level: 50.0), gains) - 1.5e-4) > 1e-4
+    # the wide cycles after 15 are left out
+    wide = text.replace("virtual_ground_18 = ", "virtual_ground_18 = 9")
+    assert operating_offset(wide, gains) == pytest.approx(1.5e-4, abs=1e-9)
 
 
 def test_operating_offset_needs_every_reading():
@@ -122,18 +157,18 @@ def test_operating_offset_needs_every_reading():
         operating_offset(text, gains)
 
 
-def held_log(offset, gain, span=0.4):
-    """p2 readings stepping OUT1 over the span, and each next p1 holding
-    half of OUT1P - OUT1N at offset + (1 + gain) OUT1 with a common mode
-    that follows OUT1P."""
+def held_log(offset, gain, reach=0.9, bow=0.0):
+    """p2 readings stepping OUT1 over +/- reach, and each next p1 holding
+    half of OUT1P - OUT1N at offset + (1 + gain) OUT1 + bow OUT1^2 with a
+    common mode that follows OUT1P."""
     lines = []
     level = {}
     for cycle in CHARGE_TABLE:
-        level[cycle] = span * ((cycle % 5) - 2) / 4
+        level[cycle] = reach * ((cycle % 5) - 2) / 2
         lines += [f"across_{cycle} = {0.001 - level[cycle]:.12e}", f"virtual_ground_{cycle} = 0.001"]
-    for cycle in CHARGE_TABLE:
+    for cycle in range(1, max(CHARGE_TABLE) + 2):
         before = level.get(cycle - 1, 0.0)
-        held = offset + (1.0 + gain) * before
+        held = offset + (1.0 + gain) * before + bow * before * before
         common = 0.03 * before
         lines += [f"held_p_{cycle} = {common + held:.12e}", f"held_n_{cycle} = {common - held:.12e}"]
     return "\n".join(lines) + "\n"
@@ -143,11 +178,24 @@ def test_held_level_is_half_the_difference():
     found = held_parameters(held_log(-4.8e-3, 0.03))
     assert found["sample_offset"] == pytest.approx(-4.8e-3, abs=1e-9)
     assert found["sample_gain"] == pytest.approx(0.03, abs=1e-9)
+    found = held_parameters(held_log(4.8e-3, -0.03))
+    assert found["sample_offset"] == pytest.approx(4.8e-3, abs=1e-9)
+    assert found["sample_gain"] == pytest.approx(-0.03, abs=1e-9)
 
 
-def test_held_level_needs_a_span_and_every_reading():
+def test_held_readings_run_to_the_last_cycle_after_the_table():
+    levels, held = held_levels(held_log(0.0, 0.0))
+    assert len(levels) == len(CHARGE_TABLE)
+    assert held[-1] == pytest.approx(levels[-1])
+    text = "\n".join(line for line in held_log(0.0, 0.0).splitlines()
+                     if not line.startswith(f"held_p_{max(CHARGE_TABLE) + 1} "))
     with pytest.raises(MeasurementError):
-        held_parameters(held_log(0.0, 0.0, span=0.1))
+        held_levels(text)
+
+
+def test_held_level_needs_the_inl_span_and_every_reading():
+    with pytest.raises(MeasurementError):
+        held_parameters(held_log(0.0, 0.0, reach=0.5))
     text = "\n".join(line for line in held_log(0.0, 0.0).splitlines() if not line.startswith("held_n_4 "))
     with pytest.raises(MeasurementError):
         held_parameters(text)
@@ -223,14 +271,20 @@ def test_pooled_rms_takes_each_group_about_its_own_mean():
         pooled_rms([[1.0, 3.0], [2.0]])
 
 
-def density_log(density, points=61, plate=True):
-    """An integrator1_noise.sp log with the density at SUM given as a function of frequency."""
-    lines = ["noise_p1_c = 4e-16", "noise_p2_c = 8e-16", f"noise_points = {points}"]
+def density_log(density, points=61, plate=True, reset=None):
+    """An integrator1_noise.sp log with the density at SUM in p2 given as a
+    function of frequency, and the reset copy's if reset is given."""
+    lines = ["noise_p1_c = 4e-16", "noise_p2_c = 8e-16", "noise_reset_v = 3e-5", f"noise_points = {points}"]
     if plate:
         lines.append("noise_p1_plate_c = 5e-16")
     for k in range(points):
         frequency = 10.0 ** (6.0 * k / (points - 1))
         lines += [f"noise_frequency_{k} = {frequency:.6e}", f"noise_density_{k} = {density(frequency):.6e}"]
+    if reset:
+        lines.append(f"reset_points = {points}")
+        for k in range(points):
+            frequency = 10.0 ** (6.0 * k / (points - 1))
+            lines += [f"reset_frequency_{k} = {frequency:.6e}", f"reset_density_{k} = {reset(frequency):.6e}"]
     return "\n".join(lines) + "\n"
 
 
@@ -242,8 +296,57 @@ def test_sampled_charge_is_the_whole_plate():
     found = noise_parameters(density_log(flicker_and_white))
     assert found["noise_p1"] == 5e-16
     assert found["noise_p2"] == 8e-16
+    assert found["noise_reset"] == 3e-5
     with pytest.raises(MeasurementError):
         noise_parameters(density_log(flicker_and_white, plate=False))
+    with pytest.raises(MeasurementError):
+        noise_parameters(density_log(flicker_and_white).replace("noise_reset_v = 3e-5", ""))
+
+
+def test_model_density_is_the_p2_copy_and_reset_is_apart():
+    log = density_log(lambda frequency: 2e-8, reset=lambda frequency: 5e-8)
+    assert density_at(*read_density(log), 1e3) == pytest.approx(2e-8, rel=1e-5)
+    assert density_at(*read_density(log, "reset"), 1e3) == pytest.approx(5e-8, rel=1e-5)
+    # the fit takes the p2 table, 20 nV/sqrt(Hz) up to 1 MHz is 20 uV a cycle
+    found = noise_parameters(log)
+    variance = found["noise_white"] ** 2 + sum(
+        found[f"noise_drive{k}"] ** 2 / (1.0 - found[f"noise_pole{k}"] ** 2) for k in range(int(found["noise_colours"])))
+    assert math.sqrt(variance) == pytest.approx(2e-5, rel=0.03)
+    with pytest.raises(MeasurementError):
+        read_density(log.replace("reset_density_12 = ", "reset_density_12 = -"), "reset")
+    with pytest.raises(MeasurementError):
+        read_density(density_log(flicker_and_white), "reset")
+
+
+def test_density_between_points_is_straight_in_log():
+    frequencies = [100.0, 1e4]
+    densities = [1e-7, 1e-8]
+    assert density_at(frequencies, densities, 1e3) == pytest.approx(10 ** -7.5)
+    assert density_at(frequencies, densities, 100.0) == pytest.approx(1e-7)
+    with pytest.raises(MeasurementError):
+        density_at(frequencies, densities, 2e4)
+
+
+def test_noise_sources_take_each_term_once():
+    noise = {"noise_p1": 1e-16, "noise_p2": 2e-16, "noise_white": 3e-6, "noise_reset": 4e-6, "noise_colours": 2.0,
+             "noise_pole0": math.exp(-2.0 * math.pi * 100.0 / SAMPLE_HZ), "noise_drive0": 5e-7,
+             "noise_pole1": math.exp(-2.0 * math.pi * 1e5 / SAMPLE_HZ), "noise_drive1": 6e-7}
+    parts = noise_sources(noise)
+    assert parts["ktc"] == {"noise_p1": 1e-16}
+    assert parts["p2"] == {"noise_p2": 2e-16}
+    # 100 Hz is below the 7.8 kHz conversion rate, 100 kHz above
+    assert parts["ota_low"]["noise_colours"] == 1.0
+    assert parts["ota_low"]["noise_drive0"] == 5e-7
+    assert parts["ota_low"]["noise_reset"] == 4e-6
+    assert parts["ota_white"]["noise_colours"] == 1.0
+    assert parts["ota_white"]["noise_drive0"] == 6e-7
+    assert parts["ota_white"]["noise_white"] == 3e-6
+    # the other order of the processes
+    swapped = dict(noise, noise_pole0=noise["noise_pole1"], noise_drive0=6e-7,
+                   noise_pole1=noise["noise_pole0"], noise_drive1=5e-7)
+    assert noise_sources(swapped) == parts
+    with pytest.raises(KeyError):
+        noise_sources({key: value for key, value in noise.items() if key != "noise_drive1"})
 
 
 def test_density_fit_follows_flicker_and_white():
@@ -276,3 +379,51 @@ def test_a_garbled_or_missing_density_line_fails():
     for text in (garbled, missing, silent):
         with pytest.raises(MeasurementError):
             noise_parameters(text)
+
+
+SENSOR_PARAMETERS = {**CAPACITORS, "settle1": 0.0, "q_base_zero": 1e-13, "q_base_one": 3e-13, "q_reset": -5e-14,
+                     "q_level": 0.0, **{f"q_bit{bit}": BITS[bit] for bit in range(6)}}
+
+
+def sensor_log(slopes, sensor=15e-12, offset=-2e-4, gain=355.0):
+    """A charge_sensor.sp log in which each code's cycles carry a charge of
+    its slope times OUT1 at the start of p2 beyond the model's."""
+    lines = [f"vdda_v = {VDDA}", f"vcm_v = {VCM}", f"csensor_f = {sensor}"]
+    held = 0.0
+    output = 0.0
+    for cycle, (code, bit) in sorted(SENSOR_TABLE.items()):
+        fixed = SENSOR_PARAMETERS["q_base_one"] if bit else SENSOR_PARAMETERS["q_base_zero"]
+        fixed += sum(BITS[b] for b in range(6) if code >> b & 1) + slopes[code] * output
+        fixed += SENSOR_PARAMETERS["q_reset"] if cycle == 1 else 0.0
+
+        def ideal_of(level):
+            return sensor * (VDDA - level) + plate_charge(CAPACITORS, code, bit, level, VCM, VDDA)
+
+        virtual, held = settle_cycle(held, ideal_of, fixed, offset, gain)
+        output = virtual - held / CAPACITORS["ci1"]
+        lines += [f"across_{cycle} = {held / CAPACITORS['ci1']:.15e}", f"virtual_ground_{cycle} = {virtual:.15e}",
+                  f"sensor_charged_{cycle} = {VDDA}", f"sensor_dumped_{cycle} = {VCM + virtual:.15e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_residual_slope_comes_back_at_each_code():
+    for slopes in ({48: 10e-15, 32: -30e-15}, {48: -30e-15, 32: 10e-15}):
+        rows = sensor_charges(sensor_log(slopes), SENSOR_PARAMETERS)
+        found = residual_slopes(rows)
+        assert sorted(found) == [32, 48]
+        for code in (32, 48):
+            assert found[code] == pytest.approx(slopes[code], abs=0.05e-15)
+
+
+def test_residual_slope_is_zero_with_the_whole_plate_modelled():
+    found = residual_slopes(sensor_charges(sensor_log({48: 0.0, 32: 0.0}), SENSOR_PARAMETERS))
+    assert max(abs(value) for value in found.values()) < 0.05e-15
+
+
+def test_residual_slope_needs_cycles_and_span():
+    rows = [{"cycle": cycle, "code": 32, "residual": 0.0, "output": 0.3} for cycle in (8, 9, 10)]
+    with pytest.raises(MeasurementError):
+        residual_slopes(rows)
+    with pytest.raises(MeasurementError):
+        sensor_charges(sensor_log({48: 0.0, 32: 0.0}).replace("sensor_dumped_5 = ", "sensor_dumped_5 = v"),
+                       SENSOR_PARAMETERS)
