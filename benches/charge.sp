@@ -28,12 +28,20 @@ jonquil-touch charge per cycle into SUM, no sensor
 *   13     0     0    first cycle with the bit off
 *   14     0     1
 *   15     0     0
+*   16     0     0    OUT1 towards -0.9 V
+*   17     0     0
+*   18     0     1
+*   19     15    1    OUT1 towards +0.9 V
+*   20     15    1
+*   21     15    1
 *
 * The offset code is static through a conversion, so each code is read in
 * its second cycle. A switch-pair node of a bit that has just changed holds
 * the old level into the next p2 and moves its charge (failure 38).
 *
-* OUT1P stays within VCM +/- 0.5 V over the table.
+* OUT1P stays within VCM +/- 0.5 V up to cycle 15, where the charges are
+* read. Cycles 16 to 21 take it to about -0.9 V and +0.9 V, the span of the
+* INL sweeps, for the held readings alone.
 
 * ------------------------------------------------------------------ supplies
 Vdda   VDDA    0 PWL(0 0 20n {vdd})
@@ -57,8 +65,8 @@ Vrst   rst_src 0 PWL(0 0 1520n 0 1521n {vddl} 2020n {vddl} 2021n 0)
 Rrst   rst_src RESET_LV 100
 Vbit   BIT     0 PWL(0 0 2520n 0 2521n {vdd} 4270n {vdd} 4271n 0 4770n 0 4771n {vdd} 5270n {vdd} 5271n 0
 +                    6270n 0 6271n {vdd} 6770n {vdd} 6771n 0 7770n 0 7771n {vdd} 8270n {vdd} 8271n 0
-+                    9770n 0 9771n {vdd} 10270n {vdd} 10271n 0)
-Vlow   low_src 0 PWL(0 0 5270n 0 5271n {vddl} 6270n {vddl} 6271n 0)
++                    9770n 0 9771n {vdd} 10270n {vdd} 10271n 0 11770n 0 11771n {vdd})
+Vlow   low_src 0 PWL(0 0 5270n 0 5271n {vddl} 6270n {vddl} 6271n 0 12270n 0 12271n {vddl})
 Vb4    OFFSET4 0 PWL(0 0 6770n 0 6771n {vddl} 7770n {vddl} 7771n 0)
 Vb5    OFFSET5 0 PWL(0 0 8270n 0 8271n {vddl} 9270n {vddl} 9271n 0)
 Rb0    low_src OFFSET0 1
@@ -100,7 +108,7 @@ Cwb2   IBIAS2  0 0.1p
 
 .control
 save v(SUM) v(OUT1P) v(OUT1N) v(VCM) v(VDDA)
-tran 1n 10.75u 0 5n uic
+tran 1n 14u 0 5n uic
 
 * offset in reset, during p1 of cycle 1
 meas tran sum_reset find v(SUM) at=2200n
@@ -112,7 +120,7 @@ meas tran vcm_v find v(VCM) at=10000n
 
 * SUM and OUT1P 3 ns before each p2 closes
 let index = 1
-foreach at 2497n 4247n 4747n 5247n 5747n 6247n 6747n 7247n 7747n 8247n 8747n 9247n 9747n 10247n 10747n
+foreach at 2497n 4247n 4747n 5247n 5747n 6247n 6747n 7247n 7747n 8247n 8747n 9247n 9747n 10247n 10747n 11247n 11747n 12247n 12747n 13247n 13747n
   meas tran level_sum find v(SUM) at=$at
   meas tran level_out find v(OUT1P) at=$at
   meas tran level_vcm find v(VCM) at=$at
@@ -123,9 +131,10 @@ foreach at 2497n 4247n 4747n 5247n 5747n 6247n 6747n 7247n 7747n 8247n 8747n 924
   let index = index + 1
 end
 
-* OUT1P and OUT1N 3 ns before each p1 closes, as CS2 leaves them
+* OUT1P and OUT1N 3 ns before each p1 closes, as CS2 leaves them, up to
+* the p1 of cycle 22
 let index = 1
-foreach at 2247n 2747n 4497n 4997n 5497n 5997n 6497n 6997n 7497n 7997n 8497n 8997n 9497n 9997n 10497n
+foreach at 2247n 2747n 4497n 4997n 5497n 5997n 6497n 6997n 7497n 7997n 8497n 8997n 9497n 9997n 10497n 10997n 11497n 11997n 12497n 12997n 13497n 13997n
   meas tran level_p find v(OUT1P) at=$at
   meas tran level_n find v(OUT1N) at=$at
   meas tran level_vcm find v(VCM) at=$at
