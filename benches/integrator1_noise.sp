@@ -1,4 +1,4 @@
-* integrator1 noise charge per cycle in p1 and p2, slow noise in reset
+* integrator1 noise charge per cycle in p1 and p2, density at SUM in p2 and reset
 
 * ==============================================================================
 * integrator1_noise.sp  integrator1 noise per phase for the model
@@ -75,8 +75,11 @@ RSND   sensed sxd    1k
 CSND   sxd    0      {csensor}
 CLPD   out1pd 0      2.5p
 CLND   out1nd 0      2.5p
-LSUMD  sumd   out1pd 1G
-LCMSD  cmsd   cmdcd  1G
+* The density at SUM for the model is read here from 1 Hz. With 1 GH these
+* paths rang near 5 Hz inside that table, so they are 1 TH, which puts the
+* ring below 1 Hz.
+LSUMD  sumd   out1pd 1T
+LCMSD  cmsd   cmdcd  1T
 BCMSD  cmdcd  0      v = v(xd.vref) + (v(out1pd) + v(out1nd))/2 - v(vcm)
 
 * ------------------------------------------------------------------ reset, p1 held
@@ -98,8 +101,9 @@ CWNR   out1nr 0      1p
 * p1 runs past the GHz pole of the top-plate wire with its VCM switch. p2
 * starts at half the 2 MHz sample rate. Above it the noise of one cycle is
 * independent of the next, and below it the model follows the density at SUM
-* printed from the reset copy. The slow band ends at one 256-cycle
-* conversion, 1/(256 x 0.5 us), and with the gap band it is only printed.
+* of the p2 copy, where the CMFB acts as in operation. The slow band ends at
+* one 256-cycle conversion, 1/(256 x 0.5 us), and with the gap band it is
+* only printed.
 set p1_low_hz    = 1
 set p1_high_hz   = 1e11
 set p2_low_hz    = 1e6
@@ -182,18 +186,18 @@ noise v(out1pd, vcm) vnin dec 20 $p2_low_hz $p2_high_hz
 let noise_p2_out1p_c = onoise_total*$ci1
 echo "noise_p2_out1p_c = $&noise_p2_out1p_c"
 
-* ------------------------------------------------------------------ reset, input-referred
-noise v(sumr, vcm) vnin dec 20 $slow_low_hz $slow_high_hz
+* ------------------------------------------------------------------ p2, input-referred
+noise v(sumd, vcm) vnin dec 20 $slow_low_hz $slow_high_hz
 let noise_slow_v = onoise_total
 echo "noise_slow_v = $&noise_slow_v"
 
 * band between slow and p2
-noise v(sumr, vcm) vnin dec 20 $slow_high_hz $p2_low_hz
+noise v(sumd, vcm) vnin dec 20 $slow_high_hz $p2_low_hz
 let noise_gap_v = onoise_total
 echo "noise_gap_v = $&noise_gap_v"
 
-* ------------------------------------------------------------------ reset, density at SUM for the model
-noise v(sumr, vcm) vnin dec 10 $slow_low_hz $p2_low_hz
+* ------------------------------------------------------------------ p2, density at SUM for the model
+noise v(sumd, vcm) vnin dec 10 $slow_low_hz $p2_low_hz
 setplot previous
 let noise_points = length(onoise_spectrum)
 echo "noise_points = $&noise_points"
@@ -203,6 +207,27 @@ while index < noise_points
   let point_density = onoise_spectrum[index]
   echo "noise_frequency_$&index = $&point_hz"
   echo "noise_density_$&index = $&point_density"
+  let index = index + 1
+end
+
+* ------------------------------------------------------------------ reset, input-referred
+* CMSENSE sits on VREF here and OUT1N on VCM, so VREF's noise reaches SUM
+* differentially. The model takes this band only for the level held just
+* after reset.
+noise v(sumr, vcm) vnin dec 20 $slow_low_hz $p2_low_hz
+let noise_reset_v = onoise_total
+echo "noise_reset_v = $&noise_reset_v"
+
+noise v(sumr, vcm) vnin dec 10 $slow_low_hz $p2_low_hz
+setplot previous
+let reset_points = length(onoise_spectrum)
+echo "reset_points = $&reset_points"
+let index = 0
+while index < reset_points
+  let point_hz      = frequency[index]
+  let point_density = onoise_spectrum[index]
+  echo "reset_frequency_$&index = $&point_hz"
+  echo "reset_density_$&index = $&point_density"
   let index = index + 1
 end
 .endc
