@@ -11,22 +11,25 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jonquil.measure import MeasurementError  # noqa: E402
-from jonquil.model import (Job, build_model, codes_per_farad, end_point_inl, model_parameters,  # noqa: E402
-                           netlist_capacitors, noise_figure, noise_fit, noise_parameters, offset_capacitance,
-                           plusargs, run_records, sensor_charges, SENSOR_READ)
+from jonquil.model import (Job, NOISE_SOURCES, build_model, codes_per_farad, density_at,  # noqa: E402
+                           end_point_inl, held_levels, model_parameters, netlist_capacitors, noise_figure, noise_fit,
+                           noise_parameters, noise_sources, offset_capacitance, plusargs, read_density,
+                           residual_slopes, run_records, sensor_charges, SENSOR_READ)
 from jonquil.spice import block_deck, run_deck  # noqa: E402
 
 CYCLES = 256
 BASELINE = 10e-12
 BASELINE_CODE = 32
 INL_BASELINES = {5e-12: 16, 10e-12: 32, 15e-12: 48}
+SHORT_CYCLES = 64
+DENSITY_HZ = (1e3, 1e4, 1e5)
 SPAN = 5e-12
 INL_POINTS = 41
 NOISE_SENSORS = 8
 NOISE_CONVERSIONS = 25
 NOISE_SEED = 7
 BLOCK_BENCHES = ("charge", "charge_sensor", "gains", "integrator1_noise")
-WORKERS = 4
+WORKERS = 2
 
 
 def main() -> int:
@@ -45,8 +48,10 @@ def main() -> int:
     capacitors = netlist_capacitors(netlist.read_text(), corner)
     parameters = model_parameters(capacitors, logs["charge"], logs["gains"])
     sensor_rows = sensor_charges(logs["charge_sensor"], parameters)
+    slopes = residual_slopes(sensor_rows)
     noise = noise_parameters(logs["integrator1_noise"])
     fit = noise_fit(logs["integrator1_noise"])
+    densities = {table: read_density(logs["integrator1_noise"], table) for table in ("noise", "reset")}
 
     program = build_model(work / "model", root)
     (work / "model" / "parameters.txt").write_text("".join(f"{line}\n" for line in plusargs(parameters)))
@@ -73,9 +78,18 @@ def main() -> int:
             if found is inl:
                 inl_sweeps[baseline] = (sensors, codes)
 
-    # noise, seeded
+    # noiseless codes at OSR 64, as the conversion bench runs them
+    short_codes = dict(zip(INL_BASELINES, run_records(
+        program, work / "model", parameters, [Job(sensor, code, False) for sensor, code in INL_BASELINES.items()],
+        name="osr64")))
+
+    # noise, seeded, then each source alone with the same seed
     spread = noise_figure(program, work / "model", parameters, noise, BASELINE, BASELINE_CODE, NOISE_SEED,
                           sensors=NOISE_SENSORS, conversions=NOISE_CONVERSIONS)
+    parts = {}
+    for source, terms in noise_sources(noise).items():
+        parts[source] = noise_figure(program, work / "model" / source, parameters, terms, BASELINE, BASELINE_CODE,
+                                     NOISE_SEED, sensors=NOISE_SENSORS, conversions=NOISE_CONVERSIONS).noise
 
     print("parameter  value")
     for name in sorted(parameters):
@@ -90,6 +104,8 @@ def main() -> int:
     read = [row for row in sensor_rows if row["cycle"] in SENSOR_READ]
     print(f"sensor_charge_error_fc = {max((abs(row['sensor'] - row['sensor_ideal']) for row in read)) * 1e15:.3f}")
     print(f"sensor_residual_fc = {sum(row['residual'] for row in read) / len(read) * 1e15:.3f}")
+    for code, value in slopes.items():
+        print(f"sensor_residual_slope_code{code}_fc_per_v = {value * 1e15:.2f}")
     print("sensor_pf  " + "  ".join(f"code_{baseline * 1e12:.0f}pf" for baseline in INL_BASELINES))
     for k in range(INL_POINTS):
         print("  ".join(f"  {inl_sweeps[baseline][0][k] * 1e12:7.3f}  {inl_sweeps[baseline][1][k]:9d}"
@@ -99,6 +115,10 @@ def main() -> int:
         print(f"  {corner:14.4g}  {variance ** 0.5 * 1e6:8.4f}")
     print(f"  {'white':>14s}  {fit.white ** 0.5 * 1e6:8.4f}")
     print(f"noise_fit_error = {fit.error:.4f}")
+    for frequency in DENSITY_HZ:
+        for table, copy in (("noise", "p2"), ("reset", "reset")):
+            value = density_at(*densities[table], frequency)
+            print(f"density_{copy}_{frequency / 1e3:.0f}khz_nv = {value * 1e9:.2f}")
     print(f"noise_colour_uv = {(sum(fit.variances) + fit.white) ** 0.5 * 1e6:.4f}")
     print(f"noise codes: {spread.low} to {spread.high}")
     print(f"noise_code_span = {spread.high - spread.low}")
@@ -108,11 +128,22 @@ def main() -> int:
     print(f"vos_reset_mv = {parameters['vos_reset'] * 1e3:.4f}")
     print(f"vos1_mv = {parameters['vos1'] * 1e3:.4f}")
     print(f"q_level_fc_per_v = {parameters['q_level'] * 1e15:.2f}")
+    print(f"cwtop_pf = {parameters['cwtop'] * 1e12:.4f}")
     print(f"sample_gain = {parameters['sample_gain']:.5f}")
     print(f"sample_offset_mv = {parameters['sample_offset'] * 1e3:.4f}")
+    levels, held = held_levels(logs["charge"])
+    line = [parameters["sample_offset"] + (1.0 + parameters["sample_gain"]) * level for level in levels]
+    print(f"sample_out1_low_v = {min(levels):.4f}")
+    print(f"sample_out1_high_v = {max(levels):.4f}")
+    print(f"sample_fit_error_mv = {max(abs(a - b) for a, b in zip(held, line)) * 1e3:.4f}")
     print(f"swing1_low_v = {parameters['swing1_low']:.4f}")
     print(f"swing1_high_v = {parameters['swing1_high']:.4f}")
     print(f"noise_ff = {spread.noise * 1e15:.4f}")
+    for source in NOISE_SOURCES:
+        print(f"noise_{source}_ff = {parts[source] * 1e15:.4f}")
+    print(f"noise_sources_rss_ff = {sum(value ** 2 for value in parts.values()) ** 0.5 * 1e15:.4f}")
+    for baseline, code in INL_BASELINES.items():
+        print(f"osr64_code_{baseline * 1e12:.0f}pf = {short_codes[baseline]}")
     for baseline in INL_BASELINES:
         tag = f"{baseline * 1e12:.0f}pf"
         print(f"inl_code_{tag} = {inl[baseline][0]}")
