@@ -14,7 +14,7 @@ from jonquil.measure import MeasurementError  # noqa: E402
 from jonquil.model import (Job, NOISE_SOURCES, build_model, codes_per_farad, density_at,  # noqa: E402
                            end_point_inl, held_levels, model_parameters, netlist_capacitors, noise_figure, noise_fit,
                            noise_parameters, noise_sources, offset_capacitance, plusargs, read_density,
-                           residual_slopes, run_records, sensor_charges, SENSOR_READ)
+                           residual_slopes, run_records, scaled_noise, sensor_charges, SENSOR_READ)
 from jonquil.spice import block_deck, run_deck  # noqa: E402
 
 CYCLES = 256
@@ -23,6 +23,7 @@ BASELINE_CODE = 32
 INL_BASELINES = {5e-12: 16, 10e-12: 32, 15e-12: 48}
 SHORT_CYCLES = 64
 DENSITY_HZ = (1e3, 1e4, 1e5)
+SOURCE_SCALE = 64.0
 SPAN = 5e-12
 INL_POINTS = 41
 NOISE_SENSORS = 8
@@ -86,10 +87,15 @@ def main() -> int:
     # noise, seeded, then each source alone with the same seed
     spread = noise_figure(program, work / "model", parameters, noise, BASELINE, BASELINE_CODE, NOISE_SEED,
                           sensors=NOISE_SENSORS, conversions=NOISE_CONVERSIONS)
+    # Each source alone sits below the code step, where the pooled spread of
+    # whole codes overstates it, so it is run SOURCE_SCALE times larger and
+    # its figure divided back. All sources together are run the same way.
     parts = {}
-    for source, terms in noise_sources(noise).items():
-        parts[source] = noise_figure(program, work / "model" / source, parameters, terms, BASELINE, BASELINE_CODE,
-                                     NOISE_SEED, sensors=NOISE_SENSORS, conversions=NOISE_CONVERSIONS).noise
+    for source, terms in {**noise_sources(noise), "together": noise}.items():
+        figure = noise_figure(program, work / "model" / source, parameters, scaled_noise(terms, SOURCE_SCALE),
+                              BASELINE, BASELINE_CODE, NOISE_SEED, sensors=NOISE_SENSORS,
+                              conversions=NOISE_CONVERSIONS)
+        parts[source] = figure.noise / SOURCE_SCALE
 
     print("parameter  value")
     for name in sorted(parameters):
@@ -141,7 +147,8 @@ def main() -> int:
     print(f"noise_ff = {spread.noise * 1e15:.4f}")
     for source in NOISE_SOURCES:
         print(f"noise_{source}_ff = {parts[source] * 1e15:.4f}")
-    print(f"noise_sources_rss_ff = {sum(value ** 2 for value in parts.values()) ** 0.5 * 1e15:.4f}")
+    print(f"noise_sources_rss_ff = {sum(parts[source] ** 2 for source in NOISE_SOURCES) ** 0.5 * 1e15:.4f}")
+    print(f"noise_sources_together_ff = {parts['together'] * 1e15:.4f}")
     for baseline, code in INL_BASELINES.items():
         print(f"osr64_code_{baseline * 1e12:.0f}pf = {short_codes[baseline]}")
     for baseline in INL_BASELINES:

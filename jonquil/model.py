@@ -504,6 +504,14 @@ def noise_sources(noise: dict[str, float]) -> dict[str, dict[str, float]]:
     }
 
 
+def scaled_noise(terms: dict[str, float], factor: float) -> dict[str, float]:
+    """The same noise terms with every amplitude times factor, poles kept."""
+    if factor <= 0.0:
+        raise MeasurementError(f"noise scale {factor} is not positive")
+    return {name: value if name == "noise_colours" or name.startswith("noise_pole") else value * factor
+            for name, value in terms.items()}
+
+
 @dataclass(frozen=True)
 class NoiseFigure:
     noise: float            # F rms, pooled about each sensor's own mean

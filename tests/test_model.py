@@ -12,7 +12,8 @@ from jonquil.model import (CHARGE_TABLE, SAMPLE_HZ, SENSOR_TABLE, charge_paramet
                            held_parameters,
                            end_point_inl, fit_density, gain_parameters, idle_capacitance, interpolate,
                            noise_parameters, noise_sources, operating_offset, plate_charge, pooled_rms,
-                           process_power, read_density, read_records, residual_slopes, rms, sensor_charges, swing)
+                           process_power, read_density, read_records, residual_slopes, rms, scaled_noise,
+                           sensor_charges, swing)
 
 CAPACITORS = {**{f"coff{bit}": 0.31e-12 * 2 ** bit for bit in range(6)}, "cref": 8.0e-12, "ci1": 40.0e-12,
               "cwtop": 0.5e-12}
@@ -427,3 +428,11 @@ def test_residual_slope_needs_cycles_and_span():
     with pytest.raises(MeasurementError):
         sensor_charges(sensor_log({48: 0.0, 32: 0.0}).replace("sensor_dumped_5 = ", "sensor_dumped_5 = v"),
                        SENSOR_PARAMETERS)
+
+
+def test_scaled_noise_keeps_the_poles():
+    terms = {"noise_p1": 1e-16, "noise_colours": 1.0, "noise_pole0": 0.9, "noise_drive0": 2e-7}
+    scaled = scaled_noise(terms, 8.0)
+    assert scaled == {"noise_p1": 8e-16, "noise_colours": 1.0, "noise_pole0": 0.9, "noise_drive0": 1.6e-6}
+    with pytest.raises(MeasurementError):
+        scaled_noise(terms, 0.0)
