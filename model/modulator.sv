@@ -230,9 +230,9 @@ module modulator (
             else
                 idle_capacitance += coff[k];
         if (first)
-            fixed += q_reset;
-        fixed += q_level * out1;
-        fixed += noise_p1 * gaussian() + noise_p2 * gaussian();
+            fixed += q_reset;                                                   // charge.sp
+        fixed += q_level * out1;                                                // charge.sp
+        fixed += noise_p1 * gaussian() + noise_p2 * gaussian();                 // integrator1_noise.sp
         first = 1'b0;
 
         // SUM settles at VCM + offset - OUT1/A, which takes charge back from
@@ -246,11 +246,11 @@ module modulator (
             leak = inverse_gain1(out1);
             sum  = vcm + vos1 + ota_noise - out1 * leak;
 
-            // capacitor charges                                    source
-            q_sensor    = sensor * (vdda - sum);                 // charge_sensor.sp
-            q_offset    = -offset_capacitance * sum;             // charge.sp, netlist
-            q_idle      = -idle_capacitance * (sum - vcm);       // charge.sp, netlist
-            q_reference = y > 0.0 ? -cref * sum : cref * (vdda - sum);
+            // capacitor charges at this SUM                                   checked on
+            q_sensor    = sensor * (vdda - sum);                                // charge_sensor.sp
+            q_offset    = -offset_capacitance * sum;                            // charge.sp
+            q_idle      = -idle_capacitance * (sum - vcm);                      // charge.sp
+            q_reference = y > 0.0 ? -cref * sum : cref * (vdda - sum);          // charge.sp
 
             target = charge1 + (1.0 - settle1) * (q_sensor + q_offset + q_idle + q_reference) + fixed;
             out1 = (vos1 + ota_noise - target / ci1) / (1.0 + leak);
