@@ -24,7 +24,7 @@ CENTRING_CODES = {5e-12: 16, 10e-12: 32, 15e-12: 48}
 REFERENCE = 10e-12
 OFFSET_SAMPLES = 30
 WORKERS = 4
-MODEL_BENCHES = ("charge", "gains")
+MODEL_BENCHES = ("charge", "gains", "charge_sensor")
 
 def conversion_deck(template: str, header: Path, netlist: Path, sensor: float, code: int) -> str:
     body, count = re.subn(r"^\.param csensor=\S+ code=\S+", f".param csensor={sensor:.6e} code={code}",
@@ -96,7 +96,8 @@ def main() -> int:
     slope = code_slope(caps[REFERENCE], CYCLES)
 
     # noiseless model with this corner's block benches
-    parameters = model_parameters(capacitors, logs[("model", "charge")], logs[("model", "gains")])
+    parameters = model_parameters(capacitors, logs[("model", "charge")], logs[("model", "gains")],
+                                  logs[("model", "charge_sensor")])
     program = build_model(work / "model", root)
     model_jobs = [Job(sensor, code, False) for sensor, code in CENTRING_CODES.items()]
     modelled = dict(zip(CENTRING_CODES, run_records(program, work / "model", parameters, model_jobs)))

@@ -12,9 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jonquil.measure import MeasurementError  # noqa: E402
 from jonquil.model import (Job, NOISE_SOURCES, build_model, codes_per_farad, density_at,  # noqa: E402
-                           end_point_inl, held_levels, model_parameters, netlist_capacitors, noise_figure, noise_fit,
-                           noise_parameters, noise_sources, offset_capacitance, plusargs, read_density,
-                           residual_slopes, run_records, scaled_noise, sensor_charges, SENSOR_READ)
+                           end_point_inl, held_levels, held_line, model_parameters, netlist_capacitors,
+                           noise_figure, noise_fit, noise_parameters, noise_sources, offset_capacitance, plusargs,
+                           read_density, residual_slopes, run_records, scaled_noise, sensor_charges, SENSOR_READ)
 from jonquil.spice import block_deck, run_deck  # noqa: E402
 
 CYCLES = 256
@@ -46,7 +46,7 @@ def main() -> int:
         logs = {bench: job.result()[0] for bench, job in jobs.items()}
 
     capacitors = netlist_capacitors(netlist.read_text(), corner)
-    parameters = model_parameters(capacitors, logs["charge"], logs["gains"])
+    parameters = model_parameters(capacitors, logs["charge"], logs["gains"], logs["charge_sensor"])
     sensor_rows = sensor_charges(logs["charge_sensor"], parameters)
     slopes = residual_slopes(sensor_rows)
     noise = noise_parameters(logs["integrator1_noise"])
@@ -109,6 +109,8 @@ def main() -> int:
     read = [row for row in sensor_rows if row["cycle"] in SENSOR_READ]
     print(f"sensor_charge_error_fc = {max((abs(row['sensor'] - row['sensor_ideal']) for row in read)) * 1e15:.3f}")
     print(f"sensor_residual_fc = {sum(row['residual'] for row in read) / len(read) * 1e15:.3f}")
+    print(f"q_pin_fc = {parameters['q_pin'] * 1e15:.3f}")
+    print(f"q_pin_reset_fc = {parameters['q_pin_reset'] * 1e15:.3f}")
     for code, value in slopes.items():
         print(f"sensor_residual_slope_code{code}_fc_per_v = {value * 1e15:.2f}")
     print("sensor_pf  " + "  ".join(f"code_{baseline * 1e12:.0f}pf" for baseline in INL_BASELINES))
@@ -136,8 +138,9 @@ def main() -> int:
     print(f"cwtop_pf = {parameters['cwtop'] * 1e12:.4f}")
     print(f"sample_gain = {parameters['sample_gain']:.5f}")
     print(f"sample_offset_mv = {parameters['sample_offset'] * 1e3:.4f}")
-    levels, held = held_levels(logs["charge"])
-    line = [parameters["sample_offset"] + (1.0 + parameters["sample_gain"]) * level for level in levels]
+    print(f"sample_step = {parameters['sample_step']:.5f}")
+    levels, steps, held = held_levels(logs["charge"])
+    line = [held_line(parameters, level, step) for level, step in zip(levels, steps)]
     print(f"sample_out1_low_v = {min(levels):.4f}")
     print(f"sample_out1_high_v = {max(levels):.4f}")
     print(f"sample_fit_error_mv = {max(abs(a - b) for a, b in zip(held, line)) * 1e3:.4f}")

@@ -161,7 +161,8 @@ def sensor_charges(text: str, parameters: dict[str, float]) -> list[dict[str, fl
     The sensor's charge is Csense times its fall from the end of p1 to the
     end of p2, set beside Csense (VDDA - SUM). The residual is what reached
     CI1 beyond the model's charge for that cycle at the measured SUM level,
-    with the constant charges of the bench without a sensor.
+    with the constant charges of the bench without a sensor and, once
+    fitted, the pin's charge.
     """
     names = ["vdda_v", "vcm_v", "csensor_f"]
     for kind in ("across", "virtual_ground", "sensor_charged", "sensor_dumped"):
@@ -182,6 +183,7 @@ def sensor_charges(text: str, parameters: dict[str, float]) -> list[dict[str, fl
         fixed = parameters["q_base_one"] if bit else parameters["q_base_zero"]
         fixed += sum(parameters[f"q_bit{b}"] for b in range(6) if code >> b & 1)
         fixed += parameters["q_level"] * output + (parameters["q_reset"] if cycle == 1 else 0.0)
+        fixed += parameters.get("q_pin_reset" if cycle == 1 else "q_pin", 0.0)
         rows.append({
             "cycle": cycle,
             "code": code,
@@ -195,6 +197,22 @@ def sensor_charges(text: str, parameters: dict[str, float]) -> list[dict[str, fl
         held = charge
         output = figures[f"virtual_ground_{cycle}"] - figures[f"across_{cycle}"]
     return rows
+
+
+def pin_parameters(text: str, parameters: dict[str, float]) -> dict[str, float]:
+    """Charge a cycle that reaches CI1 with a sensor on the pin beyond the
+    open pin of benches/charge.sp, from benches/charge_sensor.sp.
+
+    It is the residual of the cycles read, taken as a constant: over 5, 10
+    and 15 pF it stays within about 1 fC, and the sensor's own fall matches
+    Csense (VDDA - SUM). The first cycle after reset takes its own reading,
+    since the charge left by the previous p2 is missing there.
+    """
+    bare = {name: value for name, value in parameters.items() if name not in ("q_pin", "q_pin_reset")}
+    rows = sensor_charges(text, bare)
+    read = [row["residual"] for row in rows if row["cycle"] in SENSOR_READ]
+    first = [row["residual"] for row in rows if row["cycle"] == 1]
+    return {"q_pin": sum(read) / len(read), "q_pin_reset": first[0]}
 
 
 def residual_slopes(rows: list[dict[str, float]], cycles: tuple[int, ...] = SENSOR_READ) -> dict[int, float]:
@@ -231,19 +249,22 @@ def operating_offset(text: str, gains: dict[str, float]) -> float:
 
 
 HELD_REACH = 0.75          # V of OUT1 the held readings must reach on each side
+HELD_STEP = 0.2            # V of step they must hold each way
 
 
-def held_levels(text: str) -> tuple[list[float], list[float]]:
-    """OUT1 at the end of each p2 of benches/charge.sp, and half of OUT1P -
-    OUT1N at the end of the p1 that follows it."""
+def held_levels(text: str) -> tuple[list[float], list[float], list[float]]:
+    """OUT1 at the end of each p2 of benches/charge.sp, its step from the p2
+    before (from 0 after reset), and half of OUT1P - OUT1N at the end of the
+    p1 that follows it."""
     cycles = sorted(CHARGE_TABLE)
     following = [cycle + 1 for cycle in cycles]
     names = [f"across_{k}" for k in cycles] + [f"virtual_ground_{k}" for k in cycles]
     names += [f"held_p_{k}" for k in following] + [f"held_n_{k}" for k in following]
     figures = read_figures(text, names)
     levels = [figures[f"virtual_ground_{k}"] - figures[f"across_{k}"] for k in cycles]
+    steps = [level - before for level, before in zip(levels, [0.0, *levels[:-1]])]
     held = [(figures[f"held_p_{k}"] - figures[f"held_n_{k}"]) / 2.0 for k in following]
-    return levels, held
+    return levels, steps, held
 
 
 def held_parameters(text: str) -> dict[str, float]:
@@ -252,29 +273,41 @@ def held_parameters(text: str) -> dict[str, float]:
     CS2 samples OUT1P - OUT1N at the end of p1. There OUT1P has moved from
     its level at the end of the p2 before by the charge that the top-plate
     switches leave on SUM as they open, and ota1's output common mode moves
-    with OUT1P, so half the difference is not OUT1P - VCM. A straight line
-    through the pairs of readings, over the +/- 0.9 V of OUT1 that the INL
-    sweeps reach, gives the level that integrator2 takes,
-    held = sample_offset + (1 + sample_gain) OUT1.
+    with OUT1P, so half the difference is not OUT1P - VCM. It also still
+    carries part of OUT1's step in that p2, a few mV at the 0.3 V steps of a
+    conversion. A least-squares plane through the readings, over the
+    +/- 0.9 V of OUT1 that the INL sweeps reach, gives the level that
+    integrator2 takes,
+    held = sample_offset + (1 + sample_gain) OUT1 + sample_step (OUT1 - OUT1 before).
     """
-    levels, held = held_levels(text)
+    levels, steps, held = held_levels(text)
     if min(levels) > -HELD_REACH or max(levels) < HELD_REACH:
         raise MeasurementError(f"OUT1 does not reach +/- {HELD_REACH} V over the held readings "
                                f"({min(levels):.3f} to {max(levels):.3f} V)")
-    slope, offset = np.polyfit(levels, held, 1)
-    return {"sample_gain": float(slope) - 1.0, "sample_offset": float(offset)}
+    if min(steps) > -HELD_STEP or max(steps) < HELD_STEP:
+        raise MeasurementError(f"OUT1 does not step by +/- {HELD_STEP} V over the held readings")
+    terms = np.column_stack([np.ones(len(levels)), levels, steps])
+    offset, slope, step = np.linalg.lstsq(terms, np.array(held), rcond=None)[0]
+    return {"sample_gain": float(slope) - 1.0, "sample_offset": float(offset), "sample_step": float(step)}
 
 
-def model_parameters(capacitors: dict[str, float], charge_text: str, gains_text: str) -> dict[str, float]:
+def held_line(parameters: dict[str, float], level: float, step: float) -> float:
+    return parameters["sample_offset"] + (1.0 + parameters["sample_gain"]) * level + parameters["sample_step"] * step
+
+
+def model_parameters(capacitors: dict[str, float], charge_text: str, gains_text: str,
+                     sensor_text: str) -> dict[str, float]:
     """Every noiseless term of the model at one corner, from the netlist's
-    capacitors and the logs of benches/charge.sp and benches/gains.sp. The
-    model bench and the conversion bench both take their parameters here."""
+    capacitors and the logs of benches/charge.sp, benches/gains.sp and
+    benches/charge_sensor.sp. The model bench and the conversion bench both
+    take their parameters here."""
     parameters = dict(capacitors)
     parameters.update(charge_parameters(charge_text, capacitors))
     gains = gain_parameters(gains_text)
     parameters.update(gains)
     parameters["vos1"] = operating_offset(charge_text, gains)
     parameters.update(held_parameters(charge_text))
+    parameters.update(pin_parameters(sensor_text, parameters))
     return parameters
 
 

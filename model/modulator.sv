@@ -31,12 +31,15 @@ module modulator (
     real q_base_zero = 0.0;     // C a cycle, Cref to VDDA, code 0, no sensor
     real q_bit [6];             // C a cycle, each offset bit beyond its ideal charge
     real q_reset    = 0.0;      // C, first cycle after reset only
+    real q_pin      = 0.0;      // C a cycle with a sensor on the pin, beyond the open pin
+    real q_pin_reset = 0.0;     // C, the same in the first cycle after reset
     real q_level    = 0.0;      // C a cycle per V of OUT1 at the start of p2, beyond the plate on SUM
     real vos1       = 0.0;      // V, ota1 offset in operation, CMFB acting
     real vos_reset  = 0.0;      // V, ota1 offset in reset, CMFB held
     real noise_reset = 0.0;     // V rms at SUM in reset, ota1 up to 1 MHz
     real sample_gain   = 0.0;   // share beyond one of OUT1 in what CS2 takes at the end of p1
     real sample_offset = 0.0;   // V, what CS2 takes at OUT1 = 0
+    real sample_step   = 0.0;   // share of OUT1's step in the p2 before that CS2 also takes
     real settle1    = 0.0;      // share of a step still missing at the end of p2
     real settle2    = 0.0;
     real vq         = 0.0;      // V, quantizer offset referred to OUT2P - OUT2N
@@ -60,6 +63,7 @@ module modulator (
     // ------------------------------------------------------------------ state
     real charge1;               // charge on CI1, SUM side
     real out1;                  // OUT1P - VCM
+    real out1_before;           // the same a cycle earlier
     real out2;                  // OUT2P - OUT2N
     real ota_noise;             // V, ota1 noise at SUM this cycle
     real noise_state [NOISE_PROCESSES];
@@ -113,11 +117,14 @@ module modulator (
         q_base_one  = read_real("q_base_one", q_base_one);
         q_base_zero = read_real("q_base_zero", q_base_zero);
         q_reset     = read_real("q_reset", q_reset);
+        q_pin       = read_real("q_pin", q_pin);
+        q_pin_reset = read_real("q_pin_reset", q_pin_reset);
         q_level     = read_real("q_level", q_level);
         vos1        = read_real("vos1", vos1);
         vos_reset   = read_real("vos_reset", vos_reset);
         sample_gain   = read_real("sample_gain", sample_gain);
         sample_offset = read_real("sample_offset", sample_offset);
+        sample_step   = read_real("sample_step", sample_step);
         settle1     = read_real("settle1", settle1);
         settle2     = read_real("settle2", settle2);
         vq          = read_real("vq", vq);
@@ -151,6 +158,7 @@ module modulator (
 
         charge1 = 0.0;
         out1    = 0.0;
+        out1_before = 0.0;
         out2    = 0.0;
         ota_noise = 0.0;
         for (k = 0; k < NOISE_PROCESSES; k++)
@@ -202,6 +210,7 @@ module modulator (
             charge1 = 0.0;
             out2    = 0.0;
             out1    = vos_reset + noise_reset * gaussian();
+            out1_before = out1;
             first   = 1'b1;
         end
 
@@ -211,7 +220,7 @@ module modulator (
 
         // second integrator: CS2 samples OUT1 in p1, dumps with CFB2 in p2;
         // half of OUT1P - OUT1N at the end of p1 is not quite OUT1
-        held  = sample_offset + (1.0 + sample_gain) * out1;
+        held  = sample_offset + (1.0 + sample_gain) * out1 + sample_step * (out1 - out1_before);
         step2 = (-2.0 * cs2 * held - y * cfb2 * vdda) / ci2;
         out2  = out2 + step2 * (1.0 - settle2);
         if (gain2 > 0.0)
@@ -219,6 +228,7 @@ module modulator (
         out2  = clip(out2, -swing2, swing2);
 
         // first integrator: charge into SUM at the virtual ground of p2
+        out1_before = out1;
         offset_capacitance = 0.0;
         idle_capacitance   = cwtop;
         fixed = y > 0.0 ? q_base_one : q_base_zero;
@@ -231,6 +241,8 @@ module modulator (
                 idle_capacitance += coff[k];
         if (first)
             fixed += q_reset;                                                   // charge.sp
+        if (sensor > 0.0)
+            fixed += first ? q_pin_reset : q_pin;                               // charge_sensor.sp
         fixed += q_level * out1;                                                // charge.sp
         fixed += noise_p1 * gaussian() + noise_p2 * gaussian();                 // integrator1_noise.sp
         first = 1'b0;

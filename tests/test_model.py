@@ -9,7 +9,7 @@ import pytest
 
 from jonquil.measure import MeasurementError
 from jonquil.model import (CHARGE_TABLE, SAMPLE_HZ, SENSOR_TABLE, charge_parameters, density_at, held_levels,
-                           held_parameters,
+                           held_line, held_parameters, pin_parameters,
                            end_point_inl, fit_density, gain_parameters, idle_capacitance, interpolate,
                            noise_parameters, noise_sources, operating_offset, plate_charge, pooled_rms,
                            process_power, read_density, read_records, residual_slopes, rms, scaled_noise,
@@ -158,10 +158,10 @@ def test_operating_offset_needs_every_reading():
         operating_offset(text, gains)
 
 
-def held_log(offset, gain, reach=0.9, bow=0.0):
+def held_log(offset, gain, reach=0.9, bow=0.0, step=0.0):
     """p2 readings stepping OUT1 over +/- reach, and each next p1 holding
-    half of OUT1P - OUT1N at offset + (1 + gain) OUT1 + bow OUT1^2 with a
-    common mode that follows OUT1P."""
+    half of OUT1P - OUT1N at offset + (1 + gain) OUT1 + step (OUT1 - OUT1
+    before) + bow OUT1^2 with a common mode that follows OUT1P."""
     lines = []
     level = {}
     for cycle in CHARGE_TABLE:
@@ -169,7 +169,7 @@ def held_log(offset, gain, reach=0.9, bow=0.0):
         lines += [f"across_{cycle} = {0.001 - level[cycle]:.12e}", f"virtual_ground_{cycle} = 0.001"]
     for cycle in range(1, max(CHARGE_TABLE) + 2):
         before = level.get(cycle - 1, 0.0)
-        held = offset + (1.0 + gain) * before + bow * before * before
+        held = offset + (1.0 + gain) * before + step * (before - level.get(cycle - 2, 0.0)) + bow * before * before
         common = 0.03 * before
         lines += [f"held_p_{cycle} = {common + held:.12e}", f"held_n_{cycle} = {common - held:.12e}"]
     return "\n".join(lines) + "\n"
@@ -182,11 +182,24 @@ def test_held_level_is_half_the_difference():
     found = held_parameters(held_log(4.8e-3, -0.03))
     assert found["sample_offset"] == pytest.approx(4.8e-3, abs=1e-9)
     assert found["sample_gain"] == pytest.approx(-0.03, abs=1e-9)
+    assert found["sample_step"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_held_level_takes_part_of_the_last_step():
+    for step, gain in ((0.009, 0.02), (-0.009, 0.04)):
+        found = held_parameters(held_log(-4.8e-3, gain, step=step))
+        assert found["sample_step"] == pytest.approx(step, abs=1e-9)
+        assert found["sample_gain"] == pytest.approx(gain, abs=1e-9)
+        assert found["sample_offset"] == pytest.approx(-4.8e-3, abs=1e-9)
+        levels, steps, held = held_levels(held_log(-4.8e-3, gain, step=step))
+        line = [held_line(found, level, change) for level, change in zip(levels, steps)]
+        assert max(abs(a - b) for a, b in zip(held, line)) < 1e-9
 
 
 def test_held_readings_run_to_the_last_cycle_after_the_table():
-    levels, held = held_levels(held_log(0.0, 0.0))
+    levels, steps, held = held_levels(held_log(0.0, 0.0))
     assert len(levels) == len(CHARGE_TABLE)
+    assert steps[0] == levels[0] and steps[1] == pytest.approx(levels[1] - levels[0])
     assert held[-1] == pytest.approx(levels[-1])
     text = "\n".join(line for line in held_log(0.0, 0.0).splitlines()
                      if not line.startswith(f"held_p_{max(CHARGE_TABLE) + 1} "))
@@ -386,16 +399,17 @@ SENSOR_PARAMETERS = {**CAPACITORS, "settle1": 0.0, "q_base_zero": 1e-13, "q_base
                      "q_level": 0.0, **{f"q_bit{bit}": BITS[bit] for bit in range(6)}}
 
 
-def sensor_log(slopes, sensor=15e-12, offset=-2e-4, gain=355.0):
+def sensor_log(slopes, sensor=15e-12, offset=-2e-4, gain=355.0, pin=0.0, pin_reset=0.0):
     """A charge_sensor.sp log in which each code's cycles carry a charge of
-    its slope times OUT1 at the start of p2 beyond the model's."""
+    its slope times OUT1 at the start of p2 beyond the model's, and pin (or
+    pin_reset in the first cycle)."""
     lines = [f"vdda_v = {VDDA}", f"vcm_v = {VCM}", f"csensor_f = {sensor}"]
     held = 0.0
     output = 0.0
     for cycle, (code, bit) in sorted(SENSOR_TABLE.items()):
         fixed = SENSOR_PARAMETERS["q_base_one"] if bit else SENSOR_PARAMETERS["q_base_zero"]
         fixed += sum(BITS[b] for b in range(6) if code >> b & 1) + slopes[code] * output
-        fixed += SENSOR_PARAMETERS["q_reset"] if cycle == 1 else 0.0
+        fixed += SENSOR_PARAMETERS["q_reset"] + pin_reset if cycle == 1 else pin
 
         def ideal_of(level):
             return sensor * (VDDA - level) + plate_charge(CAPACITORS, code, bit, level, VCM, VDDA)
@@ -436,3 +450,26 @@ def test_scaled_noise_keeps_the_poles():
     assert scaled == {"noise_p1": 8e-16, "noise_colours": 1.0, "noise_pole0": 0.9, "noise_drive0": 1.6e-6}
     with pytest.raises(MeasurementError):
         scaled_noise(terms, 0.0)
+
+
+def test_pin_charge_comes_back_apart_from_the_first_cycle():
+    for pin, first in ((16e-15, 8e-15), (-10e-15, 2e-15)):
+        found = pin_parameters(sensor_log({48: 0.0, 32: 0.0}, pin=pin, pin_reset=first), SENSOR_PARAMETERS)
+        assert found["q_pin"] == pytest.approx(pin, abs=0.05e-15)
+        assert found["q_pin_reset"] == pytest.approx(first, abs=0.05e-15)
+        rows = sensor_charges(sensor_log({48: 0.0, 32: 0.0}, pin=pin, pin_reset=first),
+                              {**SENSOR_PARAMETERS, **found})
+        assert max(abs(row["residual"]) for row in rows) < 0.05e-15
+
+
+def test_pin_charge_is_read_without_a_fitted_one():
+    found = pin_parameters(sensor_log({48: 0.0, 32: 0.0}, pin=12e-15),
+                           {**SENSOR_PARAMETERS, "q_pin": 40e-15, "q_pin_reset": 40e-15})
+    assert found["q_pin"] == pytest.approx(12e-15, abs=0.05e-15)
+
+
+def test_pin_charge_needs_every_reading():
+    text = "\n".join(line for line in sensor_log({48: 0.0, 32: 0.0}, pin=12e-15).splitlines()
+                     if not line.startswith("across_7 "))
+    with pytest.raises(MeasurementError):
+        pin_parameters(text, SENSOR_PARAMETERS)
