@@ -241,8 +241,9 @@ module modulator (
                 idle_capacitance += coff[k];
         if (first)
             fixed += q_reset;                                                   // charge.sp
-        if (sensor > 0.0)
-            fixed += first ? q_pin_reset : q_pin;                               // charge_sensor.sp
+        // The pin's charge is read with 5 to 15 pF on SENSE and held down to an
+        // empty pin, since no bench covers its fall below 5 pF.
+        fixed += first ? q_pin_reset : q_pin;                                   // charge_sensor.sp
         fixed += q_level * out1;                                                // charge.sp
         fixed += noise_p1 * gaussian() + noise_p2 * gaussian();                 // integrator1_noise.sp
         first = 1'b0;
