@@ -473,3 +473,16 @@ def test_pin_charge_needs_every_reading():
                      if not line.startswith("across_7 "))
     with pytest.raises(MeasurementError):
         pin_parameters(text, SENSOR_PARAMETERS)
+
+
+def test_held_level_needs_steps_both_ways():
+    lines = []
+    cycles = sorted(CHARGE_TABLE)
+    level = {cycle: -0.9 + 1.85 * k / (len(cycles) - 1) for k, cycle in enumerate(cycles)}
+    for cycle in cycles:
+        lines += [f"across_{cycle} = {-level[cycle]:.12e}", f"virtual_ground_{cycle} = 0.0"]
+    for cycle in range(1, max(cycles) + 2):
+        held = level.get(cycle - 1, 0.0)
+        lines += [f"held_p_{cycle} = {held:.12e}", f"held_n_{cycle} = {-held:.12e}"]
+    with pytest.raises(MeasurementError):
+        held_parameters("\n".join(lines) + "\n")
