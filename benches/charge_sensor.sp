@@ -1,30 +1,36 @@
-jonquil-touch charge per cycle into SUM, 15 pF sensor
+jonquil-touch charge per cycle into SUM with a sensor on the pin
 * ==============================================================================
 * charge_sensor.sp  sensor charge per cycle at two offset codes
 * ==============================================================================
 
-* charge.sp with a 15 pF sensor on SENSE behind 1 kOhm, at code 48 and then
-* code 32, so a charge that follows the sensor can be told from one that
-* follows the offset capacitors. The sensor's own charge per cycle is read
-* as Csense (V(SNS) at the end of p1 less V(SNS) at the end of p2).
+* charge.sp with a sensor on SENSE behind 1 kOhm, at one offset code and then
+* another, so a charge that follows the sensor can be told from one that
+* follows the offset capacitors. By default 15 pF at codes 48 and 32; the
+* model also runs it with 5 pF at codes 16 and 0. The sensor's own charge per
+* cycle is read as Csense (V(SNS) at the end of p1 less V(SNS) at the end of
+* p2).
 *
-*   cycle  code  bit  note
-*   1      48    0    first cycle after reset
-*   2      48    1    p2 six times longer, settled reference for cycle 4
-*   3      48    0
-*   4      48    1
-*   5      48    1
-*   6      48    0
-*   7      32    1    first cycle of code 32
-*   8      32    1
-*   9      32    1
-*   10     32    1
-*   11     32    0
-*   12     32    1
+*   cycle  code    bit  note
+*   1      first   0    first cycle after reset
+*   2      first   1    p2 six times longer, settled reference for cycle 4
+*   3      first   0
+*   4      first   1
+*   5      first   1
+*   6      first   0
+*   7      second  1    first cycle of the second code
+*   8      second  1
+*   9      second  1
+*   10     second  1
+*   11     second  0
+*   12     second  1
 *
-* OUT1P stays within VCM +/- 1.0 V over the table at every corner.
+* OUT1P stays within VCM +/- 1.0 V over the table at every corner, for both
+* settings.
 
-.param csensor=15p
+.param csensor=15p first_code=48 second_code=32
+.csparam first_code={first_code}
+.csparam second_code={second_code}
+.func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 
 * ------------------------------------------------------------------ supplies
 Vdda   VDDA    0 PWL(0 0 20n {vdd})
@@ -48,12 +54,12 @@ Vrst   rst_src 0 PWL(0 0 1520n 0 1521n {vddl} 2020n {vddl} 2021n 0)
 Rrst   rst_src RESET_LV 100
 Vbit   BIT     0 PWL(0 0 2520n 0 2521n {vdd} 4270n {vdd} 4271n 0 4770n 0 4771n {vdd} 5770n {vdd} 5771n 0
 +                    6270n 0 6271n {vdd} 8270n {vdd} 8271n 0 8770n 0 8771n {vdd})
-Vb4    OFFSET4 0 PWL(0 0 20n {vddl} 6270n {vddl} 6271n 0)
-Vb5    OFFSET5 0 PWL(0 0 20n {vddl})
-Vb0    OFFSET0 0 0
-Vb1    OFFSET1 0 0
-Vb2    OFFSET2 0 0
-Vb3    OFFSET3 0 0
+Vb0    OFFSET0 0 PWL(0 0 20n {vddl*bit(first_code, 1)} 6270n {vddl*bit(first_code, 1)} 6271n {vddl*bit(second_code, 1)})
+Vb1    OFFSET1 0 PWL(0 0 20n {vddl*bit(first_code, 2)} 6270n {vddl*bit(first_code, 2)} 6271n {vddl*bit(second_code, 2)})
+Vb2    OFFSET2 0 PWL(0 0 20n {vddl*bit(first_code, 4)} 6270n {vddl*bit(first_code, 4)} 6271n {vddl*bit(second_code, 4)})
+Vb3    OFFSET3 0 PWL(0 0 20n {vddl*bit(first_code, 8)} 6270n {vddl*bit(first_code, 8)} 6271n {vddl*bit(second_code, 8)})
+Vb4    OFFSET4 0 PWL(0 0 20n {vddl*bit(first_code, 16)} 6270n {vddl*bit(first_code, 16)} 6271n {vddl*bit(second_code, 16)})
+Vb5    OFFSET5 0 PWL(0 0 20n {vddl*bit(first_code, 32)} 6270n {vddl*bit(first_code, 32)} 6271n {vddl*bit(second_code, 32)})
 
 * ------------------------------------------------------------------ sensor
 Rtrace SENSE   SNS 1k
@@ -99,6 +105,8 @@ meas tran vdda_v find v(VDDA) at=9000n
 meas tran vcm_v find v(VCM) at=9000n
 let csensor_f = @csense[capacitance]
 echo "csensor_f = $&csensor_f"
+echo "first_code = $&first_code"
+echo "second_code = $&second_code"
 
 * SUM, OUT1P and the sensor 3 ns before each p2 closes, the sensor also 3 ns
 * before each p1 closes

@@ -84,7 +84,19 @@ def run_deck(folder: Path, deck: str) -> tuple:
     return text, seconds, notes
 
 
-def block_deck(root: Path, bench: str, header: Path, netlist: Path) -> str:
-    """A block bench of benches/ behind the corner's header and netlist."""
-    body = deck_body(root / f"benches/{bench}.sp", root)
+def with_parameters(body: str, values: dict[str, str]) -> str:
+    """The deck with each named parameter of its .param lines set anew. A name
+    that no .param line holds once fails."""
+    for name, value in values.items():
+        pattern = rf"^(\.param\b.*?\s){re.escape(name)}=\S+"
+        body, count = re.subn(pattern, lambda m: f"{m.group(1)}{name}={value}", body, flags=re.MULTILINE)
+        if count != 1:
+            raise MeasurementError(f"the deck has {count} .param lines holding {name}")
+    return body
+
+
+def block_deck(root: Path, bench: str, header: Path, netlist: Path, values: dict[str, str] | None = None) -> str:
+    """A block bench of benches/ behind the corner's header and netlist, with
+    any of its parameters set anew."""
+    body = with_parameters(deck_body(root / f"benches/{bench}.sp", root), values or {})
     return f"{bench}\n.include {header}\n.include {netlist}\n{body}"
