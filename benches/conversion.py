@@ -15,8 +15,8 @@ from jonquil.loop import Capacitors, code_slope, expected_code  # noqa: E402
 from jonquil.measure import (MeasurementError, conversion_errors,  # noqa: E402
                              mismatch_header, offset_term, read_figures, three_sigma,
                              worst_error)
-from jonquil.model import (Job, build_model, codes_per_farad, model_parameters,  # noqa: E402
-                           netlist_capacitors, offset_capacitance, run_records)
+from jonquil.model import (Job, SENSOR_SETTINGS, build_model, codes_per_farad,  # noqa: E402
+                           model_parameters, netlist_capacitors, offset_capacitance, run_records)
 from jonquil.spice import block_deck, deck_body, run_deck  # noqa: E402
 
 CYCLES = 64
@@ -24,7 +24,7 @@ CENTRING_CODES = {5e-12: 16, 10e-12: 32, 15e-12: 48}
 REFERENCE = 10e-12
 OFFSET_SAMPLES = 30
 WORKERS = 4
-MODEL_BENCHES = ("charge", "gains", "charge_sensor")
+MODEL_BENCHES = {"charge": {}, "gains": {}, **SENSOR_SETTINGS}
 
 def conversion_deck(template: str, header: Path, netlist: Path, sensor: float, code: int) -> str:
     body, count = re.subn(r"^\.param csensor=\S+ code=\S+", f".param csensor={sensor:.6e} code={code}",
@@ -67,8 +67,10 @@ def main() -> int:
             folder = work / f"conversion_{sensor * 1e12:.0f}pf"
             deck = conversion_deck(conversion_template, header, netlist, sensor, code)
             jobs[("conversion", sensor)] = pool.submit(run_deck, folder, deck)
-        for bench in MODEL_BENCHES:
-            jobs[("model", bench)] = pool.submit(run_deck, work / bench, block_deck(root, bench, header, netlist))
+        for run, values in MODEL_BENCHES.items():
+            bench = "charge_sensor" if run in SENSOR_SETTINGS else run
+            jobs[("model", run)] = pool.submit(run_deck, work / run,
+                                               block_deck(root, bench, header, netlist, values))
         for seed in range(1, OFFSET_SAMPLES + 1):
             folder = work / f"offset_{seed:02d}"
             deck = offset_deck(offset_template, header_text, netlist, seed, folder)
@@ -97,7 +99,7 @@ def main() -> int:
 
     # noiseless model with this corner's block benches
     parameters = model_parameters(capacitors, logs[("model", "charge")], logs[("model", "gains")],
-                                  logs[("model", "charge_sensor")])
+                                  [logs[("model", run)] for run in SENSOR_SETTINGS])
     program = build_model(work / "model", root)
     model_jobs = [Job(sensor, code, False) for sensor, code in CENTRING_CODES.items()]
     modelled = dict(zip(CENTRING_CODES, run_records(program, work / "model", parameters, model_jobs)))

@@ -14,7 +14,8 @@ from jonquil.measure import MeasurementError  # noqa: E402
 from jonquil.model import (Job, NOISE_SOURCES, build_model, codes_per_farad, density_at,  # noqa: E402
                            end_point_inl, held_levels, held_line, model_parameters, netlist_capacitors,
                            noise_figure, noise_fit, noise_parameters, noise_sources, offset_capacitance, plusargs,
-                           read_density, residual_slopes, run_records, scaled_noise, sensor_charges, SENSOR_READ)
+                           read_density, residual_slopes, run_records, scaled_noise, sensor_charges, SENSOR_READ,
+                           SENSOR_SETTINGS)
 from jonquil.spice import block_deck, run_deck  # noqa: E402
 
 CYCLES = 256
@@ -28,7 +29,7 @@ INL_POINTS = 41
 NOISE_SENSORS = 8
 NOISE_CONVERSIONS = 25
 NOISE_SEED = 7
-BLOCK_BENCHES = ("charge", "charge_sensor", "gains", "integrator1_noise")
+BLOCK_BENCHES = {"charge": {}, **SENSOR_SETTINGS, "gains": {}, "integrator1_noise": {}}
 WORKERS = 2
 
 
@@ -41,14 +42,16 @@ def main() -> int:
 
     # block benches side by side
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {bench: pool.submit(run_deck, work / bench, block_deck(root, bench, header, netlist))
-                for bench in BLOCK_BENCHES}
-        logs = {bench: job.result()[0] for bench, job in jobs.items()}
+        jobs = {run: pool.submit(run_deck, work / run,
+                                 block_deck(root, "charge_sensor" if run in SENSOR_SETTINGS else run, header,
+                                            netlist, values))
+                for run, values in BLOCK_BENCHES.items()}
+        results = {run: job.result() for run, job in jobs.items()}
+    logs = {run: result[0] for run, result in results.items()}
 
     capacitors = netlist_capacitors(netlist.read_text(), corner)
-    parameters = model_parameters(capacitors, logs["charge"], logs["gains"], logs["charge_sensor"])
-    sensor_rows = sensor_charges(logs["charge_sensor"], parameters)
-    slopes = residual_slopes(sensor_rows)
+    parameters = model_parameters(capacitors, logs["charge"], logs["gains"], [logs[run] for run in SENSOR_SETTINGS])
+    sensor_rows = {run: sensor_charges(logs[run], parameters) for run in SENSOR_SETTINGS}
     noise = noise_parameters(logs["integrator1_noise"])
     fit = noise_fit(logs["integrator1_noise"])
     densities = {table: read_density(logs["integrator1_noise"], table) for table in ("noise", "reset")}
@@ -102,17 +105,25 @@ def main() -> int:
             print(f"  {name:12s} {parameters[name]: .6e}")
     for name in sorted(noise):
         print(f"  {name:12s} {noise[name]: .6e}")
-    print("cycle  code  bit  out1_v  sensor_fc  cs_vdda_less_sum_fc  residual_fc")
-    for row in sensor_rows:
-        print(f"  {row['cycle']:5d}  {row['code']:4d}  {row['bit']:3d}  {row['output']:+.3f}  {row['sensor'] * 1e15:9.1f}"
-              f"  {row['sensor_ideal'] * 1e15:19.1f}  {row['residual'] * 1e15:11.2f}")
-    read = [row for row in sensor_rows if row["cycle"] in SENSOR_READ]
-    print(f"sensor_charge_error_fc = {max((abs(row['sensor'] - row['sensor_ideal']) for row in read)) * 1e15:.3f}")
-    print(f"sensor_residual_fc = {sum(row['residual'] for row in read) / len(read) * 1e15:.3f}")
+    for run, rows in sensor_rows.items():
+        read = [row for row in rows if row["cycle"] in SENSOR_READ]
+        tag = f"{rows[0]['sensor_f'] * 1e12:.0f}pf"
+        print(f"{run}: {tag}, codes {rows[0]['code']} and {rows[-1]['code']}")
+        print("  cycle  code  bit  out1_v  sensor_fc  cs_vdda_less_sum_fc  residual_fc")
+        for row in rows:
+            print(f"  {row['cycle']:5d}  {row['code']:4d}  {row['bit']:3d}  {row['output']:+.3f}"
+                  f"  {row['sensor'] * 1e15:9.1f}  {row['sensor_ideal'] * 1e15:19.1f}  {row['residual'] * 1e15:11.2f}")
+        print(f"sensor_charge_error_{tag}_fc = "
+              f"{max((abs(row['sensor'] - row['sensor_ideal']) for row in read)) * 1e15:.3f}")
+        print(f"sensor_residual_{tag}_fc = {sum(row['residual'] for row in read) / len(read) * 1e15:.3f}")
+        for code, value in residual_slopes(rows).items():
+            print(f"sensor_residual_slope_{tag}_code{code}_fc_per_v = {value * 1e15:.2f}")
     print(f"q_pin_fc = {parameters['q_pin'] * 1e15:.3f}")
+    print(f"q_pin_slope_fc_per_pf = {parameters['q_pin_slope'] * 1e3:.4f}")
     print(f"q_pin_reset_fc = {parameters['q_pin_reset'] * 1e15:.3f}")
-    for code, value in slopes.items():
-        print(f"sensor_residual_slope_code{code}_fc_per_v = {value * 1e15:.2f}")
+    print(f"q_pin_reset_slope_fc_per_pf = {parameters['q_pin_reset_slope'] * 1e3:.4f}")
+    for run, result in results.items():
+        print(f"cpu_minutes_{run} = {result[1] / 60.0:.2f}")
     print("sensor_pf  " + "  ".join(f"code_{baseline * 1e12:.0f}pf" for baseline in INL_BASELINES))
     for k in range(INL_POINTS):
         print("  ".join(f"  {inl_sweeps[baseline][0][k] * 1e12:7.3f}  {inl_sweeps[baseline][1][k]:9d}"

@@ -149,10 +149,24 @@ def charge_parameters(text: str, capacitors: dict[str, float]) -> dict[str, floa
     return parameters
 
 
-# code and bit of each cycle of benches/charge_sensor.sp, and the cycles read
-SENSOR_TABLE = {1: (48, 0), 2: (48, 1), 3: (48, 0), 4: (48, 1), 5: (48, 1), 6: (48, 0), 7: (32, 1), 8: (32, 1),
-                9: (32, 1), 10: (32, 1), 11: (32, 0), 12: (32, 1)}
+# which of the two codes, and the bit, of each cycle of
+# benches/charge_sensor.sp, and the cycles read
+SENSOR_TABLE = {1: (0, 0), 2: (0, 1), 3: (0, 0), 4: (0, 1), 5: (0, 1), 6: (0, 0), 7: (1, 1), 8: (1, 1),
+                9: (1, 1), 10: (1, 1), 11: (1, 0), 12: (1, 1)}
 SENSOR_READ = (3, 4, 5, 6, 8, 9, 10, 11, 12)
+
+# benches/charge_sensor.sp as it stands, and again with a small sensor
+SENSOR_SETTINGS = {
+    "charge_sensor":     {},
+    "charge_sensor_5pf": {"csensor": "5p", "first_code": "16", "second_code": "0"},
+}
+PIN_SPREAD = 2e-12          # F, least sensor step between the two pin readings
+
+
+def pin_charge(parameters: dict[str, float], sensor: float, first: bool) -> float:
+    if first:
+        return parameters.get("q_pin_reset", 0.0) + parameters.get("q_pin_reset_slope", 0.0) * sensor
+    return parameters.get("q_pin", 0.0) + parameters.get("q_pin_slope", 0.0) * sensor
 
 
 def sensor_charges(text: str, parameters: dict[str, float]) -> list[dict[str, float]]:
@@ -164,10 +178,16 @@ def sensor_charges(text: str, parameters: dict[str, float]) -> list[dict[str, fl
     with the constant charges of the bench without a sensor and, once
     fitted, the pin's charge.
     """
-    names = ["vdda_v", "vcm_v", "csensor_f"]
+    names = ["vdda_v", "vcm_v", "csensor_f", "first_code", "second_code"]
     for kind in ("across", "virtual_ground", "sensor_charged", "sensor_dumped"):
         names += [f"{kind}_{k}" for k in SENSOR_TABLE]
     figures = read_figures(text, names)
+    codes = []
+    for name in ("first_code", "second_code"):
+        code = figures[name]
+        if code != int(code) or not 0 <= code < 64:
+            raise MeasurementError(f"{name} = {code} is no offset code")
+        codes.append(int(code))
     vdda = figures["vdda_v"]
     sensor = figures["csensor_f"]
     ci1 = parameters["ci1"]
@@ -176,18 +196,20 @@ def sensor_charges(text: str, parameters: dict[str, float]) -> list[dict[str, fl
     rows = []
     held = 0.0
     output = 0.0
-    for cycle, (code, bit) in sorted(SENSOR_TABLE.items()):
+    for cycle, (which, bit) in sorted(SENSOR_TABLE.items()):
+        code = codes[which]
         level = figures["vcm_v"] + figures[f"virtual_ground_{cycle}"]
         charge = ci1 * figures[f"across_{cycle}"]
         ideal = sensor * (vdda - level) + plate_charge(parameters, code, bit, level, figures["vcm_v"], vdda)
         fixed = parameters["q_base_one"] if bit else parameters["q_base_zero"]
         fixed += sum(parameters[f"q_bit{b}"] for b in range(6) if code >> b & 1)
         fixed += parameters["q_level"] * output + (parameters["q_reset"] if cycle == 1 else 0.0)
-        fixed += parameters.get("q_pin_reset" if cycle == 1 else "q_pin", 0.0)
+        fixed += pin_charge(parameters, sensor, cycle == 1)
         rows.append({
             "cycle": cycle,
             "code": code,
             "bit": bit,
+            "sensor_f": sensor,
             "sensor": sensor * (figures[f"sensor_charged_{cycle}"] - figures[f"sensor_dumped_{cycle}"]),
             "sensor_ideal": sensor * (vdda - level),
             "charged_short": sensor * (vdda - figures[f"sensor_charged_{cycle}"]),
@@ -199,20 +221,41 @@ def sensor_charges(text: str, parameters: dict[str, float]) -> list[dict[str, fl
     return rows
 
 
-def pin_parameters(text: str, parameters: dict[str, float]) -> dict[str, float]:
-    """Charge a cycle that reaches CI1 with a sensor on the pin beyond the
-    open pin of benches/charge.sp, from benches/charge_sensor.sp.
+PIN_TERMS = ("q_pin", "q_pin_slope", "q_pin_reset", "q_pin_reset_slope")
 
-    It is the residual of the cycles read, taken as a constant: over 5, 10
-    and 15 pF it stays within about 1 fC, and the sensor's own fall matches
-    Csense (VDDA - SUM). The first cycle after reset takes its own reading,
-    since the charge left by the previous p2 is missing there.
-    """
-    bare = {name: value for name, value in parameters.items() if name not in ("q_pin", "q_pin_reset")}
+
+def pin_reading(text: str, parameters: dict[str, float]) -> tuple[float, float, float]:
+    """Sensor, and the charge a cycle beyond the open pin of benches/charge.sp
+    in the cycles read and in the first cycle after reset, from one log of
+    benches/charge_sensor.sp. The first cycle takes its own reading, since
+    the charge left by the previous p2 is missing there."""
+    bare = {name: value for name, value in parameters.items() if name not in PIN_TERMS}
     rows = sensor_charges(text, bare)
     read = [row["residual"] for row in rows if row["cycle"] in SENSOR_READ]
     first = [row["residual"] for row in rows if row["cycle"] == 1]
-    return {"q_pin": sum(read) / len(read), "q_pin_reset": first[0]}
+    return rows[0]["sensor_f"], sum(read) / len(read), first[0]
+
+
+def pin_parameters(texts: list[str], parameters: dict[str, float]) -> dict[str, float]:
+    """The pin's charge a cycle as a line in the sensor, through the readings
+    of two logs of benches/charge_sensor.sp with unequal sensors.
+
+    At the fast corner it falls by about 0.6 fC per pF from 5 to 15 pF, while
+    at typical it is flat within 0.2 fC. The line is carried on straight
+    below 5 pF and above 15 pF, where no bench reads it.
+    """
+    if len(texts) != 2:
+        raise MeasurementError(f"the pin's line takes two sensor logs, not {len(texts)}")
+    (small, small_read, small_first), (large, large_read, large_first) = sorted(
+        pin_reading(text, parameters) for text in texts)
+    spread = large - small
+    if spread < PIN_SPREAD:
+        raise MeasurementError(f"the sensor logs differ by {spread * 1e12:.2f} pF, "
+                               f"less than {PIN_SPREAD * 1e12:.0f} pF")
+    slope = (large_read - small_read) / spread
+    reset_slope = (large_first - small_first) / spread
+    return {"q_pin": small_read - slope * small, "q_pin_slope": slope,
+            "q_pin_reset": small_first - reset_slope * small, "q_pin_reset_slope": reset_slope}
 
 
 def residual_slopes(rows: list[dict[str, float]], cycles: tuple[int, ...] = SENSOR_READ) -> dict[int, float]:
@@ -296,18 +339,18 @@ def held_line(parameters: dict[str, float], level: float, step: float) -> float:
 
 
 def model_parameters(capacitors: dict[str, float], charge_text: str, gains_text: str,
-                     sensor_text: str) -> dict[str, float]:
+                     sensor_texts: list[str]) -> dict[str, float]:
     """Every noiseless term of the model at one corner, from the netlist's
-    capacitors and the logs of benches/charge.sp, benches/gains.sp and
-    benches/charge_sensor.sp. The model bench and the conversion bench both
-    take their parameters here."""
+    capacitors and the logs of benches/charge.sp, benches/gains.sp and the
+    two runs of benches/charge_sensor.sp. The model bench and the conversion
+    bench both take their parameters here."""
     parameters = dict(capacitors)
     parameters.update(charge_parameters(charge_text, capacitors))
     gains = gain_parameters(gains_text)
     parameters.update(gains)
     parameters["vos1"] = operating_offset(charge_text, gains)
     parameters.update(held_parameters(charge_text))
-    parameters.update(pin_parameters(sensor_text, parameters))
+    parameters.update(pin_parameters(sensor_texts, parameters))
     return parameters
 
 

@@ -31,8 +31,10 @@ module modulator (
     real q_base_zero = 0.0;     // C a cycle, Cref to VDDA, code 0, no sensor
     real q_bit [6];             // C a cycle, each offset bit beyond its ideal charge
     real q_reset    = 0.0;      // C, first cycle after reset only
-    real q_pin      = 0.0;      // C a cycle with a sensor on the pin, beyond the open pin
-    real q_pin_reset = 0.0;     // C, the same in the first cycle after reset
+    real q_pin      = 0.0;      // C a cycle with a sensor on the pin, beyond the open pin, at 0 pF
+    real q_pin_slope = 0.0;     // C a cycle per F of sensor
+    real q_pin_reset = 0.0;     // C, the same two in the first cycle after reset
+    real q_pin_reset_slope = 0.0;
     real q_level    = 0.0;      // C a cycle per V of OUT1 at the start of p2, beyond the plate on SUM
     real vos1       = 0.0;      // V, ota1 offset in operation, CMFB acting
     real vos_reset  = 0.0;      // V, ota1 offset in reset, CMFB held
@@ -118,7 +120,9 @@ module modulator (
         q_base_zero = read_real("q_base_zero", q_base_zero);
         q_reset     = read_real("q_reset", q_reset);
         q_pin       = read_real("q_pin", q_pin);
+        q_pin_slope = read_real("q_pin_slope", q_pin_slope);
         q_pin_reset = read_real("q_pin_reset", q_pin_reset);
+        q_pin_reset_slope = read_real("q_pin_reset_slope", q_pin_reset_slope);
         q_level     = read_real("q_level", q_level);
         vos1        = read_real("vos1", vos1);
         vos_reset   = read_real("vos_reset", vos_reset);
@@ -241,9 +245,10 @@ module modulator (
                 idle_capacitance += coff[k];
         if (first)
             fixed += q_reset;                                                   // charge.sp
-        // The pin's charge is read with 5 to 15 pF on SENSE and held down to an
-        // empty pin, since no bench covers its fall below 5 pF.
-        fixed += first ? q_pin_reset : q_pin;                                   // charge_sensor.sp
+        // The pin's charge is read with 5 and 15 pF on SENSE and carried on
+        // straight outside them, where no bench reads it.
+        fixed += first ? q_pin_reset + q_pin_reset_slope * sensor               // charge_sensor.sp at 15 pF
+                       : q_pin + q_pin_slope * sensor;                          // and at 5 pF
         fixed += q_level * out1;                                                // charge.sp
         fixed += noise_p1 * gaussian() + noise_p2 * gaussian();                 // integrator1_noise.sp
         first = 1'b0;

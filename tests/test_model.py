@@ -3,17 +3,19 @@
 # ==============================================================================
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from jonquil.measure import MeasurementError
-from jonquil.model import (CHARGE_TABLE, SAMPLE_HZ, SENSOR_TABLE, charge_parameters, density_at, held_levels,
-                           held_line, held_parameters, pin_parameters,
+from jonquil.model import (CHARGE_TABLE, SAMPLE_HZ, SENSOR_SETTINGS, SENSOR_TABLE, charge_parameters, density_at,
+                           held_levels, held_line, held_parameters, pin_parameters, pin_reading,
                            end_point_inl, fit_density, gain_parameters, idle_capacitance, interpolate,
                            noise_parameters, noise_sources, operating_offset, plate_charge, pooled_rms,
                            process_power, read_density, read_records, residual_slopes, rms, scaled_noise,
                            sensor_charges, swing)
+from jonquil.spice import with_parameters
 
 CAPACITORS = {**{f"coff{bit}": 0.31e-12 * 2 ** bit for bit in range(6)}, "cref": 8.0e-12, "ci1": 40.0e-12,
               "cwtop": 0.5e-12}
@@ -399,14 +401,16 @@ SENSOR_PARAMETERS = {**CAPACITORS, "settle1": 0.0, "q_base_zero": 1e-13, "q_base
                      "q_level": 0.0, **{f"q_bit{bit}": BITS[bit] for bit in range(6)}}
 
 
-def sensor_log(slopes, sensor=15e-12, offset=-2e-4, gain=355.0, pin=0.0, pin_reset=0.0):
+def sensor_log(slopes, sensor=15e-12, offset=-2e-4, gain=355.0, pin=0.0, pin_reset=0.0, codes=(48, 32)):
     """A charge_sensor.sp log in which each code's cycles carry a charge of
     its slope times OUT1 at the start of p2 beyond the model's, and pin (or
     pin_reset in the first cycle)."""
-    lines = [f"vdda_v = {VDDA}", f"vcm_v = {VCM}", f"csensor_f = {sensor}"]
+    lines = [f"vdda_v = {VDDA}", f"vcm_v = {VCM}", f"csensor_f = {sensor}", f"first_code = {codes[0]}",
+             f"second_code = {codes[1]}"]
     held = 0.0
     output = 0.0
-    for cycle, (code, bit) in sorted(SENSOR_TABLE.items()):
+    for cycle, (which, bit) in sorted(SENSOR_TABLE.items()):
+        code = codes[which]
         fixed = SENSOR_PARAMETERS["q_base_one"] if bit else SENSOR_PARAMETERS["q_base_zero"]
         fixed += sum(BITS[b] for b in range(6) if code >> b & 1) + slopes[code] * output
         fixed += SENSOR_PARAMETERS["q_reset"] + pin_reset if cycle == 1 else pin
@@ -419,6 +423,12 @@ def sensor_log(slopes, sensor=15e-12, offset=-2e-4, gain=355.0, pin=0.0, pin_res
         lines += [f"across_{cycle} = {held / CAPACITORS['ci1']:.15e}", f"virtual_ground_{cycle} = {virtual:.15e}",
                   f"sensor_charged_{cycle} = {VDDA}", f"sensor_dumped_{cycle} = {VCM + virtual:.15e}"]
     return "\n".join(lines) + "\n"
+
+
+def pin_log(sensor, pin, pin_reset, codes):
+    """A sensor log whose pin charge is the line pin = (at 0 pF, per F) at this sensor."""
+    return sensor_log({code: 0.0 for code in codes}, sensor=sensor, pin=pin[0] + pin[1] * sensor,
+                      pin_reset=pin_reset[0] + pin_reset[1] * sensor, codes=codes)
 
 
 def test_residual_slope_comes_back_at_each_code():
@@ -454,25 +464,63 @@ def test_scaled_noise_keeps_the_poles():
 
 def test_pin_charge_comes_back_apart_from_the_first_cycle():
     for pin, first in ((16e-15, 8e-15), (-10e-15, 2e-15)):
-        found = pin_parameters(sensor_log({48: 0.0, 32: 0.0}, pin=pin, pin_reset=first), SENSOR_PARAMETERS)
-        assert found["q_pin"] == pytest.approx(pin, abs=0.05e-15)
-        assert found["q_pin_reset"] == pytest.approx(first, abs=0.05e-15)
-        rows = sensor_charges(sensor_log({48: 0.0, 32: 0.0}, pin=pin, pin_reset=first),
-                              {**SENSOR_PARAMETERS, **found})
-        assert max(abs(row["residual"]) for row in rows) < 0.05e-15
+        sensor, found, found_first = pin_reading(sensor_log({48: 0.0, 32: 0.0}, pin=pin, pin_reset=first),
+                                                 SENSOR_PARAMETERS)
+        assert sensor == 15e-12
+        assert found == pytest.approx(pin, abs=0.05e-15)
+        assert found_first == pytest.approx(first, abs=0.05e-15)
 
 
 def test_pin_charge_is_read_without_a_fitted_one():
-    found = pin_parameters(sensor_log({48: 0.0, 32: 0.0}, pin=12e-15),
-                           {**SENSOR_PARAMETERS, "q_pin": 40e-15, "q_pin_reset": 40e-15})
-    assert found["q_pin"] == pytest.approx(12e-15, abs=0.05e-15)
+    fitted = {"q_pin": 40e-15, "q_pin_slope": -1e-3, "q_pin_reset": 40e-15, "q_pin_reset_slope": 1e-3}
+    _, found, _ = pin_reading(sensor_log({48: 0.0, 32: 0.0}, pin=12e-15), {**SENSOR_PARAMETERS, **fitted})
+    assert found == pytest.approx(12e-15, abs=0.05e-15)
 
 
-def test_pin_charge_needs_every_reading():
-    text = "\n".join(line for line in sensor_log({48: 0.0, 32: 0.0}, pin=12e-15).splitlines()
-                     if not line.startswith("across_7 "))
+def test_pin_line_through_two_sensors_in_either_order():
+    # fast corner: 17.05 fC at 5 pF and 10.64 fC at 15 pF, a fall of 0.641 fC/pF
+    line = (20.255e-15, -0.641e-3)
+    first = (10.0e-15, 0.3e-3)
+    small = pin_log(5e-12, line, first, (16, 0))
+    large = pin_log(15e-12, line, first, (48, 32))
+    for texts in ((small, large), (large, small)):
+        found = pin_parameters(list(texts), SENSOR_PARAMETERS)
+        assert found["q_pin"] == pytest.approx(line[0], abs=0.05e-15)
+        assert found["q_pin_slope"] == pytest.approx(line[1], abs=0.01e-3)
+        assert found["q_pin_reset"] == pytest.approx(first[0], abs=0.05e-15)
+        assert found["q_pin_reset_slope"] == pytest.approx(first[1], abs=0.01e-3)
+        for text in texts:
+            rows = sensor_charges(text, {**SENSOR_PARAMETERS, **found})
+            assert max(abs(row["residual"]) for row in rows) < 0.05e-15
+    rising = pin_parameters([pin_log(5e-12, (2e-15, 0.5e-3), first, (16, 0)),
+                             pin_log(15e-12, (2e-15, 0.5e-3), first, (48, 32))], SENSOR_PARAMETERS)
+    assert rising["q_pin_slope"] == pytest.approx(0.5e-3, abs=0.01e-3)
+
+
+def test_pin_line_reads_the_codes_from_the_log():
+    text = pin_log(5e-12, (20e-15, -0.6e-3), (0.0, 0.0), (16, 0))
+    rows = sensor_charges(text, SENSOR_PARAMETERS)
+    assert [row["code"] for row in rows] == [16] * 6 + [0] * 6
     with pytest.raises(MeasurementError):
-        pin_parameters(text, SENSOR_PARAMETERS)
+        sensor_charges(text.replace("second_code = 0", "second_code = 64"), SENSOR_PARAMETERS)
+    with pytest.raises(MeasurementError):
+        sensor_charges(text.replace("first_code = 16", "first_code = 16.5"), SENSOR_PARAMETERS)
+
+
+def test_pin_line_needs_two_unequal_whole_logs():
+    small = pin_log(5e-12, (20e-15, -0.6e-3), (0.0, 0.0), (16, 0))
+    large = pin_log(15e-12, (20e-15, -0.6e-3), (0.0, 0.0), (48, 32))
+    with pytest.raises(MeasurementError):
+        pin_parameters([large], SENSOR_PARAMETERS)
+    with pytest.raises(MeasurementError):
+        pin_parameters([large, large], SENSOR_PARAMETERS)
+    with pytest.raises(MeasurementError):
+        pin_parameters([small, large.replace("csensor_f = ", "csensor_f = x")], SENSOR_PARAMETERS)
+    with pytest.raises(MeasurementError):
+        pin_parameters([small, large.replace("first_code = 48\n", "")], SENSOR_PARAMETERS)
+    truncated = "\n".join(line for line in small.splitlines() if not line.startswith("across_7 "))
+    with pytest.raises(MeasurementError):
+        pin_parameters([truncated, large], SENSOR_PARAMETERS)
 
 
 def test_held_level_needs_steps_both_ways():
@@ -486,3 +534,15 @@ def test_held_level_needs_steps_both_ways():
         lines += [f"held_p_{cycle} = {held:.12e}", f"held_n_{cycle} = {-held:.12e}"]
     with pytest.raises(MeasurementError):
         held_parameters("\n".join(lines) + "\n")
+
+
+def test_sensor_settings_reach_the_deck_once():
+    body = (Path(__file__).resolve().parent.parent / "benches/charge_sensor.sp").read_text()
+    small = with_parameters(body, SENSOR_SETTINGS["charge_sensor_5pf"])
+    lines = [line for line in small.splitlines() if line.startswith(".param")]
+    assert lines == [".param csensor=5p first_code=16 second_code=0"]
+    assert with_parameters(body, SENSOR_SETTINGS["charge_sensor"]) == body
+    with pytest.raises(MeasurementError):
+        with_parameters(body, {"code": "16"})
+    with pytest.raises(MeasurementError):
+        with_parameters(body + ".param csensor=1p\n", {"csensor": "5p"})
