@@ -15,8 +15,8 @@ from jonquil.loop import Capacitors, code_slope, expected_code  # noqa: E402
 from jonquil.measure import (MeasurementError, conversion_errors,  # noqa: E402
                              mismatch_header, offset_term, read_figures, three_sigma,
                              worst_error)
-from jonquil.model import (Job, build_model, codes_per_farad, model_parameters,  # noqa: E402
-                           netlist_capacitors, offset_capacitance, run_records)
+from jonquil.model import (Job, SENSOR_SETTINGS, build_model, codes_per_farad,  # noqa: E402
+                           model_parameters, netlist_capacitors, offset_capacitance, run_records)
 from jonquil.spice import block_deck, deck_body, folded_netlist, run_deck  # noqa: E402
 
 CYCLES = 64
@@ -24,7 +24,7 @@ CENTRING_CODES = {5e-12: 16, 10e-12: 32, 15e-12: 48}
 REFERENCE = 10e-12
 OFFSET_SAMPLES = 30
 WORKERS = 4
-MODEL_BENCHES = ("charge", "gains")
+MODEL_BENCHES = {"charge": {}, "gains": {}, **SENSOR_SETTINGS}
 
 def conversion_deck(template: str, header: Path, netlist: Path, sensor: float, code: int) -> str:
     body, count = re.subn(r"^\.param csensor=\S+ code=\S+", f".param csensor={sensor:.6e} code={code}",
@@ -55,7 +55,8 @@ def main() -> int:
     vdd = float(os.environ["SIGNOFF_VDD"])
     netlist_text = netlist.read_text()
 
-    # nominal runs only; the offset samples keep one instance a finger
+    # conversion transients only; the offset samples keep one instance a
+    # finger, and the model's block benches run as the model bench runs them
     folded, joined = folded_netlist(netlist, work)
 
     conversion_template = deck_body(root / "benches/conversion_run.sp", root)
@@ -70,8 +71,10 @@ def main() -> int:
             folder = work / f"conversion_{sensor * 1e12:.0f}pf"
             deck = conversion_deck(conversion_template, header, folded, sensor, code)
             jobs[("conversion", sensor)] = pool.submit(run_deck, folder, deck)
-        for bench in MODEL_BENCHES:
-            jobs[("model", bench)] = pool.submit(run_deck, work / bench, block_deck(root, bench, header, folded))
+        for run, values in MODEL_BENCHES.items():
+            bench = "charge_sensor" if run in SENSOR_SETTINGS else run
+            jobs[("model", run)] = pool.submit(run_deck, work / run,
+                                               block_deck(root, bench, header, netlist, values))
         for seed in range(1, OFFSET_SAMPLES + 1):
             folder = work / f"offset_{seed:02d}"
             deck = offset_deck(offset_template, header_text, netlist, seed, folder)
@@ -98,7 +101,8 @@ def main() -> int:
     slope = code_slope(caps[REFERENCE], CYCLES)
 
     # noiseless model with this corner's block benches
-    parameters = model_parameters(capacitors, logs[("model", "charge")], logs[("model", "gains")])
+    parameters = model_parameters(capacitors, logs[("model", "charge")], logs[("model", "gains")],
+                                  [logs[("model", run)] for run in SENSOR_SETTINGS])
     program = build_model(work / "model", root)
     model_jobs = [Job(sensor, code, False) for sensor, code in CENTRING_CODES.items()]
     modelled = dict(zip(CENTRING_CODES, run_records(program, work / "model", parameters, model_jobs)))

@@ -18,7 +18,9 @@ GAIN_FALL = 0.1
 
 # code and bit of each cycle of benches/charge.sp
 CHARGE_TABLE = {1: (0, 0), 2: (0, 1), 3: (0, 0), 4: (0, 1), 5: (15, 0), 6: (15, 0), 7: (0, 1), 8: (16, 0),
-                9: (16, 0), 10: (0, 1), 11: (32, 0), 12: (32, 0), 13: (0, 0), 14: (0, 1), 15: (0, 0)}
+                9: (16, 0), 10: (0, 1), 11: (32, 0), 12: (32, 0), 13: (0, 0), 14: (0, 1), 15: (0, 0),
+                16: (0, 0), 17: (0, 0), 18: (0, 1), 19: (15, 1), 20: (15, 1), 21: (15, 1)}
+OFFSET_CYCLES = range(2, 16)
 BASE_ZERO = (3, 15)
 BASE_ONE = (4, 14)
 BASE_PAIRS = (BASE_ZERO, BASE_ONE)
@@ -55,12 +57,29 @@ def netlist_capacitors(netlist: str, corner: str) -> dict[str, float]:
         cs2=mim_between(netlist, "integrator2", "TOPP", "SBOTP", corner),
         ci2=mim_between(netlist, "integrator2", "SUMN", "OUT2P", corner),
         cfb2=mim_between(netlist, "integrator2", "TOPP", "FBOTP", corner),
+        cwtop=wiring_between(netlist, "dac_array", "TOP", "VSS"),
     )
+    if values["cwtop"] <= 0.0:
+        raise MeasurementError("no wiring from the top plate of dac_array to VSS")
     return values
 
 
 def offset_capacitance(capacitors: dict[str, float], code: int) -> float:
     return sum(capacitors[f"coff{bit}"] for bit in range(6) if code >> bit & 1)
+
+
+def idle_capacitance(capacitors: dict[str, float], code: int) -> float:
+    """The part of the top plate that joins SUM in p2 with its bottom held,
+    the idle bits at VCM and the plate's wire at VSS."""
+    return capacitors["cwtop"] + sum(capacitors[f"coff{bit}"] for bit in range(6) if not code >> bit & 1)
+
+
+def plate_charge(capacitors: dict[str, float], code: int, bit: int, level: float, vcm: float,
+                 vdda: float) -> float:
+    """Charge that the top plate of dac_array gives SUM in one p2 with SUM at
+    level, every top plate having sat at VCM in p1."""
+    charge = -offset_capacitance(capacitors, code) * level - idle_capacitance(capacitors, code) * (level - vcm)
+    return charge + (-capacitors["cref"] * level if bit else capacitors["cref"] * (vdda - level))
 
 
 # ------------------------------------------------------------------ constant charges
@@ -69,8 +88,8 @@ def charge_parameters(text: str, capacitors: dict[str, float]) -> dict[str, floa
     """Charges a cycle beyond the ideal capacitors, from benches/charge.sp.
 
     The charge on CI1 after each p2 is CI1 (V(SUM) - V(OUT1P)). What each
-    cycle adds, less what its capacitors give at the measured SUM level, is
-    the constant charge of that code and bit. The long p2 of cycle 2 against
+    cycle adds, less what the whole top plate gives at the measured SUM
+    level, is the constant charge of that code and bit. The long p2 of cycle 2 against
     cycle 4 gives the share of the capacitor charge still missing at the end
     of a normal p2; the constant charges are stated without that share,
     because the model applies it again.
@@ -80,7 +99,6 @@ def charge_parameters(text: str, capacitors: dict[str, float]) -> dict[str, floa
     figures = read_figures(text, names)
     vdda = figures["vdda_v"]
     ci1 = capacitors["ci1"]
-    cref = capacitors["cref"]
 
     ideal = {}
     extra = {}
@@ -90,15 +108,15 @@ def charge_parameters(text: str, capacitors: dict[str, float]) -> dict[str, floa
     for cycle, (code, bit) in sorted(CHARGE_TABLE.items()):
         level = figures["vcm_v"] + figures[f"virtual_ground_{cycle}"]
         charge = ci1 * figures[f"across_{cycle}"]
-        ideal[cycle] = -offset_capacitance(capacitors, code) * level + (-cref * level if bit else cref * (vdda - level))
+        ideal[cycle] = plate_charge(capacitors, code, bit, level, figures["vcm_v"], vdda)
         extra[cycle] = charge - held - ideal[cycle]
         before[cycle] = output
         held = charge
         output = figures[f"virtual_ground_{cycle}"] - figures[f"across_{cycle}"]
 
-    # The charge of each base pair differs with OUT1 at the start of p2,
-    # about 50 fC/V in the extracted core, so the pairs give that slope and
-    # every constant charge is stated at OUT1 = 0.
+    # What the charge of each base pair still moves with OUT1 at the start
+    # of p2, beyond the plate's own leak, is taken as a slope, and every
+    # constant charge is stated at OUT1 = 0.
     for first, second in BASE_PAIRS:
         if abs(before[second] - before[first]) < 0.05:
             raise MeasurementError(f"cycles {first} and {second} start within 50 mV of each other")
@@ -131,10 +149,24 @@ def charge_parameters(text: str, capacitors: dict[str, float]) -> dict[str, floa
     return parameters
 
 
-# code and bit of each cycle of benches/charge_sensor.sp, and the cycles read
-SENSOR_TABLE = {1: (48, 0), 2: (48, 1), 3: (48, 0), 4: (48, 1), 5: (48, 1), 6: (48, 0), 7: (32, 1), 8: (32, 1),
-                9: (32, 1), 10: (32, 1), 11: (32, 0), 12: (32, 1)}
+# which of the two codes, and the bit, of each cycle of
+# benches/charge_sensor.sp, and the cycles read
+SENSOR_TABLE = {1: (0, 0), 2: (0, 1), 3: (0, 0), 4: (0, 1), 5: (0, 1), 6: (0, 0), 7: (1, 1), 8: (1, 1),
+                9: (1, 1), 10: (1, 1), 11: (1, 0), 12: (1, 1)}
 SENSOR_READ = (3, 4, 5, 6, 8, 9, 10, 11, 12)
+
+# benches/charge_sensor.sp as it stands, and again with a small sensor
+SENSOR_SETTINGS = {
+    "charge_sensor":     {},
+    "charge_sensor_5pf": {"csensor": "5p", "first_code": "16", "second_code": "0"},
+}
+PIN_SPREAD = 2e-12          # F, least sensor step between the two pin readings
+
+
+def pin_charge(parameters: dict[str, float], sensor: float, first: bool) -> float:
+    if first:
+        return parameters.get("q_pin_reset", 0.0) + parameters.get("q_pin_reset_slope", 0.0) * sensor
+    return parameters.get("q_pin", 0.0) + parameters.get("q_pin_slope", 0.0) * sensor
 
 
 def sensor_charges(text: str, parameters: dict[str, float]) -> list[dict[str, float]]:
@@ -143,33 +175,41 @@ def sensor_charges(text: str, parameters: dict[str, float]) -> list[dict[str, fl
     The sensor's charge is Csense times its fall from the end of p1 to the
     end of p2, set beside Csense (VDDA - SUM). The residual is what reached
     CI1 beyond the model's charge for that cycle at the measured SUM level,
-    with the constant charges of the bench without a sensor.
+    with the constant charges of the bench without a sensor and, once
+    fitted, the pin's charge.
     """
-    names = ["vdda_v", "vcm_v", "csensor_f"]
+    names = ["vdda_v", "vcm_v", "csensor_f", "first_code", "second_code"]
     for kind in ("across", "virtual_ground", "sensor_charged", "sensor_dumped"):
         names += [f"{kind}_{k}" for k in SENSOR_TABLE]
     figures = read_figures(text, names)
+    codes = []
+    for name in ("first_code", "second_code"):
+        code = figures[name]
+        if code != int(code) or not 0 <= code < 64:
+            raise MeasurementError(f"{name} = {code} is no offset code")
+        codes.append(int(code))
     vdda = figures["vdda_v"]
     sensor = figures["csensor_f"]
     ci1 = parameters["ci1"]
-    cref = parameters["cref"]
     settle = parameters["settle1"]
 
     rows = []
     held = 0.0
     output = 0.0
-    for cycle, (code, bit) in sorted(SENSOR_TABLE.items()):
+    for cycle, (which, bit) in sorted(SENSOR_TABLE.items()):
+        code = codes[which]
         level = figures["vcm_v"] + figures[f"virtual_ground_{cycle}"]
         charge = ci1 * figures[f"across_{cycle}"]
-        ideal = sensor * (vdda - level) - offset_capacitance(parameters, code) * level
-        ideal += -cref * level if bit else cref * (vdda - level)
+        ideal = sensor * (vdda - level) + plate_charge(parameters, code, bit, level, figures["vcm_v"], vdda)
         fixed = parameters["q_base_one"] if bit else parameters["q_base_zero"]
         fixed += sum(parameters[f"q_bit{b}"] for b in range(6) if code >> b & 1)
         fixed += parameters["q_level"] * output + (parameters["q_reset"] if cycle == 1 else 0.0)
+        fixed += pin_charge(parameters, sensor, cycle == 1)
         rows.append({
             "cycle": cycle,
             "code": code,
             "bit": bit,
+            "sensor_f": sensor,
             "sensor": sensor * (figures[f"sensor_charged_{cycle}"] - figures[f"sensor_dumped_{cycle}"]),
             "sensor_ideal": sensor * (vdda - level),
             "charged_short": sensor * (vdda - figures[f"sensor_charged_{cycle}"]),
@@ -181,15 +221,66 @@ def sensor_charges(text: str, parameters: dict[str, float]) -> list[dict[str, fl
     return rows
 
 
+PIN_TERMS = ("q_pin", "q_pin_slope", "q_pin_reset", "q_pin_reset_slope")
+
+
+def pin_reading(text: str, parameters: dict[str, float]) -> tuple[float, float, float]:
+    """Sensor, and the charge a cycle beyond the open pin of benches/charge.sp
+    in the cycles read and in the first cycle after reset, from one log of
+    benches/charge_sensor.sp. The first cycle takes its own reading, since
+    the charge left by the previous p2 is missing there."""
+    bare = {name: value for name, value in parameters.items() if name not in PIN_TERMS}
+    rows = sensor_charges(text, bare)
+    read = [row["residual"] for row in rows if row["cycle"] in SENSOR_READ]
+    first = [row["residual"] for row in rows if row["cycle"] == 1]
+    return rows[0]["sensor_f"], sum(read) / len(read), first[0]
+
+
+def pin_parameters(texts: list[str], parameters: dict[str, float]) -> dict[str, float]:
+    """The pin's charge a cycle as a line in the sensor, through the readings
+    of two logs of benches/charge_sensor.sp with unequal sensors.
+
+    At the fast corner it falls by about 0.6 fC per pF from 5 to 15 pF, while
+    at typical it is flat within 0.2 fC. The line is carried on straight
+    below 5 pF and above 15 pF, where no bench reads it.
+    """
+    if len(texts) != 2:
+        raise MeasurementError(f"the pin's line takes two sensor logs, not {len(texts)}")
+    (small, small_read, small_first), (large, large_read, large_first) = sorted(
+        pin_reading(text, parameters) for text in texts)
+    spread = large - small
+    if spread < PIN_SPREAD:
+        raise MeasurementError(f"the sensor logs differ by {spread * 1e12:.2f} pF, "
+                               f"less than {PIN_SPREAD * 1e12:.0f} pF")
+    slope = (large_read - small_read) / spread
+    reset_slope = (large_first - small_first) / spread
+    return {"q_pin": small_read - slope * small, "q_pin_slope": slope,
+            "q_pin_reset": small_first - reset_slope * small, "q_pin_reset_slope": reset_slope}
+
+
+def residual_slopes(rows: list[dict[str, float]], cycles: tuple[int, ...] = SENSOR_READ) -> dict[int, float]:
+    """Slope of the sensor bench's residual against OUT1 at the start of p2,
+    C/V, for each offset code of the cycles read."""
+    slopes = {}
+    for code in sorted({row["code"] for row in rows if row["cycle"] in cycles}):
+        points = [(row["output"], row["residual"]) for row in rows if row["cycle"] in cycles and row["code"] == code]
+        levels = [level for level, _ in points]
+        if len(points) < 3 or max(levels) - min(levels) < 0.05:
+            raise MeasurementError(f"code {code} has too few cycles or too little OUT1 span for a slope")
+        slopes[code] = float(np.polyfit(levels, [residual for _, residual in points], 1)[0])
+    return slopes
+
+
 def operating_offset(text: str, gains: dict[str, float]) -> float:
     """ota1's offset in operation, from the p2 readings of benches/charge.sp.
 
     The model puts SUM at VCM + vos1 - OUT1/A(OUT1). Each reading after the
     reset cycle gives vos1 as SUM - VCM + OUT1/A with the gain curve of the
     gains bench, and the mean of them is taken. The offset read in reset is
-    not used here, because the CMFB is held there.
+    not used here, because the CMFB is held there, and neither are cycles 16
+    to 21, which swing OUT1 to where the gain curve is steep.
     """
-    cycles = [cycle for cycle in sorted(CHARGE_TABLE) if cycle > 1]
+    cycles = list(OFFSET_CYCLES)
     figures = read_figures(text, [f"across_{k}" for k in cycles] + [f"virtual_ground_{k}" for k in cycles])
     curve = sorted((gains[f"gain1_level{k}"], gains[f"gain1_value{k}"]) for k in range(int(gains["gain1_count"])))
     offsets = []
@@ -200,7 +291,23 @@ def operating_offset(text: str, gains: dict[str, float]) -> float:
     return sum(offsets) / len(offsets)
 
 
-HELD_SPAN = 0.2            # V of OUT1 the held readings must span
+HELD_REACH = 0.75          # V of OUT1 the held readings must reach on each side
+HELD_STEP = 0.2            # V of step they must hold each way
+
+
+def held_levels(text: str) -> tuple[list[float], list[float], list[float]]:
+    """OUT1 at the end of each p2 of benches/charge.sp, its step from the p2
+    before (from 0 after reset), and half of OUT1P - OUT1N at the end of the
+    p1 that follows it."""
+    cycles = sorted(CHARGE_TABLE)
+    following = [cycle + 1 for cycle in cycles]
+    names = [f"across_{k}" for k in cycles] + [f"virtual_ground_{k}" for k in cycles]
+    names += [f"held_p_{k}" for k in following] + [f"held_n_{k}" for k in following]
+    figures = read_figures(text, names)
+    levels = [figures[f"virtual_ground_{k}"] - figures[f"across_{k}"] for k in cycles]
+    steps = [level - before for level, before in zip(levels, [0.0, *levels[:-1]])]
+    held = [(figures[f"held_p_{k}"] - figures[f"held_n_{k}"]) / 2.0 for k in following]
+    return levels, steps, held
 
 
 def held_parameters(text: str) -> dict[str, float]:
@@ -209,35 +316,41 @@ def held_parameters(text: str) -> dict[str, float]:
     CS2 samples OUT1P - OUT1N at the end of p1. There OUT1P has moved from
     its level at the end of the p2 before by the charge that the top-plate
     switches leave on SUM as they open, and ota1's output common mode moves
-    with OUT1P, so half the difference is not OUT1P - VCM. A straight line
-    through the pairs of readings gives the level that integrator2 takes,
-    held = sample_offset + (1 + sample_gain) OUT1.
+    with OUT1P, so half the difference is not OUT1P - VCM. It also still
+    carries part of OUT1's step in that p2, a few mV at the 0.3 V steps of a
+    conversion. A least-squares plane through the readings, over the
+    +/- 0.9 V of OUT1 that the INL sweeps reach, gives the level that
+    integrator2 takes,
+    held = sample_offset + (1 + sample_gain) OUT1 + sample_step (OUT1 - OUT1 before).
     """
-    cycles = sorted(CHARGE_TABLE)
-    names = [f"across_{k}" for k in cycles] + [f"virtual_ground_{k}" for k in cycles]
-    names += [f"held_p_{k}" for k in cycles] + [f"held_n_{k}" for k in cycles]
-    figures = read_figures(text, names)
-    levels = []
-    held = []
-    for cycle, following in zip(cycles, cycles[1:]):
-        levels.append(figures[f"virtual_ground_{cycle}"] - figures[f"across_{cycle}"])
-        held.append((figures[f"held_p_{following}"] - figures[f"held_n_{following}"]) / 2.0)
-    if max(levels) - min(levels) < HELD_SPAN:
-        raise MeasurementError(f"OUT1 spans less than {HELD_SPAN} V over the held readings")
-    slope, offset = np.polyfit(levels, held, 1)
-    return {"sample_gain": float(slope) - 1.0, "sample_offset": float(offset)}
+    levels, steps, held = held_levels(text)
+    if min(levels) > -HELD_REACH or max(levels) < HELD_REACH:
+        raise MeasurementError(f"OUT1 does not reach +/- {HELD_REACH} V over the held readings "
+                               f"({min(levels):.3f} to {max(levels):.3f} V)")
+    if min(steps) > -HELD_STEP or max(steps) < HELD_STEP:
+        raise MeasurementError(f"OUT1 does not step by +/- {HELD_STEP} V over the held readings")
+    terms = np.column_stack([np.ones(len(levels)), levels, steps])
+    offset, slope, step = np.linalg.lstsq(terms, np.array(held), rcond=None)[0]
+    return {"sample_gain": float(slope) - 1.0, "sample_offset": float(offset), "sample_step": float(step)}
 
 
-def model_parameters(capacitors: dict[str, float], charge_text: str, gains_text: str) -> dict[str, float]:
+def held_line(parameters: dict[str, float], level: float, step: float) -> float:
+    return parameters["sample_offset"] + (1.0 + parameters["sample_gain"]) * level + parameters["sample_step"] * step
+
+
+def model_parameters(capacitors: dict[str, float], charge_text: str, gains_text: str,
+                     sensor_texts: list[str]) -> dict[str, float]:
     """Every noiseless term of the model at one corner, from the netlist's
-    capacitors and the logs of benches/charge.sp and benches/gains.sp. The
-    model bench and the conversion bench both take their parameters here."""
+    capacitors and the logs of benches/charge.sp, benches/gains.sp and the
+    two runs of benches/charge_sensor.sp. The model bench and the conversion
+    bench both take their parameters here."""
     parameters = dict(capacitors)
     parameters.update(charge_parameters(charge_text, capacitors))
     gains = gain_parameters(gains_text)
     parameters.update(gains)
     parameters["vos1"] = operating_offset(charge_text, gains)
     parameters.update(held_parameters(charge_text))
+    parameters.update(pin_parameters(sensor_texts, parameters))
     return parameters
 
 
@@ -316,15 +429,16 @@ class DensityFit:
     error: float            # worst share of the power missed at a point
 
 
-def read_density(text: str) -> tuple[list[float], list[float]]:
-    """Frequencies and noise densities (V/sqrt(Hz)) at SUM from the bench."""
-    count = read_figures(text, ["noise_points"])["noise_points"]
+def read_density(text: str, table: str = "noise") -> tuple[list[float], list[float]]:
+    """Frequencies and noise densities (V/sqrt(Hz)) at SUM from the bench,
+    the p2 copy's table (noise) or the reset copy's (reset)."""
+    count = read_figures(text, [f"{table}_points"])[f"{table}_points"]
     if count != int(count) or count < DENSITY_POINTS:
-        raise MeasurementError(f"noise_points = {count} is not a count of at least {DENSITY_POINTS}")
-    names = [f"noise_{kind}_{k}" for kind in ("frequency", "density") for k in range(int(count))]
+        raise MeasurementError(f"{table}_points = {count} is not a count of at least {DENSITY_POINTS}")
+    names = [f"{table}_{kind}_{k}" for kind in ("frequency", "density") for k in range(int(count))]
     figures = read_figures(text, names)
-    frequencies = [figures[f"noise_frequency_{k}"] for k in range(int(count))]
-    densities = [figures[f"noise_density_{k}"] for k in range(int(count))]
+    frequencies = [figures[f"{table}_frequency_{k}"] for k in range(int(count))]
+    densities = [figures[f"{table}_density_{k}"] for k in range(int(count))]
     if min(frequencies) <= 0.0 or min(densities) <= 0.0:
         raise MeasurementError("a noise frequency or density is not positive")
     if any(high <= low for low, high in zip(frequencies, frequencies[1:])):
@@ -332,6 +446,13 @@ def read_density(text: str) -> tuple[list[float], list[float]]:
     if frequencies[-1] > SAMPLE_HZ / 2.0 * (1.0 + 1e-9):
         raise MeasurementError(f"the density runs past half the sample rate ({frequencies[-1]:.4g} Hz)")
     return frequencies, densities
+
+
+def density_at(frequencies: list[float], densities: list[float], frequency: float) -> float:
+    """Density at one frequency inside the table, straight in log-log."""
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise MeasurementError(f"{frequency:.4g} Hz is outside the density table")
+    return float(np.exp(np.interp(math.log(frequency), np.log(frequencies), np.log(densities))))
 
 
 def process_power(corner: float, frequencies: np.ndarray) -> np.ndarray:
@@ -405,15 +526,17 @@ def noise_parameters(text: str) -> dict[str, float]:
     One VCM switch pair serves every DAC capacitor, so its noise reaches all
     of them at once, which a sum of squares over the capacitors would take
     as independent. ota1's noise up to half the sample rate is a sum of
-    first-order processes fitted to the density at SUM. Above that it stays
-    in the white p2 charge, so no band is counted twice.
+    first-order processes fitted to the density at SUM in p2, with the CMFB
+    acting. Above that it stays in the white p2 charge, so no band is
+    counted twice. The reset copy's noise up to 1 MHz sets only the level
+    held just after reset.
     """
-    figures = read_figures(text, ["noise_p1_plate_c", "noise_p2_c"])
+    figures = read_figures(text, ["noise_p1_plate_c", "noise_p2_c", "noise_reset_v"])
     if min(figures.values()) <= 0.0:
         raise MeasurementError("a noise figure is not positive")
     fit = noise_fit(text)
     parameters = {"noise_p1": figures["noise_p1_plate_c"], "noise_p2": figures["noise_p2_c"],
-                  "noise_white": math.sqrt(fit.white)}
+                  "noise_white": math.sqrt(fit.white), "noise_reset": figures["noise_reset_v"]}
     processes = [(corner, variance) for corner, variance in zip(fit.corners, fit.variances) if variance > 0.0]
     parameters["noise_colours"] = float(len(processes))
     for k, (corner, variance) in enumerate(processes):
@@ -421,6 +544,48 @@ def noise_parameters(text: str) -> dict[str, float]:
         parameters[f"noise_pole{k}"] = pole
         parameters[f"noise_drive{k}"] = math.sqrt(variance * (1.0 - pole * pole))
     return parameters
+
+
+CONVERSION_HZ = SAMPLE_HZ / NOISE_CYCLES
+NOISE_SOURCES = ("ktc", "p2", "ota_white", "ota_low")
+
+
+def noise_sources(noise: dict[str, float]) -> dict[str, dict[str, float]]:
+    """The model's noise terms, one set for each source alone.
+
+    ktc is the charge sampled in p1 on the sensor and the whole plate, p2
+    the charge on CI1 above 1 MHz in p2. ota1's noise up to 1 MHz is split
+    at the conversion rate of OSR 256: the white part and the processes with
+    a corner at or above it are white a cycle (ota_white), the slower
+    processes and the level held after reset are ota_low.
+    """
+    colours = int(noise.get("noise_colours", 0.0))
+    processes = [(noise[f"noise_pole{k}"], noise[f"noise_drive{k}"]) for k in range(colours)]
+    white_a_cycle = [-math.log(pole) * SAMPLE_HZ / (2.0 * math.pi) >= CONVERSION_HZ for pole, _ in processes]
+    fast = [process for process, white in zip(processes, white_a_cycle) if white]
+    slow = [process for process, white in zip(processes, white_a_cycle) if not white]
+
+    def with_processes(chosen: list[tuple[float, float]], others: dict[str, float]) -> dict[str, float]:
+        terms = dict(others, noise_colours=float(len(chosen)))
+        for k, (pole, drive) in enumerate(chosen):
+            terms[f"noise_pole{k}"] = pole
+            terms[f"noise_drive{k}"] = drive
+        return terms
+
+    return {
+        "ktc": {"noise_p1": noise["noise_p1"]},
+        "p2": {"noise_p2": noise["noise_p2"]},
+        "ota_white": with_processes(fast, {"noise_white": noise["noise_white"]}),
+        "ota_low": with_processes(slow, {"noise_reset": noise["noise_reset"]}),
+    }
+
+
+def scaled_noise(terms: dict[str, float], factor: float) -> dict[str, float]:
+    """The same noise terms with every amplitude times factor, poles kept."""
+    if factor <= 0.0:
+        raise MeasurementError(f"noise scale {factor} is not positive")
+    return {name: value if name == "noise_colours" or name.startswith("noise_pole") else value * factor
+            for name, value in terms.items()}
 
 
 @dataclass(frozen=True)
@@ -481,6 +646,7 @@ def run_records(program: Path, folder: Path, parameters: dict[str, float], jobs:
                 seed: int = 1, name: str = "records") -> list[int]:
     """Codes of the model and controller for each job, in order."""
     folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     listing = folder / f"{name}.txt"
     listing.write_text("".join(f"{job.sensor:.9e} {job.offset_code} {int(job.osr_256)}\n" for job in jobs))
     arguments = ["vvp", "-n", str(program.resolve()), f"+list={listing}", f"+seed={seed}", *plusargs(parameters)]
