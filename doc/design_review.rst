@@ -383,3 +383,78 @@ extracted core) unless the row names another run.
      - the conversion bench at every corner, which prints vcm_error_mv
        (the worst mean) and vcm_peak_mv with the figures of each node
        beside them; no row of the specification judges them
+
+5. Review of the fitted model
+=============================
+
+A review of the channel after ota1's repair and the model's fit read the
+cells, benches, model and documents that had changed, with the figures of
+a clean CI run. The findings are listed in the following table. Each
+figure comes from the model bench run at each corner for this change
+(model, parameters from the extracted core's block benches) unless the row
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R30
+     - serious
+     - In p2 the whole top plate of dac_array (63 units with Cwtop) sits on
+       SUM while the idle bits' bottoms stay at VCM, but the model applied
+       SUM's error to the sensor, the active bits and Cref alone, and its
+       ideal charges left the idle part out. q_level, fitted at code 0,
+       was about that plate's leak (52 and 56 fC/V at typical and slow)
+       and was added again where the active bits' leak already stood.
+     - The model puts the whole plate on SUM, in its ideal charges and in
+       SUM's error. q_level refitted falls to 1.9 to 4.2 fC/V. The charge
+       that the pin adds with a sensor on it, which the open-pin charge
+       bench cannot see, is a line in the sensor through two charge_sensor
+       runs (15 pF on codes 48 and 32, 5 pF on codes 16 and 0).
+     - rows noise, inl and model_agreement; the model bench prints
+       q_level, the pin terms and the slope of the sensor residual against
+       OUT1 at each code
+   * - R31
+     - serious
+     - ota1's density for the model was read at SUM in the reset copy of
+       integrator1_noise, where VREF's noise reaches SUM differentially,
+       while in p1 and p2 the CMFB makes it common mode.
+     - The density is read in the p2 copy with the CMFB closed, and the
+       reset reading serves only the state just after reset. At 1, 10 and
+       100 kHz the p2 copy reads 79.7, 24.0 and 8.9 nV/rtHz against 97.9,
+       29.2 and 10.4 in reset (typical).
+     - rows noise and noise_stretch; the model bench prints both densities
+       at 1, 10 and 100 kHz and the noise of each source alone
+   * - R32
+     - minor
+     - ota1's comments gave XM9 62 uA at CMS = VREF, while the file's own
+       figures give about 69 uA.
+     - The words are corrected (``cells/ota1.spice``): XM9 takes about
+       69 uA, the CMFB lowers CMS in hold to take the difference, and in
+       reset the balance rests on XM11 and XM15. The size is left, because
+       the offset row holds at every corner and crossing.
+     - row offset; ``doc/crossings.rst``
+   * - R33
+     - minor
+     - The conversion row's offset term takes d times the change of
+       Cs + Coff, while the whole plate is on SUM at every code, so after
+       the one-point removal d moves the charge by d times the change of
+       Cs alone: about twice the term.
+     - Left as it is. The term is conservative by about a factor of two
+       (14 to 17 fF of the 60 fF), and the row is met with it.
+     - row conversion
+   * - R34
+     - minor
+     - sample_gain and sample_offset were fitted over plus or minus 0.5 V
+       of OUT1 with CS2 as a fixed 1.25 pF, while the INL sweeps drive OUT1
+       towards 0.87 V.
+     - The charge bench swings OUT1 to about -0.9 and +0.9 V after its
+       cycle 15, and the held level is fitted over that span with a share
+       of OUT1's last step (sample_step). The fit misses by 2.1 to 3.4 mV
+       over the span. CS2 is still a fixed capacitor.
+     - row inl; the model bench prints the span and the fit's worst miss
