@@ -301,7 +301,7 @@ missed the figure is marked "model not validated at this corner".
      - at most 20 fF
      - 8.0 fF
      - 8.8 fF
-     - 7.2 fF
+     - 14.4 fF
      - conversion
      - model and extracted
      - CI
@@ -323,25 +323,25 @@ missed the figure is marked "model not validated at this corner".
      - CI
    * - noise
      - at most 0.5 fF
-     - 0.392 fF
-     - 0.318 fF
-     - 0.368 fF
+     - 0.393 fF
+     - 0.326 fF
+     - 0.314 fF
      - model
      - model
      - CI
    * - noise_stretch (stretch)
      - at most 0.25 fF
-     - 0.392 fF
-     - 0.318 fF
-     - 0.368 fF
+     - 0.393 fF
+     - 0.326 fF
+     - 0.314 fF
      - model
      - model
      - CI
    * - inl
      - at most 10 fF
-     - 4.44 fF
-     - 3.85 fF
-     - 4.64 fF
+     - 4.23 fF
+     - 3.99 fF
+     - 4.83 fF
      - model
      - model
      - CI
@@ -443,13 +443,58 @@ one sensor depends on where that sensor falls within its code, so the
 conversions are 25 at each of eight sensors an eighth of a code apart, and
 the figure pools each sensor's variance about its own mean. The model
 draws the kT/C noise of the sampling phase, taken as the charge of the whole
-DAC top plate beside the sensor's (4.0e-16 C rms a cycle at typical), and
-the integrating phase's noise above 1 MHz (7.9e-16 C) fresh every cycle.
-Below 1 MHz ota1's input noise at SUM (14.4 uV rms in the fit at typical) is
-a sum of first-order processes, two a decade, and a white part, updated
-every cycle and fitted to the density from .noise. These come from .noise
-of the extracted core (``benches/integrator1_noise.sp``, run inside the
-model bench at typical).
+DAC top plate beside the sensor's, and the integrating phase's noise above
+1 MHz fresh every cycle. Below 1 MHz ota1's input noise at SUM is a sum of
+first-order processes, two a decade, and a white part, updated every cycle
+and fitted to the density that .noise gives in the p2 copy of the first
+integrator with the CMFB acting (the reset copy, where VREF's noise reaches
+SUM differentially, serves only the state just after reset). These come
+from .noise of the extracted core (``benches/integrator1_noise.sp``, run
+inside the model bench). The estimate leaves out the quantizer, the second
+integrator and the bias block's noise, and the noise of VDDA and VCM, which
+the system supplies.
+
+The noise of each source alone is given in the next table (model bench of
+the final CI run, OSR 256, 10 pF on code 32). Each source alone is run 64
+times larger and its figure divided back, because at its own size it sits
+below the 0.49 fF code step. The quantization spread is printed apart and
+is not part of the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Typical
+     - Slow
+     - Fast
+   * - kT/C of the sampling phase
+     - 0.0175 fF
+     - 0.0169 fF
+     - 0.0168 fF
+   * - integrating phase above 1 MHz
+     - 0.0365 fF
+     - 0.0358 fF
+     - 0.0356 fF
+   * - ota1, white part
+     - 0.0383 fF
+     - 0.0376 fF
+     - 0.0354 fF
+   * - ota1, below the conversion rate
+     - 0.2050 fF
+     - 0.2045 fF
+     - 0.1991 fF
+   * - every source together (row noise)
+     - 0.3927 fF
+     - 0.3263 fF
+     - 0.3141 fF
+   * - quantization spread, apart
+     - 0.2711 fF
+     - 0.1829 fF
+     - 0.1275 fF
+
+ota1's noise below the conversion rate, which the decimator does not
+average, sets the row. The row's figure is about twice the root-sum-square
+of the parts, because the noise meets the code step.
 
 .. image:: noise_histogram.png
    :width: 70 %
@@ -548,15 +593,20 @@ judges on its own, are listed in ``signoff/pending``:
 
 - The stretch rows are missed. Settling at 4 MHz with 10 pF reaches 3.06 %
   at the slow corner, because the 125 ns phase leaves ota1 too little time
-  after slewing. Noise is 0.32 to 0.39 fF against the stretch 0.25 fF,
-  set mostly by ota1's flicker noise, which the decimator does not average.
+  after slewing. Noise is 0.31 to 0.39 fF against the stretch 0.25 fF,
+  set mostly by ota1's noise below the conversion rate, which the
+  decimator does not average (section 5).
 - ota1's open-loop gain is about 51 dB, against the plan's 70 dB. Its
   leak, with the charge that follows OUT1, sets the INL, which stays inside
   its row at the centring codes but not at an offset code that leaves the
   sensor far from centre (section 5).
-- One 64-cycle conversion transient of the whole channel takes 28.6 to
-  48.7 CPU-minutes in the final CI run, against a budget of 10, and CI takes longer than its
-  aim of 30 minutes.
+- One 64-cycle conversion transient of the whole channel takes 25.3 to
+  27.6 CPU-minutes in the final CI run, against a budget of 20, and CI
+  takes longer than its aim. A tolerance that halves the steps stops the
+  slow transients where a phase begins.
+- The model's codes at fast are two codes (14.4 fF) from the transistors'
+  at 5 and 15 pF, inside the row's 20 fF but over the design budget of
+  10 fF.
 - The quantizer's offset enters the model as zero. The quantizer bench
   resolves plus and minus 1 mV at every corner, and an offset there is
   divided by both integrators' gain before it reaches the input.

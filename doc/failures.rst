@@ -863,3 +863,18 @@ fewer simulated edges: the 3.5 periods before the first measured p2 are
 simulated twice, and the error could be read in one transient, between
 OUT1P at the nominal end of each p2 and at the end of the same p2 held
 longer.
+
+56. The planted reference fault stopped the model bench instead of failing INL
+=============================================================================
+
+Cause: the held fit of the model (R34) demanded that the charge bench's
+OUT1 reach plus and minus 0.75 V. With the planted fault
+short_reference_array, Cref drawn with 16 units, the bench's steps are
+smaller and OUT1 stayed inside that span, so the model bench exited with
+an error at every corner. A bench that stops gives no figure, and the
+fault check counts that as no catch (final CI run of this change, 485 s
+for the two faults).
+
+Fix: the fit needs 0.3 V of OUT1 on each side, and the model bench prints
+the span it used (about plus and minus 0.9 V on the design). The fault's
+model bench is then left to judge the INL.

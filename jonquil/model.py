@@ -291,7 +291,7 @@ def operating_offset(text: str, gains: dict[str, float]) -> float:
     return sum(offsets) / len(offsets)
 
 
-HELD_REACH = 0.75          # V of OUT1 the held readings must reach on each side
+HELD_REACH = 0.3           # V of OUT1 the held readings must reach on each side
 HELD_STEP = 0.2            # V of step they must hold each way
 
 
@@ -324,6 +324,9 @@ def held_parameters(text: str) -> dict[str, float]:
     held = sample_offset + (1 + sample_gain) OUT1 + sample_step (OUT1 - OUT1 before).
     """
     levels, steps, held = held_levels(text)
+    # The charge bench swings OUT1 to about +/- 0.9 V, and the model bench
+    # prints the span. A channel with a smaller Cref swings less, and the fit
+    # over its own span must still give the model a figure to judge.
     if min(levels) > -HELD_REACH or max(levels) < HELD_REACH:
         raise MeasurementError(f"OUT1 does not reach +/- {HELD_REACH} V over the held readings "
                                f"({min(levels):.3f} to {max(levels):.3f} V)")

@@ -211,7 +211,7 @@ def test_held_readings_run_to_the_last_cycle_after_the_table():
 
 def test_held_level_needs_the_inl_span_and_every_reading():
     with pytest.raises(MeasurementError):
-        held_parameters(held_log(0.0, 0.0, reach=0.5))
+        held_parameters(held_log(0.0, 0.0, reach=0.2))
     text = "\n".join(line for line in held_log(0.0, 0.0).splitlines() if not line.startswith("held_n_4 "))
     with pytest.raises(MeasurementError):
         held_parameters(text)

@@ -58,10 +58,10 @@ The rows of the specification are listed in the next table.
 | conversion | at most 60 fF | 15.4 fF | 34.8 fF | 28.6 fF | conversion | extracted core | met |
 | shield | at most 5 mV | 0.58 mV | 0.77 mV | 0.80 mV | shield | extracted core | met |
 | supply_current | at most 2.0 mA | 1.19 mA | | | supply | extracted core | met |
-| model_agreement | at most 20 fF | 8.0 fF | 8.8 fF | 7.2 fF | conversion | model against extracted core | met |
-| noise | at most 0.5 fF | 0.392 fF | 0.318 fF | 0.368 fF | model | model (.noise estimate) | met |
-| noise_stretch (stretch) | at most 0.25 fF | 0.392 fF | 0.318 fF | 0.368 fF | model | model (.noise estimate) | missed, gates nothing |
-| inl | at most 10 fF | 4.44 fF | 3.85 fF | 4.64 fF | model | model | met |
+| model_agreement | at most 20 fF | 8.0 fF | 8.8 fF | 14.4 fF | conversion | model against extracted core | met |
+| noise | at most 0.5 fF | 0.393 fF | 0.326 fF | 0.314 fF | model | model (.noise estimate) | met |
+| noise_stretch (stretch) | at most 0.25 fF | 0.393 fF | 0.326 fF | 0.314 fF | model | model (.noise estimate) | missed, gates nothing |
+| inl | at most 10 fF | 4.23 fF | 3.99 fF | 4.83 fF | model | model | met |
 | logic_bench | 0 failures | 0 | | | logic | RTL and model | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | RTL | met |
 | flow_violations | 0 | 0 | | | flow | routed controller | met |
@@ -129,24 +129,25 @@ least 61 degrees, offset within plus or minus 3.3 mV, settling within
 
 The real-number model (``model/modulator.sv``) runs the controller RTL
 itself in Icarus. It takes its capacitors from the netlist at the corner's
-density and its other terms from three block benches of the same corner:
-the charge per cycle of SENSE, each offset bit and Cref in both states,
-the charge that follows OUT1, ota1's offset in operation and the level that
-CS2 takes from ota1 at the end of p1 (``benches/charge.sp``), ota1's and
-ota2's gain against output
-level (``benches/gains.sp``), and .noise of the first integrator in each
-phase (``benches/integrator1_noise.sp``). The model bench runs all three
-and the charge bench with a 15 pF sensor (``benches/charge_sensor.sp``),
-which shows the sensor's charge a cycle equal to Cs (VDDA - SUM) to 0.1 fC
-at fast, so the model has no sensor term. It then runs 41 noiseless
-conversions at OSR 256 from 5 pF below to 5 pF above each of 5, 10 and
-15 pF for the INL, on the corner's centring codes and again on 16, 32 and
-48, and, for the noise, 25 seeded ones at each of eight sensors an eighth
-of a code apart around 10 pF.
-The conversion bench runs its own charge and gain benches and
-the model on its three inputs. The model's codes are within one code of the
-transistors' at every corner (8.0, 8.8 and 7.2 fF at typical, slow and
-fast, conversion bench of the final CI run of this change).
+density and its other terms from block benches of the same corner: the
+charge per cycle of SENSE, each offset bit and Cref in both states, ota1's
+offset in operation and the level that CS2 takes from ota1 at the end of
+p1 over the OUT1 span that the INL sweeps reach (``benches/charge.sp``),
+the charge that the pin adds with a sensor on it, as a line in the sensor
+through 15 pF on codes 48 and 32 and 5 pF on codes 16 and 0
+(``benches/charge_sensor.sp``), ota1's and ota2's gain against output level
+(``benches/gains.sp``), and .noise of the first integrator with the CMFB
+acting in p2 and in reset (``benches/integrator1_noise.sp``). The whole top
+plate of dac_array sits on SUM in p2, idle bits included, and the model
+applies SUM's error (offset, noise, OUT1/A) to all of it, so the charge
+that follows OUT1 beyond that (q_level) falls to 1.9 to 4.2 fC/V. The model
+bench then runs 41 noiseless conversions at OSR 256 from 5 pF below to
+5 pF above each of 5, 10 and 15 pF for the INL, on the corner's centring
+codes and again on 16, 32 and 48, and, for the noise, 25 seeded ones at
+each of eight sensors an eighth of a code apart around 10 pF, once with
+every source and once with each source alone. The conversion bench runs
+the same block benches and the model on its three inputs (model_agreement
+in the table above).
 
 The controller's logic bench (``benches/logic.py``) runs ten known-answer
 conversions from the loop's equations and the cases of a held start, a
@@ -198,38 +199,43 @@ The commands are listed in the next table.
 
 ``.ci/run`` installs pytest, checks that ngspice, Icarus Verilog, KLayout,
 Magic, netgen, OpenROAD, Yosys and signoff are present and that PDK_ROOT and
-FLOW_HOME name folders, and runs ``make check``. That runs the 81 tests,
+FLOW_HOME name folders, and runs ``make check``. That runs the 102 tests,
 builds the controller and the drawn core, and signs off the channel, then
 the drawn core. The final run of ``.ci/run`` on a fresh clone of this
-change, with an empty HOME, passed in 84 minutes 20 seconds on this
-machine (8 cores, 540 CPU-minutes of user and system time), against the
-aim of 30 minutes. The channel's run and the drawn core's run both ended
-SIGNOFF PASS, with their planted faults caught in 339 s and 53 s. The
-clone had the locked limits beside it, so both compared the lock (2 of 2
-items passed); in a clone with nothing beside it the lock check is not
-applicable.
+change (commit bed2562), with an empty HOME and the locked limits beside
+it, took 73 minutes 36 seconds on this machine (8 cores, 543 CPU-minutes of
+user and system time) and failed. Every specification row of the channel
+was met and the lock compared (2 of 2 items), but the planted fault
+short_reference_array was not caught: with Cref drawn at 16 units the
+charge bench's OUT1 no longer reached the plus or minus 0.75 V that the
+model's held fit demanded, so the model bench stopped instead of printing
+an INL that fails (``doc/failures.rst``, failure 56). The fit now needs
+0.3 V on each side and still prints its span; the fault's model bench was
+run once more at typical after the fix, outside CI. The drawn core's
+sign-off did not run in that CI run, because the channel's failed first,
+and no whole CI run was made after the fix.
+The channel's specification rows took 3924 s (65 minutes) of it, so CI
+misses its aim of 60 minutes and 300 CPU-minutes (``signoff/pending``,
+conversion_time).
 
 The conversion bench costs most of that time. Its nine 64-cycle transients
 of the whole channel with the controller (three sensors at each of three
-corners, three side by side at a corner) took 28.6 to 48.7 CPU-minutes
-each, about 285 of the run's 540 CPU-minutes, against a budget of 10, and
-none had to be run again. Its own charge and gain benches and the 30 offset
-samples run beside the transients. The settling bench runs two transients
-for each of its three sensors at a corner, 24 to 28 CPU-minutes, and about
-8 CPU-minutes for the one sensor of the 4 MHz stretch point (runs of the
-bench alone while designing; ngspice prints no CPU time in the sign-off
-logs), so about 100 CPU-minutes over the three corners. The model bench
-takes about 5 CPU-minutes at a corner, most of it in the charge transient,
-the flow about 2 minutes on two cores, and the logic bench under a second.
-The conversion rows are binding on transistors at every corner, so the
-conversion bench stays in CI, and the model's long records (INL over 41
-sensors and 200 noisy conversions at OSR 256) already run in the model. The
-conversion bench prints each transient's CPU time. The phase generator's
-clock edges set about 80 % of the time steps, and every step evaluates the
-whole channel, in which extraction gives each finger of the core a device
-of its own (``doc/failures.rst``, failures 29 to 31 and 34). A transient
-that stops with a time step too small is run once more with Gear
-integration (failure 37). A machine with 2 cores would need over four
+corners, three side by side at a corner) took 25.3 to 27.6 CPU-minutes
+each in that run, about 240 CPU-minutes in all, against a budget of 20,
+and none stopped or ran again. They run Gear at the channel's tolerance of
+1e-4 with Magic's parallel fingers folded into one instance each (exact at
+the nominal corner; the offset samples keep Magic's netlist). Its block
+benches and the 30 offset samples run beside the transients. The phase
+generator's clock edges set about 90 % of the time steps, and a looser
+tolerance, which would halve them with the same codes, stops the slow
+transients where the late clock tap starts a phase (``doc/failures.rst``,
+failures 53 and 54). The settling bench runs two transients for each of
+its three sensors at a corner, one after the other, about 33 CPU-minutes,
+and its reference with every phase four times longer costs about the same
+as the run that it checks, because the edges, not the phase lengths, set
+the steps (failure 55). The model bench takes about 15 CPU-minutes at a
+corner, most of it in its charge transients, and the planted INL fault
+runs it again at every corner. A machine with 2 cores would need over four
 hours, past CI's limit of two.
 
 ## 6. Repository
