@@ -875,6 +875,9 @@ an error at every corner. A bench that stops gives no figure, and the
 fault check counts that as no catch (final CI run of this change, 485 s
 for the two faults).
 
-Fix: the fit needs 0.3 V of OUT1 on each side, and the model bench prints
-the span it used (about plus and minus 0.9 V on the design). The fault's
-model bench is then left to judge the INL.
+Fix: the fit needs OUT1 on both sides of VCM over a span of 0.6 V, and
+the model bench prints the span it used (about plus and minus 0.9 V on the
+design, -0.23 to +1.31 V with the fault at typical). A first fix that asked
+for 0.3 V on each side still stopped the fault's model bench, whose OUT1
+reached only -0.23 V below VCM. The design's fitted terms are unchanged by
+either (sample_gain 0.01978 at typical from the final CI run's log).

@@ -291,7 +291,7 @@ def operating_offset(text: str, gains: dict[str, float]) -> float:
     return sum(offsets) / len(offsets)
 
 
-HELD_REACH = 0.3           # V of OUT1 the held readings must reach on each side
+HELD_SPAN = 0.6            # V of OUT1 the held readings must span, across VCM
 HELD_STEP = 0.2            # V of step they must hold each way
 
 
@@ -325,10 +325,10 @@ def held_parameters(text: str) -> dict[str, float]:
     """
     levels, steps, held = held_levels(text)
     # The charge bench swings OUT1 to about +/- 0.9 V, and the model bench
-    # prints the span. A channel with a smaller Cref swings less, and the fit
-    # over its own span must still give the model a figure to judge.
-    if min(levels) > -HELD_REACH or max(levels) < HELD_REACH:
-        raise MeasurementError(f"OUT1 does not reach +/- {HELD_REACH} V over the held readings "
+    # prints the span. A channel with another Cref swings elsewhere, and the
+    # fit over its own span must still give the model a figure to judge.
+    if min(levels) >= 0.0 or max(levels) <= 0.0 or max(levels) - min(levels) < HELD_SPAN:
+        raise MeasurementError(f"OUT1 does not span {HELD_SPAN} V across VCM over the held readings "
                                f"({min(levels):.3f} to {max(levels):.3f} V)")
     if min(steps) > -HELD_STEP or max(steps) < HELD_STEP:
         raise MeasurementError(f"OUT1 does not step by +/- {HELD_STEP} V over the held readings")

@@ -210,7 +210,7 @@ short_reference_array was not caught: with Cref drawn at 16 units the
 charge bench's OUT1 no longer reached the plus or minus 0.75 V that the
 model's held fit demanded, so the model bench stopped instead of printing
 an INL that fails (``doc/failures.rst``, failure 56). The fit now needs
-0.3 V on each side and still prints its span; the fault's model bench was
+a 0.6 V span across VCM and still prints it; the fault's model bench was
 run once more at typical after the fix, outside CI. The drawn core's
 sign-off did not run in that CI run, because the channel's failed first,
 and no whole CI run was made after the fix.
