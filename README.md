@@ -211,7 +211,8 @@ charge bench's OUT1 no longer reached the plus or minus 0.75 V that the
 model's held fit demanded, so the model bench stopped instead of printing
 an INL that fails (``doc/failures.rst``, failure 56). The fit now needs
 a 0.6 V span across VCM and still prints it; the fault's model bench was
-run once more at typical after the fix, outside CI. The drawn core's
+run once more at typical after the fix, outside CI, and gave an INL of
+392 fF against 10, a catch. The drawn core's
 sign-off did not run in that CI run, because the channel's failed first,
 and no whole CI run was made after the fix.
 The channel's specification rows took 3924 s (65 minutes) of it, so CI
