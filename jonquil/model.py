@@ -292,7 +292,9 @@ def operating_offset(text: str, gains: dict[str, float]) -> float:
 
 
 HELD_SPAN = 0.6            # V of OUT1 the held readings must span, across VCM
-HELD_STEP = 0.2            # V of step they must hold each way
+HELD_STEP = 0.15           # V of step they must hold each way
+HELD_SPREAD = 1e-3         # V, the least spread taken for the readings about the plane
+HELD_SLOPE_SE = 5e-3       # largest standard error of either slope of the plane
 
 
 def held_levels(text: str) -> tuple[list[float], list[float], list[float]]:
@@ -330,11 +332,28 @@ def held_parameters(text: str) -> dict[str, float]:
     if min(levels) >= 0.0 or max(levels) <= 0.0 or max(levels) - min(levels) < HELD_SPAN:
         raise MeasurementError(f"OUT1 does not span {HELD_SPAN} V across VCM over the held readings "
                                f"({min(levels):.3f} to {max(levels):.3f} V)")
+    # Steps both ways, so that no single reading sets the step's slope. The
+    # steps are Cref's charge over Ci1: 0.29 to 0.31 V at slow, and still
+    # 0.19 V with a reference array of 16 units (the planted fault).
     if min(steps) > -HELD_STEP or max(steps) < HELD_STEP:
         raise MeasurementError(f"OUT1 does not step by +/- {HELD_STEP} V over the held readings")
     terms = np.column_stack([np.ones(len(levels)), levels, steps])
-    offset, slope, step = np.linalg.lstsq(terms, np.array(held), rcond=None)[0]
-    return {"sample_gain": float(slope) - 1.0, "sample_offset": float(offset), "sample_step": float(step)}
+    found, _, rank, _ = np.linalg.lstsq(terms, np.array(held), rcond=None)
+    if rank < 3:
+        raise MeasurementError("the held readings do not set a plane in OUT1 and its step")
+    # Both slopes must be set by the readings, whatever steps the bench
+    # reached: their standard errors, with the readings' spread about the
+    # plane taken as at least HELD_SPREAD, stay under HELD_SLOPE_SE. The
+    # channel's fit at every corner has errors of 0.001 to 0.0015 on 2 to
+    # 4 mV of spread.
+    residual = np.array(held) - terms @ found
+    spread = max(float(np.sqrt(residual @ residual / (len(held) - 3))), HELD_SPREAD)
+    errors = spread * np.sqrt(np.diag(np.linalg.inv(terms.T @ terms)))
+    if max(errors[1], errors[2]) > HELD_SLOPE_SE:
+        raise MeasurementError(f"the held readings set the plane's slopes only to {max(errors[1:]):.4f}, "
+                               f"above {HELD_SLOPE_SE}")
+    offset, slope, step = (float(value) for value in found)
+    return {"sample_gain": slope - 1.0, "sample_offset": offset, "sample_step": step}
 
 
 def held_line(parameters: dict[str, float], level: float, step: float) -> float:

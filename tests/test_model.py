@@ -212,6 +212,13 @@ def test_held_readings_run_to_the_last_cycle_after_the_table():
 def test_held_level_needs_the_inl_span_and_every_reading():
     with pytest.raises(MeasurementError):
         held_parameters(held_log(0.0, 0.0, reach=0.2))
+    # OUT1 spans +/- 0.9 V with steps both ways, but held_n follows held_p, so
+    # the readings scatter far from any plane and set no slope
+    text = "\n".join(line if not line.startswith("held_n_") else
+                     line.split(" = ")[0] + f" = {(-1) ** int(line.split('_')[2].split()[0]) * 0.5:.12e}"
+                     for line in held_log(0.0, 0.0).splitlines())
+    with pytest.raises(MeasurementError):
+        held_parameters(text + "\n")
     text = "\n".join(line for line in held_log(0.0, 0.0).splitlines() if not line.startswith("held_n_4 "))
     with pytest.raises(MeasurementError):
         held_parameters(text)
