@@ -881,3 +881,62 @@ design, -0.23 to +1.31 V with the fault at typical). A first fix that asked
 for 0.3 V on each side still stopped the fault's model bench, whose OUT1
 reached only -0.23 V below VCM. The design's fitted terms are unchanged by
 either (sample_gain 0.01978 at typical from the final CI run's log).
+
+57. The planted reference fault still stopped the model bench at slow
+=====================================================================
+
+Cause: after failure 56 the held fit also demanded OUT1 steps of at least
+0.2 V each way. With the reference array drawn with 16 units the charge
+bench's steps at the slow corner are -0.195 V and +0.347 V (0.29 to 0.31 V
+on the design), so the model bench exited there and the fault check of the
+CI run on the fix of failure 56 counted no catch (81 minutes, CI failed).
+The fault's model bench at typical and fast had run and failed INL.
+
+Fix: the fit asks for steps of 0.15 V each way, so that no single reading
+sets the step's slope, and for standard errors of at most 0.005 on both
+slopes of its plane, with the readings' spread about the plane taken as at
+least 1 mV. The design's slopes are set to 0.0010 to 0.0015 and the fault's
+to 0.0011 to 0.0025 at the three corners (charge logs of the CI run and of
+the fault runs). With the fix, the fault's model bench at slow (patched copy,
+``signoff sim``, outside CI) printed inl_ff = 26.0 fF against 10, and at
+fast 749 fF before the fix; typical gave 392 fF after failure 56.
+
+58. Settling read in one transient
+==================================
+
+Cause: the settling bench ran each sensor twice, once at the sample rate
+and once with every phase four times longer, about 34 CPU-minutes at slow
+for the three sensors (failure 55), and its 2 MHz run set the CI run's
+critical path (57 minutes of wall time on the loaded machine).
+
+Fix: one transient for each sensor, with each of the four measured p2 held
+250 ns longer. Up to the moment where the clock would have risen the run
+is the sample-rate run, so OUT1P at that moment is the step at the end of
+a p2 at the sample rate, and OUT1P at the end of the held p2 is the settled
+value: the architecture's "the value that the same phase reaches when it
+is held long". Both readings are inside p2, so the charge that the switches
+leave as they open is in neither. The slow corner's run took 15.5 minutes
+for the three sensors at 2 MHz and 4.3 for the 4 MHz point (settling bench,
+``signoff sim`` at slow, two runs side by side with four others), against
+about 34 and 9 for the landed bench. Side by side at slow, landed bench /
+two-run held-p2 reference (failure 55) / one run:
+
+========  =========  =========  =========
+sensor    landed     held p2    one run
+========  =========  =========  =========
+20 pF     0.0624 %   0.0647 %   0.0764 %
+10 pF     0.0356 %   0.0400 %   0.0475 %
+5 pF      0.0243 %   0.0269 %   0.0329 %
+========  =========  =========  =========
+
+At typical the one run reads 0.0143, 0.0079 and 0.0068 % (landed 0.0145,
+0.0026 and 0.0023 %). The one run reads more: the hold phase's readings of
+the landed bench give the p2 the phase generator's delay after the clock
+edge, a few ns more, and they leave out what OUT1P still moves in the last
+ns of p2 that the held p2 then takes back (at slow, step 2 at 20 pF stood
+0.26 mV above its settled value at the edge and 0.21 mV above it a quarter
+period into hold). At the 4 MHz stretch point the readings are not the
+same thing: the landed bench counted what OUT1P did in the 62 ns of hold
+after each p2 and in the p1 before it (3.06 % at slow, 0.49 % at
+typical), the one run reads the end of p2 alone (0.50 % at slow, 1.22 % at
+typical).

@@ -127,7 +127,7 @@ def settling_curve(build: Path) -> None:
     summing = [(float(row[3]) - float(row[5])) * 1e3 for row in rows]
     fig, axes = figure()
     axes.plot(time, out1p, label="OUT1P - VCM (V)")
-    axes.set_xlabel("time (us), 20 pF, code 63, 2 MHz")
+    axes.set_xlabel("time (us), 20 pF, code 63, 2 MHz, the four measured p2 held 250 ns longer")
     axes.set_ylabel("V")
     axes.set_xlim(1.4, time[-1])
     twin = axes.twinx()

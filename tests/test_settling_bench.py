@@ -38,7 +38,7 @@ def run_deck(tmp_path: Path, tau: float, power: float, slowest: float = 20e-12,
 
 
 def expected_error(tau: float) -> float:
-    """Error of a single-pole step after a p2 of half a period, against one held STRETCH longer."""
+    """Error of a single-pole step at the end of a p2 of half a period, against the same p2 held STRETCH longer."""
     short = 1 - math.exp(-0.5 * PERIOD / tau)
     long = 1 - math.exp(-(0.5 * PERIOD + STRETCH) / tau)
     return 100 * (long - short) / long
@@ -74,13 +74,12 @@ def test_worst_sensor_in_either_order(tmp_path, power, slowest):
     assert max(errors, key=errors.get) == pytest.approx(slowest)
 
 
-# ------------------------------------------------------------------ void runs
+# ------------------------------------------------------------------ slow steps and void runs
 
-def test_a_step_that_changes_with_the_hold_gives_no_figure(tmp_path):
-    log = run_deck(tmp_path, tau=5e-6, power=0)
-    assert "the runs took different bits" in log
-    with pytest.raises(MeasurementError):
-        read_figures(log, ["error_pct"])
+def test_a_step_far_from_settled_gives_its_error(tmp_path):
+    # a time constant of 5 us leaves most of each step for the held p2
+    figures = read_figures(run_deck(tmp_path, tau=5e-6, power=0), FIGURES)
+    assert figures["error_pct"] == pytest.approx(expected_error(5e-6), rel=0.05)
 
 
 def test_a_channel_without_out1p_gives_no_figure(tmp_path):
