@@ -55,8 +55,9 @@ def main() -> int:
     vdd = float(os.environ["SIGNOFF_VDD"])
     netlist_text = netlist.read_text()
 
-    # conversion transients only; the offset samples keep one instance a
-    # finger, and the model's block benches run as the model bench runs them
+    # The conversion transients and the model's block benches run the
+    # netlist with its fingers folded, as the model bench runs them; the
+    # offset samples keep one instance a finger.
     folded, joined = folded_netlist(netlist, work)
 
     conversion_template = deck_body(root / "benches/conversion_run.sp", root)
@@ -74,7 +75,7 @@ def main() -> int:
         for run, values in MODEL_BENCHES.items():
             bench = "charge_sensor" if run in SENSOR_SETTINGS else run
             jobs[("model", run)] = pool.submit(run_deck, work / run,
-                                               block_deck(root, bench, header, netlist, values))
+                                               block_deck(root, bench, header, folded, values))
         for seed in range(1, OFFSET_SAMPLES + 1):
             folder = work / f"offset_{seed:02d}"
             deck = offset_deck(offset_template, header_text, netlist, seed, folder)

@@ -16,7 +16,7 @@ from jonquil.model import (Job, NOISE_SOURCES, build_model, codes_per_farad, den
                            noise_figure, noise_fit, noise_parameters, noise_sources, offset_capacitance, plusargs,
                            read_density, residual_slopes, run_records, scaled_noise, sensor_charges, SENSOR_READ,
                            SENSOR_SETTINGS)
-from jonquil.spice import block_deck, run_deck  # noqa: E402
+from jonquil.spice import block_deck, folded_netlist, run_deck  # noqa: E402
 
 CYCLES = 256
 BASELINE = 10e-12
@@ -40,11 +40,14 @@ def main() -> int:
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     corner = os.environ["SIGNOFF_CAP"]
 
-    # block benches side by side
+    # block benches side by side, on the netlist with its fingers folded:
+    # with no mismatch drawn, k equal fingers and one device with m=k carry
+    # the same currents, charges and noise
+    folded, _ = folded_netlist(netlist, work)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {run: pool.submit(run_deck, work / run,
                                  block_deck(root, "charge_sensor" if run in SENSOR_SETTINGS else run, header,
-                                            netlist, values))
+                                            folded, values))
                 for run, values in BLOCK_BENCHES.items()}
         results = {run: job.result() for run, job in jobs.items()}
     logs = {run: result[0] for run, result in results.items()}
