@@ -30,7 +30,7 @@ NOISE_SENSORS = 8
 NOISE_CONVERSIONS = 25
 NOISE_SEED = 7
 BLOCK_BENCHES = {"charge": {}, **SENSOR_SETTINGS, "gains": {}, "integrator1_noise": {}}
-WORKERS = 2
+WORKERS = 3
 
 
 def main() -> int:
