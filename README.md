@@ -88,9 +88,10 @@ the CMFB acting, and the row takes the larger of the two in each sample.
 The output devices are drawn as halves in mirror order about the loads'
 centroid.
 
-A settling figure is the worst of four full-scale steps after a reset, each
-read across its own p2 against the same steps with every phase four times
-longer. The row's sensor is 20 pF behind 1 kOhm at offset code 63, and the
+A settling figure is the worst of four full-scale steps after a reset. One
+transient holds each measured p2 250 ns longer, and each step is read on
+OUT1P at the clock edge that would have ended its p2 at the sample rate and
+again at the end of the held p2, which stands for the settled value. The row's sensor is 20 pF behind 1 kOhm at offset code 63, and the
 bench repeats the steps at 10 pF on code 32 and 5 pF on code 16, where some
 offset bits are idle. The 4 MHz stretch case runs 10 pF at code 32 alone.
 SUM, OUT1P and OUT1N stay between 0.42 V and VDDA - 0.92 V over the measured
