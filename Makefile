@@ -72,6 +72,13 @@ build/crossings/%.log:
 	signoff sim benches/crossings.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) \
 	    --out build/crossings/$* > $@.part 2>&1 ; status=$$? ; mv $@.part $@ ; exit $$status
 
+# ------------------------------------------------------------------ offset and supply sensitivity, outside CI
+# Four 64-cycle conversions at typical side by side, about 25 CPU-minutes each.
+.PHONY: sensitivity
+
+sensitivity: rtl layout
+	$(PYTHON) benches/sensitivity.py build/sensitivity
+
 # ------------------------------------------------------------------ controller through ORFS
 .PHONY: flow
 
