@@ -73,7 +73,7 @@ build/crossings/%.log:
 	    --out build/crossings/$* > $@.part 2>&1 ; status=$$? ; mv $@.part $@ ; exit $$status
 
 # ------------------------------------------------------------------ offset and supply sensitivity, outside CI
-# Four 64-cycle conversions at typical side by side, about 25 CPU-minutes each.
+# Four 64-cycle conversions at typical side by side, about 43 CPU-minutes each.
 .PHONY: sensitivity
 
 sensitivity: rtl layout
