@@ -940,3 +940,65 @@ same thing: the landed bench counted what OUT1P did in the 62 ns of hold
 after each p2 and in the p1 before it (3.06 % at slow, 0.49 % at
 typical), the one run reads the end of p2 alone (0.50 % at slow, 1.22 % at
 typical).
+
+59. A chopper at the input pair alone would have left most of ota1's flicker
+============================================================================
+
+Cause: the plan put ota1's low-frequency noise in its input pair, and a
+chopper at the pair's gates and drains was the first choice. A .noise run
+of the p2 copy of benches/integrator1_noise.sp with a summary at every
+point (per device, 1 kHz, schematic) gave the pair XM1 and XM2 only 22 to
+23 % of the noise power at SUM at all three corners; the loads XM3 and XM4
+gave 29 to 30 %, the cross-coupled XM5 and XM6 17 to 19 %, the mirrors
+XM13 and XM14 17 to 21 %, XM11, XM12, XM15 and XM16 9 to 10 % and the CMFB
+sinks 2 %. A chopper at the pair would have left about 77 % of the power.
+
+Fix: the chopper built next encloses the whole amplifier, an input chopper
+between SUM, INP and the pair's gates and an output chopper between the
+output devices' drains and OUT1P, OUT1N, so every offset and flicker source
+of ota1 changes sign with CHOP (failure 63). It stays on the branch
+chop-layout, and failures 60 to 62 were met there.
+
+60. Chopper toggle put a charge into SUM whose sign followed the toggle's direction
+===================================================================================
+
+Cause: CHOP and CHOPB first came from the phase driver, whose complement
+passes one inverter more, so CHOPB lagged CHOP by 0.2 ns and the n and p
+halves of each switch opened at different moments. Across each toggle
+OUT1P moved by -0.74 and +1.68 mV in turn beyond the -0.66 mV of a p1
+start without the chopper, up to 68 fC on CI1 (settling bench, 20 pF,
+2 MHz, typical, schematic). A lone integrator1 with a 0.2 ns lag gave
+-0.20 and +0.35 mV, and with equal edges +0.06 mV both ways.
+
+Fix: a chopper driver of its own, in which an always-on pass gate stands
+for the extra inverter of the complement path, with its complement
+predriver pmos at 3.5 um (4.5 um overshot to 0.048 ns). Both edges cross
+within 0.024 ns, and the extra move is -0.24 and +0.57 mV, about 16 fC a
+cycle that follows the state and 7 fC that does not. The model takes the
+first as q_chop from the charge bench, and the second sits in the constant
+charges (phase_generator bench and settling bench, typical, schematic).
+
+61. The output capacitor's strap shorted to SUM once the rows grew
+==================================================================
+
+Cause: the output and CMFB capacitors hung from the top of the transistor
+rows. The chopper's nets added tracks to both channels, the rows rose by
+11.7 um, and the upper half of XCCP's TopMetal1 strap to the ZP spine came
+to overlap the TopMetal1 exit of SUM, which crosses ZP's spine at the
+fifth row of the array. Extraction found ZP and SUM as one net.
+
+Fix: the capacitor column stands on a fixed base at 58 um, which keeps
+ZP's straps where they were, and ``signoff extract`` then matched.
+
+62. The charge bench stopped at typical once the chopper was in
+===============================================================
+
+Cause: benches/charge.sp and charge_sensor.sp still ran the trapezoidal
+rule. With the chopper and its driver in the phase generator, the charge
+transient at typical stopped at 10.77 us with a time step of 6e-21 s
+(ngspice named VCM), in the model bench and the conversion bench alike;
+slow and fast ran through.
+
+Fix: on the branch both decks run Gear, as the conversion deck does
+(failure 53). Without the chopper they keep the trapezoidal rule, under
+which no stop has been seen at any corner.
