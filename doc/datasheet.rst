@@ -591,11 +591,13 @@ bench, ``flow/flow.py``, in the sign-off run of the final CI run).
 The following are open. All but the note on ota1's gain, which no row
 judges on its own, are listed in ``signoff/pending``:
 
-- The stretch rows are missed. Settling at 4 MHz with 10 pF reaches 3.06 %
-  at the slow corner, because the 125 ns phase leaves ota1 too little time
-  after slewing. Noise is 0.31 to 0.39 fF against the stretch 0.25 fF,
-  set mostly by ota1's noise below the conversion rate, which the
-  decimator does not average (section 5).
+- The stretch rows are missed. Settling at 4 MHz with 10 pF reaches 1.22 %
+  at the typical corner at the end of p2, because the 125 ns phase leaves
+  ota1 too little time after slewing. Noise is 0.31 to 0.39 fF against the
+  stretch 0.25 fF, set mostly by ota1's noise below the conversion rate,
+  which the decimator does not average (section 5). A chopper around the
+  whole of ota1, drawn on a branch, takes that term out but not yet the
+  spread of the code's quantization residue (``signoff/pending``).
 - ota1's open-loop gain is about 51 dB, against the plan's 70 dB. Its
   leak, with the charge that follows OUT1, sets the INL, which stays inside
   its row at the centring codes but not at an offset code that leaves the

@@ -1002,3 +1002,28 @@ slow and fast ran through.
 Fix: on the branch both decks run Gear, as the conversion deck does
 (failure 53). Without the chopper they keep the trapezoidal rule, under
 which no stop has been seen at any corner.
+
+63. The chopper around ota1 cost settling margin and conversion time
+====================================================================
+
+Cause: with the whole of ota1 chopped (failure 59), drawn and extracted on
+the branch chop-layout, the model's noise sources fell from 0.21 to 0.041
+to 0.042 fF together at every corner and the noise row to 0.256 fF at
+typical, 0.098 fF at slow and 0.097 fF at fast (model bench, ``signoff
+sim`` at each corner on the extracted core). INL stayed at 3.9 to 5.0 fF,
+the offset row at -2.74 to +2.57 mV (30 samples), the shield at 0.90 mV at
+fast and the drawn core's sign-off passed with a phase margin of 58.0
+degrees at worst. But the output switches in series with the output
+stage raised the slow corner's settling from 0.076 to 0.092 % against the
+row's 0.1 %, and a 64-cycle conversion transient ran past 33.5 CPU-minutes
+at slow and fast without finishing (its runs were stopped to free the
+cores for the CI run), against 25 to 28 before. The typical figure also
+stays over 0.25 fF for a reason the chopper cannot touch: with the noise
+scaled by 0.25, 0.5, 1 and 2 the same model reads 0.10, 0.22, 0.28 and
+0.26 fF at typical, because once any noise moves the modulator's decisions
+the pooled spread follows the spread of the code's quantization residue
+(0.30 to 0.37 fF at typical, 10 pF on code 32).
+
+Fix: not taken in this change. The chopper stays on its branch, to land
+with wider or fewer output switches for the settling margin and with the
+conversion time it costs measured in a whole CI run.

@@ -191,6 +191,7 @@ The commands are listed in the next table.
 | `make convert` | one typical-corner conversion of a 10 pF sensor at offset code 32, which prints the code |
 | `make check` | the tests, then `signoff run` on every configuration in `signoff/` |
 | `make crossings` | each block's shortest bench at the slow corner and the crossings, outside CI (`make -j4 crossings` runs them side by side) |
+| `make sensitivity` | four 64-cycle conversions at typical, 10 pF on code 32: as built, with 2 mV in series with ota1's non-inverting input, and with VDDA 10 mV high with VCM held or at VDDA/2, outside CI |
 | `make logic` | the controller's logic bench and reset test |
 | `make flow` | the controller through the stock OpenROAD flow, with its violations and slack |
 | `make plots` | the datasheet's curves from the model at typical and the settling bench at slow |
