@@ -509,6 +509,46 @@ Cref VDDA/2 over CI1.
 .. image:: settling_slow.png
    :width: 70 %
 
+The code's sensitivity to ota1's offset and to the supply is given in the
+next table: one 64-cycle conversion of 10 pF on code 32 at typical for each
+case, extracted core (``make sensitivity``, run on the circuit of this
+change). One code is 8.0 fF, and a single 64-cycle code carries about
+plus or minus 2 codes of quantization residue, so each move is good to
+about that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Code
+     - Move
+     - Expected
+   * - as built
+     - 1117
+     -
+     -
+   * - 2 mV in series with ota1's non-inverting input
+     - 1113
+     - -4 codes, -32 fF
+     - -46 fF
+   * - VDDA 10 mV high, VCM held at 1.65 V
+     - 1129
+     - +12 codes, +96 fF
+     - +85 fF
+   * - VDDA 10 mV high, VCM at VDDA/2
+     - 1117
+     - 0
+     - 0
+
+The expected offset move is 2 mV times the sensor, the whole top plate of
+the offset array and Cref over VDDA/2. The sensor is charged to VDDA and
+dumped against VCM, so a VDDA that moves while VCM stays put moves the
+code by about 9.6 fF a mV, and no chopper takes that out. VCM must
+therefore be VDDA/2 of the same supply, as the benches drive it, and
+within one conversion of 128 us at OSR 256 VDDA - 2 VCM must hold within
+about 25 uV for its share to stay under a tenth of the 0.25 fF noise
+stretch row.
+
 6. Conversion timing
 ====================
 
