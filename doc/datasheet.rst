@@ -544,9 +544,9 @@ The expected offset move is 2 mV times the sensor, the whole top plate of
 the offset array and Cref over VDDA/2. The sensor is charged to VDDA and
 dumped against VCM, so a VDDA that moves while VCM stays put moves the
 code by about 9.6 fF a mV, and no chopper takes that out. VCM must
-therefore be VDDA/2 of the same supply, as the benches drive it, and
-within one conversion of 128 us at OSR 256 VDDA - 2 VCM must hold within
-about 25 uV for its share to stay under a tenth of the 0.25 fF noise
+therefore be VDDA/2 of the same supply, as the benches drive it. Where it
+is not, VDDA - VCM must hold within about 26 uV over one conversion of
+128 us at OSR 256 to move the code by less than the 0.25 fF of the noise
 stretch row.
 
 6. Conversion timing
