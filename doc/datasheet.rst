@@ -178,7 +178,7 @@ not be scaled by its maximum. One code step is Cref 4/(N(N-1)), 8.0 fF at
 N = 64 and 0.49 fF at N = 256. Because the first bit of a conversion is
 always 0, an input past full scale gives N(N+3)/2 - (N+1) at most (2079 at
 N = 64). The code holds the constant charges of the switches and ota1's
-offset, about 270 fF of sensor at typical (charge bench inside the model
+offset, about 280 fF of sensor at typical (charge bench inside the model
 bench of the final CI run, extracted core), which a one-point calibration
 at the baseline removes.
 
@@ -220,16 +220,16 @@ missed the figure is marked "model not validated at this corner".
    * - settling
      - at most 0.1 %
      - 0.014 %
-     - 0.062 %
-     - 0.025 %
+     - 0.076 %
+     - 0.016 %
      - settling
      - extracted
      - CI
    * - settling_4mhz (stretch)
      - at most 0.1 %
-     - 0.49 %
-     - 3.06 %
-     - 0.12 %
+     - 1.22 %
+     - 0.50 %
+     - 0.28 %
      - settling
      - extracted
      - CI
@@ -323,25 +323,25 @@ missed the figure is marked "model not validated at this corner".
      - CI
    * - noise
      - at most 0.5 fF
-     - 0.393 fF
-     - 0.326 fF
-     - 0.314 fF
+     - 0.407 fF
+     - 0.328 fF
+     - 0.328 fF
      - model
      - model
      - CI
    * - noise_stretch (stretch)
      - at most 0.25 fF
-     - 0.393 fF
-     - 0.326 fF
-     - 0.314 fF
+     - 0.407 fF
+     - 0.328 fF
+     - 0.328 fF
      - model
      - model
      - CI
    * - inl
      - at most 10 fF
-     - 4.23 fF
-     - 3.99 fF
-     - 4.83 fF
+     - 4.15 fF
+     - 3.61 fF
+     - 5.01 fF
      - model
      - model
      - CI
@@ -405,17 +405,17 @@ table, with the model's codes on the same inputs.
    * - typical
      - 5 / 10 / 15 pF
      - 1113 / 1117 / 1123
-     - 1112 / 1118 / 1123
+     - 1112 / 1118 / 1122
      - 1076 / 1080 / 1086
    * - slow
      - 5 / 10 / 15 pF
      - 1054 / 1003 / 951
-     - 1054 / 1003 / 951
+     - 1055 / 1003 / 950
      - 1021 / 968 / 916
    * - fast
      - 5 / 10 / 15 pF
      - 1186 / 1258 / 1330
-     - 1185 / 1258 / 1331
+     - 1184 / 1256 / 1329
      - 1145 / 1219 / 1292
 
 The INL over 41 sensors from 5 pF below to 5 pF above each of three
@@ -425,13 +425,14 @@ capacitance is nearest the baseline, and the row takes the worst of the
 three. The INL is set by charge that CI1 loses or gains in proportion to
 OUT1: the leak of ota1's finite gain, about 51.6 dB at VCM and falling to a
 tenth of that about 1.4 V from VCM (gains bench inside the model bench,
-extracted core), and a charge of about 52 fC a cycle per volt of OUT1 at
-the start of p2 (charge bench inside the model bench, extracted core; both
-at typical in the final CI run). Both grow with the excursion of OUT1, so a
-sensor far from its offset code overloads the loop: at fast, 15 pF on code
-48 sits 1.5 pF from the centre and its sweep reaches 30.9 fF (model bench
-run for this change at fast), which is why the offset code is chosen to
-centre the sensor.
+extracted core), which takes charge back from the whole top plate of the
+offset array on SUM, and a further 1.9 fC a cycle per volt of OUT1 at the
+start of p2 (q_level, charge bench inside the model bench, extracted core;
+both at typical in the final CI run). Both grow with the excursion of OUT1,
+so a sensor far from its offset code overloads the loop: at fast, 15 pF on
+code 48 sits 1.5 pF from the centre and its sweep reaches 30.1 fF (model
+bench of the final CI run at fast), which is why the offset code is chosen
+to centre the sensor.
 
 .. image:: inl.png
    :width: 70 %
@@ -468,33 +469,43 @@ is not part of the row.
      - Slow
      - Fast
    * - kT/C of the sampling phase
-     - 0.0175 fF
-     - 0.0169 fF
+     - 0.0172 fF
      - 0.0168 fF
+     - 0.0169 fF
    * - integrating phase above 1 MHz
-     - 0.0365 fF
-     - 0.0358 fF
-     - 0.0356 fF
+     - 0.0362 fF
+     - 0.0359 fF
+     - 0.0360 fF
    * - ota1, white part
-     - 0.0383 fF
-     - 0.0376 fF
+     - 0.0387 fF
+     - 0.0378 fF
      - 0.0354 fF
    * - ota1, below the conversion rate
-     - 0.2050 fF
-     - 0.2045 fF
-     - 0.1991 fF
+     - 0.2051 fF
+     - 0.2042 fF
+     - 0.1992 fF
+   * - every source together, run 64 times larger
+     - 0.2153 fF
+     - 0.2153 fF
+     - 0.2079 fF
    * - every source together (row noise)
-     - 0.3927 fF
-     - 0.3263 fF
-     - 0.3141 fF
+     - 0.4074 fF
+     - 0.3283 fF
+     - 0.3275 fF
    * - quantization spread, apart
      - 0.2711 fF
-     - 0.1829 fF
-     - 0.1275 fF
+     - 0.2980 fF
+     - 0.2684 fF
 
 ota1's noise below the conversion rate, which the decimator does not
-average, sets the row. The row's figure is about twice the root-sum-square
-of the parts, because the noise meets the code step.
+average, sets the sources' sum. The row's figure is about twice that sum,
+because the noise moves the modulator's decisions and the code then
+spreads over its quantization residue as well. A chopper around ota1,
+drawn on a branch and not part of this release, brought the sources to
+0.042 fF together and the row to 0.256, 0.098 and 0.097 fF (model bench on
+that branch's extracted core), and with a quarter of this noise the row
+still reads 0.10 fF at typical, so below about 0.04 fF the row follows the
+code's resolution at OSR 256 (``signoff/pending``).
 
 .. image:: noise_histogram.png
    :width: 70 %
@@ -642,10 +653,10 @@ judges on its own, are listed in ``signoff/pending``:
   leak, with the charge that follows OUT1, sets the INL, which stays inside
   its row at the centring codes but not at an offset code that leaves the
   sensor far from centre (section 5).
-- One 64-cycle conversion transient of the whole channel takes 25.3 to
-  27.6 CPU-minutes in the final CI run, against a budget of 20, and CI
-  takes longer than its aim. A tolerance that halves the steps stops the
-  slow transients where a phase begins.
+- One 64-cycle conversion transient of the whole channel takes 22.9 to
+  25.1 CPU-minutes in the final CI run, against a budget of 20, and the CI
+  run takes 415 CPU-minutes against its aim of 300. A tolerance that
+  halves the steps stops the slow transients where a phase begins.
 - The model's codes at fast are two codes (14.4 fF) from the transistors'
   at 5 and 15 pF, inside the row's 20 fF but over the design budget of
   10 fF.

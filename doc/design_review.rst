@@ -412,7 +412,7 @@ names another run.
        was about that plate's leak (52 and 56 fC/V at typical and slow)
        and was added again where the active bits' leak already stood.
      - The model puts the whole plate on SUM, in its ideal charges and in
-       SUM's error. q_level refitted falls to 1.9 to 4.2 fC/V. The charge
+       SUM's error. q_level refitted falls to 1.9 to 4.4 fC/V. The charge
        that the pin adds with a sensor on it, which the open-pin charge
        bench cannot see, is a line in the sensor through two charge_sensor
        runs (15 pF on codes 48 and 32, 5 pF on codes 16 and 0).

@@ -46,8 +46,8 @@ The rows of the specification are listed in the next table.
 
 | Row | Limit | Typical | Slow | Fast | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| settling | at most 0.1 % | 0.014 % | 0.062 % | 0.025 % | settling | extracted core | met |
-| settling_4mhz (stretch) | at most 0.1 % | 0.49 % | 3.06 % | 0.12 % | settling | extracted core | missed, gates nothing |
+| settling | at most 0.1 % | 0.014 % | 0.076 % | 0.016 % | settling | extracted core | met |
+| settling_4mhz (stretch) | at most 0.1 % | 1.22 % | 0.50 % | 0.28 % | settling | extracted core | missed, gates nothing |
 | phase_margin | at least 50 deg | 64.8 deg | 67.3 deg | 61.1 deg | integrator1_loop | extracted core | met |
 | cm_phase_margin | at least 45 deg | 94.3 deg | 94.1 deg | 95.0 deg | integrator1_loop | extracted core | met |
 | offset (mean and 3 sigma, 30 samples) | +/- 4 mV | -2.30 to 2.82 mV | | | offset | extracted core | met |
@@ -59,9 +59,9 @@ The rows of the specification are listed in the next table.
 | shield | at most 5 mV | 0.58 mV | 0.77 mV | 0.80 mV | shield | extracted core | met |
 | supply_current | at most 2.0 mA | 1.19 mA | | | supply | extracted core | met |
 | model_agreement | at most 20 fF | 8.0 fF | 8.8 fF | 14.4 fF | conversion | model against extracted core | met |
-| noise | at most 0.5 fF | 0.393 fF | 0.326 fF | 0.314 fF | model | model (.noise estimate) | met |
-| noise_stretch (stretch) | at most 0.25 fF | 0.393 fF | 0.326 fF | 0.314 fF | model | model (.noise estimate) | missed, gates nothing |
-| inl | at most 10 fF | 4.23 fF | 3.99 fF | 4.83 fF | model | model | met |
+| noise | at most 0.5 fF | 0.407 fF | 0.328 fF | 0.328 fF | model | model (.noise estimate) | met |
+| noise_stretch (stretch) | at most 0.25 fF | 0.407 fF | 0.328 fF | 0.328 fF | model | model (.noise estimate) | missed, gates nothing |
+| inl | at most 10 fF | 4.15 fF | 3.61 fF | 5.01 fF | model | model | met |
 | logic_bench | 0 failures | 0 | | | logic | RTL and model | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | RTL | met |
 | flow_violations | 0 | 0 | | | flow | routed controller | met |
@@ -141,7 +141,7 @@ through 15 pF on codes 48 and 32 and 5 pF on codes 16 and 0
 acting in p2 and in reset (``benches/integrator1_noise.sp``). The whole top
 plate of dac_array sits on SUM in p2, idle bits included, and the model
 applies SUM's error (offset, noise, OUT1/A) to all of it, so the charge
-that follows OUT1 beyond that (q_level) falls to 1.9 to 4.2 fC/V. The model
+that follows OUT1 beyond that (q_level) falls to 1.9 to 4.4 fC/V. The model
 bench then runs 41 noiseless conversions at OSR 256 from 5 pF below to
 5 pF above each of 5, 10 and 15 pF for the INL, on the corner's centring
 codes and again on 16, 32 and 48, and, for the noise, 25 seeded ones at
@@ -163,7 +163,11 @@ accumulator that the reset cycle does not clear, which the logic bench
 catches.
 
 ``signoff/pending`` also holds the stretch rows, the model terms that no
-bench measures and the CPU time of CI.
+bench measures and the CPU time of CI. A chopper around the whole of ota1
+is drawn and extracted on the branch chop-layout and is not part of this
+release: it takes ota1's noise and offset out of the code, but costs
+settling margin at the slow corner and conversion time (``doc/failures.rst``,
+failures 59 to 63).
 
 ## 3. Tools
 
@@ -199,47 +203,44 @@ The commands are listed in the next table.
 
 ## 5. Continuous integration
 
-``.ci/run`` installs pytest, checks that ngspice, Icarus Verilog, KLayout,
-Magic, netgen, OpenROAD, Yosys and signoff are present and that PDK_ROOT and
-FLOW_HOME name folders, and runs ``make check``. That runs the 102 tests,
-builds the controller and the drawn core, and signs off the channel, then
-the drawn core. The final run of ``.ci/run`` on a fresh clone of this
-change (commit bed2562), with an empty HOME and the locked limits beside
-it, took 73 minutes 36 seconds on this machine (8 cores, 543 CPU-minutes of
-user and system time) and failed. Every specification row of the channel
-was met and the lock compared (2 of 2 items), but the planted fault
-short_reference_array was not caught: with Cref drawn at 16 units the
-charge bench's OUT1 no longer reached the plus or minus 0.75 V that the
-model's held fit demanded, so the model bench stopped instead of printing
-an INL that fails (``doc/failures.rst``, failure 56). The fit now needs
-a 0.6 V span across VCM and still prints it; the fault's model bench was
-run once more at typical after the fix, outside CI, and gave an INL of
-392 fF against 10, a catch. The drawn core's
-sign-off did not run in that CI run, because the channel's failed first,
-and no whole CI run was made after the fix.
-The channel's specification rows took 3924 s (65 minutes) of it, so CI
-misses its aim of 60 minutes and 300 CPU-minutes (``signoff/pending``,
-conversion_time).
+``.ci/run`` installs pytest (and make, rsync and patch where they are
+missing), checks that ngspice, Icarus Verilog, KLayout, Magic, netgen,
+OpenROAD, Yosys and signoff are present and that PDK_ROOT and FLOW_HOME name
+folders, and runs ``make check``. That runs the 124 tests, builds the
+controller and the drawn core, and signs off the channel, then the drawn
+core. The final run of ``.ci/run`` on a fresh clone of this change (commit
+073db13), with an empty HOME and the locked limits beside it, took 54
+minutes 22 seconds on this machine (8 cores, measured with GNU time) and
+415 CPU-minutes of user and system time. Both sign-offs ended SIGNOFF PASS:
+the channel's 19 specification rows took 2885 s, its two planted faults
+301 s (the reference array of 16 units gave an INL of 392, 26 and 749 fF at
+typical, slow and fast), and the drawn core's sign-off about a minute and a
+half. The run stays inside CI's aim of 60 minutes, but not its aim of 300
+CPU-minutes (``signoff/pending``, conversion_time).
 
 The conversion bench costs most of that time. Its nine 64-cycle transients
 of the whole channel with the controller (three sensors at each of three
-corners, three side by side at a corner) took 25.3 to 27.6 CPU-minutes
-each in that run, about 240 CPU-minutes in all, against a budget of 20,
+corners, three side by side at a corner) took 22.9 to 25.1 CPU-minutes
+each in that run, about 215 CPU-minutes in all, against a budget of 20,
 and none stopped or ran again. They run Gear at the channel's tolerance of
-1e-4 with Magic's parallel fingers folded into one instance each (exact at
-the nominal corner; the offset samples keep Magic's netlist). Its block
-benches and the 30 offset samples run beside the transients. The phase
-generator's clock edges set about 90 % of the time steps, and a looser
-tolerance, which would halve them with the same codes, stops the slow
-transients where the late clock tap starts a phase (``doc/failures.rst``,
-failures 53 and 54). The settling bench runs two transients for each of
-its three sensors at a corner, one after the other, about 33 CPU-minutes,
-and its reference with every phase four times longer costs about the same
-as the run that it checks, because the edges, not the phase lengths, set
-the steps (failure 55). The model bench takes about 15 CPU-minutes at a
-corner, most of it in its charge transients, and the planted INL fault
-runs it again at every corner. A machine with 2 cores would need over four
-hours, past CI's limit of two.
+1e-4 with Magic's parallel fingers folded into one instance each, as do
+the block benches of the conversion and model benches, which draw no
+mismatch (exact at the nominal corner; the offset samples keep Magic's
+netlist). The phase generator's clock edges set about 90 % of the time
+steps, and a looser tolerance, which would halve them with the same codes,
+stops the slow transients where the late clock tap starts a phase
+(``doc/failures.rst``, failures 53 and 54). The settling bench reads each
+step and its settled value in one transient with the measured p2 held
+(failure 58), about 15 CPU-minutes for the three sensors at a corner
+against 34 before. The model bench runs its block benches three at a
+time, about 12 CPU-minutes at a corner, and the planted INL fault runs it
+again at every corner.
+
+Each bench's time limit is at least twice its longest wall time in that
+run: conversion 100 minutes against 44.9, settling 60 against 28.2, supply
+40 against 17.8, model 60 against 12.5, flow 20 against 6.0, and the
+default 30 minutes against 12.0 for the shield and under a minute for the
+rest.
 
 ## 6. Repository
 
