@@ -28,5 +28,7 @@ Csense SNS 0 {csensor}
 Cguard SHIELD 0 30p
 
 * ------------------------------------------------------------------ clock, 1.2 V through 100 ohm
+* benches/settling.sp writes this pulse again as a PWL to hold its measured
+* p2, so a change of edges or duty belongs in both.
 Vclk   clk_src 0 PULSE(0 {vddl} 0 1n 1n {period/2-1n} {period})
 Rclk   clk_src CLK 100
