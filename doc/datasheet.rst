@@ -419,7 +419,7 @@ table, with the model's codes on the same inputs.
      - 1145 / 1219 / 1292
 
 The INL over 41 sensors from 5 pF below to 5 pF above each of three
-baselines, 5, 10 and 15 pF, at OSR 256 is shown below (model, typical).
+baselines, 5, 10 and 15 pF, at OSR 256 is shown below (model, typical, ``make plots`` on this change).
 Each baseline runs on the corner's centring code, the offset code whose
 capacitance is nearest the baseline, and the row takes the worst of the
 three. The INL is set by charge that CI1 loses or gains in proportion to
@@ -438,7 +438,8 @@ to centre the sensor.
    :width: 70 %
 
 The spread of 200 seeded conversions around a 10 pF sensor at offset code
-32 and OSR 256 is shown below about its median (model, typical). The code
+32 and OSR 256 is shown below about its median (model, typical, ``make
+plots`` on this change). The code
 step there is 0.49 fF, so the histogram holds a few codes. The spread at
 one sensor depends on where that sensor falls within its code, so the
 conversions are 25 at each of eight sensors an eighth of a code apart, and
@@ -512,9 +513,11 @@ code's resolution at OSR 256 (``signoff/pending``).
 
 The first integrator at the slow corner with a 20 pF sensor at offset code
 63 is shown below over the four full-scale steps that the settling row
-reads (extracted core). The bench takes the same steps at 10 pF on code 32
-and 5 pF on code 16, where some offset bits are idle, and the row's figure
-is the worst of all of them. SUM returns to VCM within each p2 and OUT1P steps by
+reads (extracted core, settling bench run by ``make plots`` on this
+change). Each measured p2 is held 250 ns longer, where the bench reads the
+settled value. The bench takes the same steps at 10 pF on code 32 and 5 pF
+on code 16, where some offset bits are idle, and the row's figure is the
+worst of all of them. SUM returns to VCM within each p2 and OUT1P steps by
 Cref VDDA/2 over CI1.
 
 .. image:: settling_slow.png

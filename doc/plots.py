@@ -127,14 +127,14 @@ def settling_curve(build: Path) -> None:
     summing = [(float(row[3]) - float(row[5])) * 1e3 for row in rows]
     fig, axes = figure()
     axes.plot(time, out1p, label="OUT1P - VCM (V)")
-    axes.set_xlabel("time (us), 20 pF, code 63, 2 MHz, the four measured p2 held 250 ns longer")
+    axes.set_xlabel("time (us), 20 pF, code 63, 2 MHz")
     axes.set_ylabel("V")
     axes.set_xlim(1.4, time[-1])
     twin = axes.twinx()
     twin.plot(time, summing, color="tab:orange", linewidth=0.8, label="SUM - VCM (mV)")
     twin.set_ylabel("mV")
     twin.set_ylim(-200, 200)
-    axes.set_title("Settling at the slow corner, extracted core")
+    axes.set_title("Settling at slow, extracted core, measured p2 held 250 ns", fontsize=9)
     fig.legend(loc="lower right", fontsize=7)
     save(fig, "settling_slow.png")
 
