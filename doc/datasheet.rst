@@ -76,8 +76,12 @@ The pins of the IP are listed in the next table.
    * - VSHIELD
      - in
      - 1
-     - VDDA/2 from the system, a source of its own; takes the guard's
-       current (99 uA at 30 pF, 3.3 V, 2 MHz)
+     - VDDA/2 from the system, from a source of its own that takes the
+       guard's current (99 uA at 30 pF, 3.3 V, 2 MHz). The shield figures
+       of section 5 are taken with VSHIELD equal to VCM and fed through
+       1 Ohm with 100 nF to VSS. VSHIELD's difference from VCM, and its
+       source resistance times the guard's current, add to the shield
+       figure.
    * - SENSE
      - inout
      - 1
