@@ -661,10 +661,9 @@ judges on its own, are listed in ``signoff/pending``:
   its row at the centring codes but not at an offset code that leaves the
   sensor far from centre (section 5).
 - One 64-cycle conversion transient of the whole channel takes 30.0 to
-  32.2 CPU-minutes in the final CI run, against a budget of 20, and the CI
-  run takes 68 minutes and 520 CPU-minutes against its aims of 60 minutes
-  and 300 CPU-minutes. A tolerance that halves the steps stops the slow
-  transients where a phase begins.
+  32.2 CPU-minutes in the final CI run, against a budget of 20. A
+  tolerance that halves the steps stops the slow transients where a phase
+  begins.
 - The model's codes at fast are two codes (14.4 fF) from the transistors'
   at 5 and 15 pF, inside the row's 20 fF but over the design budget of
   10 fF.

@@ -383,12 +383,6 @@ extracted core) unless the row names another run.
      - the conversion bench at every corner, which prints vcm_error_mv
        (the worst mean) and vcm_peak_mv with the figures of each node
        beside them; no row of the specification judges them
-   * - R35
-     - minor
-     - The VSHIELD pin row named no source, though its offset from VCM and
-       its resistance times the guard's current add to the shield figure.
-     - The row names the benches' source and both terms.
-     - row shield, benches' source only
 
 5. Review of the fitted model
 =============================

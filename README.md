@@ -218,9 +218,8 @@ typical, slow and fast), and the drawn core's sign-off about a minute and a
 half. The run misses both CI's aim of 60 minutes and its aim of 300
 CPU-minutes (``signoff/pending``, conversion_time). The run before it
 (commit 073db13), with the same decks and the same figures in every row,
-took 54 minutes 22 seconds and 415 CPU-minutes. Each conversion transient
-took about 1.3 times its CPU time there, so the same work ran slower on
-this machine than in that run.
+took 54 minutes 22 seconds and 415 CPU-minutes, with 22.9 to 25.1
+CPU-minutes for each conversion transient.
 
 The conversion bench costs most of that time. Its nine 64-cycle transients
 of the whole channel with the controller (three sensors at each of three
