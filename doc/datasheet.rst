@@ -660,8 +660,8 @@ judges on its own, are listed in ``signoff/pending``:
   leak, with the charge that follows OUT1, sets the INL, which stays inside
   its row at the centring codes but not at an offset code that leaves the
   sensor far from centre (section 5).
-- One 64-cycle conversion transient of the whole channel takes 30.0 to
-  32.2 CPU-minutes in the final CI run, against a budget of 20. A
+- One 64-cycle conversion transient of the whole channel takes 30.7 to
+  33.0 CPU-minutes in the final CI run, against a budget of 20. A
   tolerance that halves the steps stops the slow transients where a phase
   begins.
 - The model's codes at fast are two codes (14.4 fF) from the transistors'

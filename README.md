@@ -209,22 +209,22 @@ OpenROAD, Yosys and signoff are present and that PDK_ROOT and FLOW_HOME name
 folders, and runs ``make check``. That runs the 124 tests, builds the
 controller and the drawn core, and signs off the channel, then the drawn
 core. The final run of ``.ci/run`` on a fresh clone of this change (commit
-f5bb2c0), with an empty HOME and the locked limits beside it, took 68
-minutes 16 seconds on this machine (8 cores, measured with GNU time) and
-520 CPU-minutes of user and system time. Both sign-offs ended SIGNOFF PASS:
-the channel's 19 specification rows took 3625 s, its two planted faults
-374 s (the reference array of 16 units gave an INL of 392, 26 and 749 fF at
+5005d70), with an empty HOME and the locked limits beside it, took 71
+minutes 4 seconds on this machine (8 cores, measured with GNU time) and
+540 CPU-minutes of user and system time. Both sign-offs ended SIGNOFF PASS:
+the channel's 19 specification rows took 3758 s, its two planted faults
+408 s (the reference array of 16 units gave an INL of 392, 26 and 749 fF at
 typical, slow and fast), and the drawn core's sign-off about a minute and a
 half. The run misses both CI's aim of 60 minutes and its aim of 300
-CPU-minutes (``signoff/pending``, conversion_time). The run before it
-(commit 073db13), with the same decks and the same figures in every row,
-took 54 minutes 22 seconds and 415 CPU-minutes, with 22.9 to 25.1
-CPU-minutes for each conversion transient.
+CPU-minutes (``signoff/pending``, conversion_time). The CI run of commit
+073db13, with the same decks and the same figures in every row, took 54
+minutes 22 seconds and 415 CPU-minutes, with 22.9 to 25.1 CPU-minutes for
+each conversion transient.
 
 The conversion bench costs most of that time. Its nine 64-cycle transients
 of the whole channel with the controller (three sensors at each of three
-corners, three side by side at a corner) took 30.0 to 32.2 CPU-minutes
-each in that run, about 280 CPU-minutes in all, against a budget of 20,
+corners, three side by side at a corner) took 30.7 to 33.0 CPU-minutes
+each in that run, about 287 CPU-minutes in all, against a budget of 20,
 and none stopped or ran again. They run Gear at the channel's tolerance of
 1e-4 with Magic's parallel fingers folded into one instance each, as do
 the block benches of the conversion and model benches, which draw no
@@ -236,16 +236,17 @@ stops the slow transients where the late clock tap starts a phase
 step and its settled value in one transient with the measured p2 held
 (failure 58), about 15 CPU-minutes for the three sensors at a corner in
 the runs of that failure against 34 before. The model bench runs its block
-benches three at a time, 13.4 to 13.7 CPU-minutes at a corner in that run,
+benches three at a time, 14.5 to 15.2 CPU-minutes at a corner in that run,
 and the planted INL fault runs it again at every corner.
 
 Each bench's time limit is at least twice its longest wall time in that
 run, read from the first and last files that each run folder wrote:
-conversion 115 minutes against 56.9, settling 70 against 34.3, supply 50
-against 22.3, model 60 against 14.7, flow 20 against 6.8, and the default
-30 minutes against 14.2 for the shield and under a minute for the rest.
-That run was made with the earlier limits of 100, 60 and 40 minutes for
-conversion, settling and supply, which were raised after it.
+conversion 120 minutes against 59.0, settling 75 against 35.1, supply 55
+against 24.6, model 60 against 15.9, shield 35 against 15.0, flow 20
+against 7.3, and the default 30 minutes against under a minute for the
+rest. That run was made with the earlier limits of 115, 70, 50 and 30
+minutes for conversion, settling, supply and shield, which were raised
+after it.
 
 ## 6. Repository
 
